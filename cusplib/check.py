@@ -1,0 +1,37 @@
+"""Layout checks of built cells.
+
+python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive
+python -m cusplib.check library FOLDER  every library cell, from FOLDER/gds/CELL.gds
+"""
+
+import sys
+from pathlib import Path
+
+from .library import cells
+from .primitives import poly_resistor
+
+CHECKS = {"poly_resistor": poly_resistor.check}
+
+
+def report(kind, gds, name, check):
+    problems = check(gds, name)
+    for problem in problems:
+        print(f"FAIL {problem}")
+    if not problems:
+        print(f"PASS {kind} {name}")
+    return bool(problems)
+
+
+def main(argv):
+    if len(argv) == 2 and argv[0] == "library":
+        failed = [cell.name for cell in cells() if report("library", Path(argv[1]) / "gds" / f"{cell.name}.gds", cell.name, cell.check)]
+        return 1 if failed else 0
+    if len(argv) != 3 or argv[0] not in CHECKS:
+        print(f"usage: python -m cusplib.check {{{','.join(CHECKS)}}} GDS CELL | library FOLDER", file=sys.stderr)
+        return 2
+    kind, gds, name = argv
+    return 1 if report(kind, gds, name, CHECKS[kind]) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,18 @@
+"""SKY130 GDS layer map. No other file knows a layer number."""
+
+# (layer, datatype)
+POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_PIN = (68, 16)
+MET1_LABEL = (68, 5)
+NPC = (95, 20)
+RPM = (86, 20)
+PSDM = (94, 20)
+
+# Pin shape and text layer for each routing layer
+PIN_OF = {MET1: (MET1_PIN, MET1_LABEL)}

@@ -1,0 +1,24 @@
+"""SKY130 rule values in nm, each named after the rule of the kit's DRC decks it comes from."""
+
+GRID = 5  # x.1b, every vertex on the 5 nm grid
+
+# p+ poly resistor (sky130_fd_pr__res_high_po)
+RESISTOR_MIN_WIDTH = 350  # P+ poly.1a
+LICON_SLOT_WIDTH = 190  # licon.1b
+LICON_SLOT_LENGTH = 2000  # licon.1c
+LICON_SLOT_SPACE = 510  # licon.2c, between the 2.0 um edges of slots
+POLY_ENCLOSURE_OF_SLOT = 60  # licon.8 asks 0.05; the resistor method keeps 0.06 on every side
+LI_ENCLOSURE_OF_SLOT = 80  # li.5, on the two ends of each slot
+MET1_HEAD_OVERHANG = 10  # m1 head is 0.01 um wider than li on each side, and 0.01 um longer at each end
+NPC_ENCLOSURE_OF_POLY = 95  # rpm.5
+RPM_MIN_WIDTH = 1270  # rpm.1a
+RPM_ENCLOSURE_OF_POLY = 200  # rpm.3, held around all the poly, heads included
+PSDM_ENCLOSURE_OF_RPM = 125  # rpm.4 asks 0.11 of the resistor poly; psdm is grown from rpm
+PSDM_ENCLOSURE_OF_RESISTOR = 110  # rpm.4
+
+# mcon
+MCON_SIZE = 170  # ct.1
+MCON_SPACE = 190  # ct.2
+MET1_ENCLOSURE_OF_MCON = 30  # m1.4
+MET1_ENCLOSURE_OF_MCON_ADJACENT = 60  # m1.5, on two adjacent sides
+LI_ENCLOSURE_OF_MCON = 0  # ct.4, mcon covered by li

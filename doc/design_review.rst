@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed against the statement of work before any design work. Each row below is a fault that was shown with its failing case, by hand calculation or by a short ngspice run on the kit's models, and the plan was fixed before the work started. A means a binding row or CI fails by construction, B means a budget does not close.
+
+Rows whose part is not built yet name the row of ``signoff/pending`` that holds them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - An rpm enclosure cut from 0.2 to 0.19 um passes both decks that signoff runs. sky130A_mr.drc checks rpm width, space and grid only, and Magic regrows rpm from its own resistor layers.
+     - A
+     - The poly_resistor layout check measures rpm.3 around all the poly, and rpm.4, rpm.5 and rpm.1a. The rpm fault is a command fault against that check, cut where rpm sits exactly 0.2 um from the poly. Its drc entry stays open as a 'tool:' row.
+     - ``test_rpm_enclosure`` (0.200 um passes, 0.195 um fails at the bottom, the top and a side), ``test_missing_gds``, ``test_gds_without_cell``, ``test_garbage_file``. The [[fault]] ``rpm_enclosure_cut`` in ``signoff/cusplib.toml`` is caught. ``rpm_enclosure_cut_drc`` is not caught by drc and stays open as ``cusplib:faults:rpm_enclosure_cut_drc``.
+   * - 2
+     - ``ramp_low`` read over the whole run includes the triangle after the ramp, where rst_n is correctly high between the trips, so it reads about 2.8 V at every corner.
+     - A
+     - Both ramp figures come from the power-up ramp alone, up to the first time VDDA reaches the rising trip and at the first release.
+     - Not built yet: ``supervisor:spec:ramp_low``, ``supervisor:spec:ramp_release``.
+   * - 3
+     - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma.
+     - A
+     - PMOS input pair of about 1000 um2 per device, reference area budget about 10000 um2.
+     - Not built yet: ``unbuilt:study:reference_mismatch``, ``unbuilt:primitive:mos_array``.
+   * - 4
+     - The mismatch budget left out the output mirror ratio, the amplifier load and R2/R1, and took the sample sigma of 40 draws as exact.
+     - A
+     - Vref is taken from the balanced resistor legs, the budget lists every term, and the design targets a true sigma of 21 mV.
+     - Not built yet: ``unbuilt:study:reference_mismatch``, ``unbuilt:study:sizing``, ``supervisor:spec:trip_fall_sigma``, ``supervisor:spec:trip_rise_sigma``.
+   * - 5
+     - A separate npc per string segment leaves gaps under npc.2 (0.27 um) at any pitch below 0.81 um.
+     - A
+     - One npc, one rpm and one psdm over the whole string.
+     - Not built yet: ``unbuilt:primitive:resistor_string``.
+   * - 6
+     - One missing licon slot or mcon leaves the net joined in Magic's extraction, so lvs can't see it.
+     - A
+     - The planted via fault removes the whole mcon array of one head. The layout checks count slots and mcons in every head.
+     - The poly_resistor check already counts them (``test_missing_slots``, ``test_missing_mcon``). The string check and the fault are not built yet: ``unbuilt:primitive:resistor_string``, ``unbuilt:fault:string_via_opened``.
+   * - 7
+     - A short across the tap_hi switch leaves 51 to 56 mV of hysteresis once the switch is 2 um wide or more, inside the window.
+     - A
+     - The short is planted across the tap_lo switch. lvs catches it, and a second entry names spec:hysteresis.
+     - Not built yet: ``unbuilt:fault:hysteresis_switch_short``.
+   * - 8
+     - Wildcard rows in the open-items list keep covering a row that was met and later missed.
+     - A
+     - One row per item, in the locked list and in ours.
+     - signoff's lock item on every run. ``signoff/pending`` holds no wildcard.
+   * - 9
+     - The weak always-on PMOS of the output stage draws 1.6 to 2.2 uA at L = 20 um, against a 0.4 uA budget line.
+     - B
+     - A series stack of eleven 0.42/20 PMOS, and a 0.5 uA budget line. See also row 12.
+     - Not built yet: ``supervisor:spec:iq``, ``unbuilt:block:schematic``.
+   * - 10
+     - The CI estimate left out the fault re-runs.
+     - B
+     - The estimate counts them, and the benches stay short.
+     - The wall time of ``.ci/run`` in each issue's closing note.
+
+Second review
+-------------
+
+Two more cases were found by reading the plan and the specification. Neither part is built yet, so each case is held as a narrowed row under ``unbuilt:block:schematic`` and the rule below is part of the schematic's requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - 11
+     - A long brown-out at ss, -40 C holds VDDA at 1.9 V. The reference amplifier needs about Vbe + |Vgs| + tail headroom, so Vref is unregulated. If it sags to 0.78 V, tap_lo (0.82 V) is above it, the comparator reports a good supply, and the delay still expires on the residual leg current. rst_n rises at 1.9 V. No row sees it, because a 10 ms ramp spends only 0.3 ms per 100 mV and the step bench stops at 2.4 V.
+     - A
+     - Release also needs a supply-good detector that does not rely on the reference and shows that VDDA is high enough for the reference to regulate. A hold bench keeps VDDA at levels from 1.0 to 2.5 V for 100 ms at every corner, and rst_n must stay low at each.
+     - Not built yet: ``unbuilt:block:schematic:brownout_hold``.
+   * - 12
+     - With the PTAT-derived pull-up on the gate of the rst_n pull-down, a brown-out to 1.2 V at ff, 125 C leaves that gate without drive. Leakage of the release path can discharge it, the pull-down turns off and rst_n floats up on the output PMOS's leakage.
+     - A
+     - The PMOS stack stays on the pull-down gate in every design, since it needs no reference. A PTAT current may only be added to it.
+     - ``studies/output_hold``. In the block, not built yet: ``unbuilt:block:schematic:hold_pullup``.

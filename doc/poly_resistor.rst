@@ -1,0 +1,90 @@
+High-sheet poly resistor
+========================
+
+``cusplib.primitives.poly_resistor`` draws a sky130_fd_pr__res_high_po of body W by L. It follows the method of the gdsfactory cell (Source code for sky130.pcells.p_p_poly), redrawn with gdstk on our own layer map, in integer nanometres.
+
+Geometry
+--------
+
+The body is W by L of poly, and the poly resistor marker (66/13) covers exactly the body. Magic takes the resistor as the marker less 0.08 um at each end and adds 0.16 um back, so the extracted L is the marker length. Each end carries a head of poly 2.12 um long with a row of licon slots, 0.19 by 2.0 um, 0.51 um apart and 0.06 um inside the poly at both ends of the slot.
+
+The slot count is ceil(W / 0.70 um), reduced by one when the first slot would sit less than 0.06 um from the poly edge. The offset is rounded down to the 5 nm grid before that test, so an odd width such as 0.705 um gives 0.255 um on the left and 0.260 um on the right. The count steps at W = 0.70k - 0.39 um. At 1.00 um two slots would leave 0.055 um, so the head has one, and at 1.01 um they leave 0.060 um, so it has two.
+
+li covers the head's slots with 0.08 um at both slot ends (li.5) and spans the poly width. The m1 head is 0.01 um larger than li on every side. The mcon array is fitted from the deck's rules, not from the reference's whole-margin test:
+
+* mcons are 0.17 um at 0.19 um space (ct.1, ct.2);
+* the array lies inside li (ct.4);
+* m1 encloses it by 0.03 um on the sides (m1.4) and 0.06 um at both ends (m1.5, on two adjacent sides).
+
+The array is centred on m1 and rounded down to the grid, and the enclosures are tested at the rounded position. The reference uses 0.17 um between mcons and compares the whole margin with 0.06 um. At W = 0.56 um (m1 head 0.58 um) it keeps two columns at 0.17 um, under ct.2. Two columns at 0.19 um need 0.53 + 2 x 0.03 = 0.59 um of m1, so we draw one. ``test_mcon_columns_against_reference`` keeps that case.
+
+npc encloses all the poly by 0.095 um (rpm.5). rpm is 1.67 um wide up to W = 1.27 um and W + 0.4 um above it, as in the reference, and reaches 0.2 um past the heads (rpm.3). psdm encloses rpm by 0.125 um, which gives the resistor 0.11 um or more (rpm.4).
+
+Ports
+-----
+
+=====  =====  ==========================================
+Port   Layer  Description
+=====  =====  ==========================================
+r0     met1   head at the bottom (y below the body)
+r1     met1   head at the top
+=====  =====  ==========================================
+
+The body terminal of the kit device is the substrate under the cell. It is a local net (``sub``) in the subcircuit and has no port, since the cell draws no tap.
+
+Cells
+-----
+
+Every library cell has L = 10 um.
+
+==================  =========  =====  ============  ===========  ===========
+Cell                W (um)     Slots  Slot margin   mcon array   Area (um2)
+==================  =========  =====  ============  ===========  ===========
+cusp_res_hpo_w0p35  0.35       1      0.080 um      1 x 6        28.589
+cusp_res_hpo_w5p73  5.73       8      0.320 um      16 x 6       94.998
+cusp_res_hpo_w1p00  1.00       1      0.405 um      3 x 6        28.589
+cusp_res_hpo_w1p01  1.01       2      0.060 um      3 x 6        28.589
+==================  =========  =====  ============  ===========  ===========
+
+The areas are those of ``signoff run signoff/cusplib.toml``. Magic extracts the 0.35 and 5.73 um cells as the kit's fixed-width names (sky130_fd_pr__res_high_po_0p35 and _5p73, which call sky130_fd_pr__res_high_po at that W) and the other two as sky130_fd_pr__res_high_po, each with the drawn W and L = 10 um.
+
+Layout check
+------------
+
+Neither deck that signoff runs checks the rpm enclosures. sky130A_mr.drc checks rpm width, space and grid only, and Magic regrows rpm from its own resistor layers when it reads a GDS. ``poly_resistor.check`` reads the built GDS and fails when:
+
+* a head lacks its licon slots (count and size) or its mcon array (count);
+* rpm encloses any poly, heads included, by less than 0.2 um (rpm.3);
+* psdm encloses the resistor poly by less than 0.11 um (rpm.4), or npc by less than 0.095 um (rpm.5);
+* rpm is under 1.27 um wide (rpm.1a);
+* the GDS is missing or unreadable, or has no such cell.
+
+``make layout-check`` runs it on every built cell. The planted fault ``tests/faults/rpm_enclosure_cut.patch`` moves rpm 0.01 um towards the bottom head. The check reports 0.190 um there for all four cells. signoff's drc finds no violation in the same layouts, so that entry stays open under a 'tool:' row.
+
+Resistance
+----------
+
+The ``rmatch`` bench (``benches/rmatch.sp``) puts 1 V across each extracted cell and across the kit model at the drawn W and L. The extraction has wire resistance (``parasitics = "rc"``). ``sheet_ohm_sq`` is the body alone per drawn square. The kit model at twice the length gives the heads' share, 2 R(L) - R(2L), which is taken from the extracted resistance before dividing by L/W.
+
+These figures are from ``signoff run signoff/cusplib.toml`` (run logs in ``build/signoff/cusplib/spec/rmatch``):
+
+==================  ============  ==========  ===========  ==========  ============
+Cell                Corner        R cell (Ω)  R model (Ω)  error (%)   sheet (Ω/sq)
+==================  ============  ==========  ===========  ==========  ============
+cusp_res_hpo_w0p35  tt_27         10950.3     10912.7      0.344       349.5
+cusp_res_hpo_w5p73  tt_27         639.56      639.18       0.060       324.8
+cusp_res_hpo_w1p00  tt_27         3630.03     3627.98      0.057       325.0
+cusp_res_hpo_w1p01  tt_27         3594.48     3592.42      0.057       325.0
+cusp_res_hpo_w0p35  ss_125_rhigh  12745.0     12707.5      0.295       408.4
+cusp_res_hpo_w5p73  ss_125_rhigh  766.42      766.04       0.050       391.7
+cusp_res_hpo_w1p00  ss_125_rhigh  4314.27     4312.21      0.048       388.5
+cusp_res_hpo_w1p01  ss_125_rhigh  4272.43     4270.37      0.048       388.5
+cusp_res_hpo_w0p35  ff_m40_rlow   9416.34     9378.83      0.400       299.7
+cusp_res_hpo_w5p73  ff_m40_rlow   533.41      533.03       0.072       269.5
+cusp_res_hpo_w1p00  ff_m40_rlow   3053.32     3051.26      0.067       272.2
+cusp_res_hpo_w1p01  ff_m40_rlow   3023.10     3021.04      0.068       272.1
+==================  ============  ==========  ===========  ==========  ============
+
+The extracted cell is the kit device plus Magic's resistance of li, mcon and m1 in the heads, which adds about 38 Ω at W = 0.35 um and 2 Ω at the wider cells. The quoted 300 Ω/sq lies between the low-resistance and typical figures. The kit's typical body sheet is 325 Ω/sq, and at W = 0.35 um its effective width is 0.326 um, so a drawn square there reads 7 % higher.
+
+Hand check of sheet_ohm_sq at W = 0.35 um, tt_27. The extracted W is 0.35 um and L is 10 um, and the cell measures 10950.3 Ω, so R x W / L = 383.3 Ω/sq. That includes the heads and the kit's length offset. The kit model gives each part at this width. The effective width is weff = 0.35 - 0.001 - 0.0672 x (0.69 - 0.35) = 0.3262 um, the head is 345.83 / (weff + 0.1558) = 717.6 Ω, and the 0.247 um length offset adds 325 x 0.247 / 0.3262 = 246.1 Ω. The body is then 10950.3 - 717.6 - 246.1 = 9986.6 Ω, or 349.5 Ω/sq, which equals the bench's figure. The plain R x W / L differs from it by 10 %, so either form would catch a factor of 2.

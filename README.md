@@ -1,0 +1,36 @@
+# cusplib
+
+cusplib is a Python library of SKY130 layout primitives, drawn with gdstk on our own layer map, and the supply supervisor `cusp_supervisor` that is built from them. The supervisor is a brown-out and power-on-reset cell for chips with a 3.3 V analog supply.
+
+Each primitive is a function that takes sizes in um and returns a `Cell`: a gdstk cell, its pins, one SPICE subcircuit naming the kit devices at the drawn sizes, and a layout check that reads the built GDS. Geometry is in integer nanometres on the 5 nm grid. Layer numbers live only in `cusplib/layers.py` and rule values, each with the name of its kit rule, only in `cusplib/rules.py`.
+
+## Set-up
+
+```
+make        # installs the package into .venv, builds every GDS and netlist under build/, runs sign-off
+make test   # the same build, pytest, the layout checks, signoff run on every configuration, and signoff/pending
+```
+
+The machine must have `signoff`, the project's sign-off command, with Magic, netgen, KLayout, ngspice and the sky130A PDK under `$PDK_ROOT`. `make test` runs `signoff run signoff/cusplib.toml` and `signoff run signoff/supervisor.toml`. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints at the end. `.ci/run` installs what is missing and calls `make test`.
+
+## Cells
+
+| Cell | Primitive | Body W x L (um) | Ports |
+|---|---|---|---|
+| cusp_res_hpo_w0p35 | poly_resistor | 0.35 x 10 | r0 r1 |
+| cusp_res_hpo_w5p73 | poly_resistor | 5.73 x 10 | r0 r1 |
+| cusp_res_hpo_w1p00 | poly_resistor | 1.00 x 10 | r0 r1 |
+| cusp_res_hpo_w1p01 | poly_resistor | 1.01 x 10 | r0 r1 |
+
+The design of each primitive is in `doc/`. `cusp_supervisor` has a sign-off configuration with every row of its specification, and no circuit or layout yet.
+
+## Layout
+
+| Path | What it holds |
+|---|---|
+| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build and the layout checks |
+| benches/ | ngspice decks that signoff runs on the extracted cells |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest suite; `tests/faults/` holds the planted bugs, `tests/cases/` our own inputs, `tests/fixtures/` files taken from elsewhere |
+| doc/ | design notes and the design review table |
+| studies/ | short runs outside CI, each with its report |
