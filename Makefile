@@ -4,9 +4,18 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := signoff/cusplib.toml signoff/supervisor.toml
 
-.PHONY: all venv gds layout-check signoff test pytest pending clean
+# Every configuration runs even when an earlier one fails; the loop fails if any did.
+define run_signoff
+status=0; for config in $(CONFIGS); do \
+  echo "== signoff run $$config"; \
+  $(SIGNOFF) run $$config || status=1; \
+done; test $$status = 0
+endef
 
-all: gds signoff
+.PHONY: all venv gds layout-check signoff test pending clean
+
+all: gds
+	@$(run_signoff)
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,15 +30,8 @@ gds: venv
 layout-check: gds
 	$(PY) -m cusplib.check library build
 
-# Every configuration runs even when an earlier one fails; make fails if any did.
 signoff: gds
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
-
-pytest: venv
-	$(PY) -m pytest -q
+	@$(run_signoff)
 
 pending:
 	@echo "== signoff/pending"
@@ -37,9 +39,9 @@ pending:
 
 test: gds
 	@status=0; \
-	$(MAKE) --no-print-directory pytest || status=1; \
-	$(MAKE) --no-print-directory layout-check || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	$(PY) -m pytest -q || status=1; \
+	$(PY) -m cusplib.check library build || status=1; \
+	( $(run_signoff) ) || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

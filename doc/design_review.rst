@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the statement of work before any design work. Each row below is a fault that was shown with its failing case, by hand calculation or by a short ngspice run on the kit's models, and the plan was fixed before the work started. A means a binding row or CI fails by construction, B means a budget does not close.
+Before any design work, the plan was handed with the statement of work to reviewers who had no part in it. They showed each fault below with its failing case, in a hand calculation or a short ngspice run on the kit's models, and the plan was fixed. A means a binding row or CI fails by construction, B means a budget does not close.
 
 Rows whose part is not built yet name the row of ``signoff/pending`` that holds them.
 
@@ -71,7 +71,7 @@ First review
 Second review
 -------------
 
-Two more cases were found by reading the plan and the specification. Neither part is built yet, so each case is held as a narrowed row under ``unbuilt:block:schematic`` and the rule below is part of the schematic's requirements.
+Two more cases came from a second reading of the plan and the specification, in which nothing was simulated. Neither part is built yet, so each case is held as a narrowed row under ``unbuilt:block:schematic`` and the rule below is part of the schematic's requirements.
 
 .. list-table::
    :header-rows: 1
@@ -91,4 +91,4 @@ Two more cases were found by reading the plan and the specification. Neither par
      - With the PTAT-derived pull-up on the gate of the rst_n pull-down, a brown-out to 1.2 V at ff, 125 C leaves that gate without drive. Leakage of the release path can discharge it, the pull-down turns off and rst_n floats up on the output PMOS's leakage.
      - A
      - The PMOS stack stays on the pull-down gate in every design, since it needs no reference. A PTAT current may only be added to it.
-     - ``studies/output_hold``. In the block, not built yet: ``unbuilt:block:schematic:hold_pullup``.
+     - ``studies/output_hold`` (VDDA held at 1.2 V, output stage alone). At ff, 125 C with no pull-up, the off release NMOS takes the gate through 0.6 V in 0.51 ms, and the stack keeps it at 1.197 V. In that deck rst_n stayed at 0.59 mV, held only by the off pull-down's leakage against an off output PMOS, so the floating half of the case was not shown. In the block, not built yet: ``unbuilt:block:schematic:hold_pullup``.

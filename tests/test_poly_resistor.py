@@ -237,3 +237,9 @@ def test_names_keep_every_digit():
     assert poly_resistor(0.70, 10).name == "cusp_res_hpo_w0p70"
     assert poly_resistor(0.705, 10).name == "cusp_res_hpo_w0p705"
     assert poly_resistor(5.73, 10).name == "cusp_res_hpo_w5p73"
+
+
+@pytest.mark.parametrize("layer, rule", [(layers.RPM, "rpm.3"), (layers.PSDM, "rpm.4"), (layers.NPC, "rpm.5")])
+def test_implant_missing(layer, rule, tmp_path):
+    cell = replaced(poly_resistor(0.35, 10), layer)
+    assert any(rule in problem and "only in part" in problem for problem in problems_of(cell, tmp_path))

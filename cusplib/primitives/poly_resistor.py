@@ -245,7 +245,9 @@ def check(gds_path, name):
         (resistor, npc, NPC_ENCLOSURE_OF_POLY, "rpm.5: npc encloses the resistor poly"),
     ):
         if missed := _uncovered(inner, outer, rule):
-            problems.append(f"{name}: {what} by {_enclosure(inner, outer) / 1000:.3f} um, under {rule / 1000} um, near {_where(missed)}")
+            enclosure = _enclosure(inner, outer)
+            amount = f"by {enclosure / 1000:.3f} um" if enclosure >= 0 else "only in part"
+            problems.append(f"{name}: {what} {amount}, under {rule / 1000} um, near {_where(missed)}")
     for box in _boxes(cell, layers.RPM):
         if min(box[2] - box[0], box[3] - box[1]) < RPM_MIN_WIDTH:
             problems.append(f"{name}: rpm.1a: rpm at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) is under {RPM_MIN_WIDTH / 1000} um wide")
