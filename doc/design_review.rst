@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan was handed with the statement of work to reviewers who had no part in it. They showed each fault below with its failing case, in a hand calculation or a short ngspice run on the kit's models, and the plan was fixed. A means a binding row or CI fails by construction, B means a budget does not close.
+Before any design work, the plan and the statement of work went through an independent review. Each fault below was shown with its failing case, in a hand calculation or a short ngspice run on the kit's models, and the plan was fixed. A means a binding row or CI fails by construction, B means a budget does not close.
 
 Rows whose part is not built yet name the row of ``signoff/pending`` that holds them.
 
