@@ -187,6 +187,33 @@ def test_implant_cut(layer, by, rule, tmp_path):
     assert any(rule in problem for problem in problems_of(cell, tmp_path))
 
 
+@pytest.mark.parametrize("layer, by", [(layers.NPC, 0.095), (layers.PSDM, 0.110)])
+def test_implant_at_rule(layer, by, tmp_path):
+    cell = replaced(poly_resistor(0.35, 10), layer, ((-by, -by), (0.35 + by, 10 + by)))
+    assert problems_of(cell, tmp_path) == []
+
+
+@pytest.mark.parametrize("rpm_width, passes", [(1.270, True), (1.265, False)])
+def test_rpm_width(rpm_width, passes, tmp_path):
+    cell = poly_resistor(0.35, 10)
+    [rpm] = boxes(cell, layers.RPM)
+    left = 0.175 - rpm_width / 2
+    replaced(cell, layers.RPM, ((round(left, 4), rpm[1] / 1000), (round(left + rpm_width, 4), rpm[3] / 1000)))
+    problems = problems_of(cell, tmp_path)
+    assert (problems == []) if passes else any("rpm.1a" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("slot_width, passes", [(0.190, True), (0.185, False)])
+def test_slot_size(slot_width, passes, tmp_path):
+    cell = poly_resistor(0.35, 10)
+    slot = next(p for p in cell.gds.polygons if (p.layer, p.datatype) == layers.LICON)
+    (left, bottom), (_, top) = slot.bounding_box()
+    cell.gds.remove(slot)
+    cell.gds.add(gdstk.rectangle((left, bottom), (left + slot_width, top), layer=layers.LICON[0], datatype=layers.LICON[1]))
+    problems = problems_of(cell, tmp_path)
+    assert (problems == []) if passes else any("licon slots" in problem for problem in problems)
+
+
 # Command line
 
 def run_check(*arguments):

@@ -4,7 +4,7 @@
 set -eu
 
 deck=$(cd "$(dirname "$0")" && pwd)/hold.sp
-work=${1:-$(mktemp -d /tmp/output_hold.XXXXXX)}
+work=${1:-$(mktemp -d)}
 mkdir -p "$work"
 
 corners="ff:125 tt:27 ss:-40"
