@@ -1,13 +1,17 @@
 """The cells that cusplib builds and signs off."""
 
-from .primitives.poly_resistor import poly_resistor
+from .primitives.poly_resistor import DEFAULT_LENGTH_UM, poly_resistor
+from .rules import RESISTOR_MIN_LENGTH, RESISTOR_MIN_WIDTH
 
-# Every resistor cell shares one body length, so the rmatch figures compare like with like.
-RESISTOR_LENGTH_UM = 10.0
-
-# The two reference widths, and either side of the slot-count step at 1.01 um
+# The two reference widths, and either side of the slot-count step at 1.01 um, all at the default length so
+# that their rmatch figures compare like with like
 RESISTOR_WIDTHS_UM = (0.35, 5.73, 1.00, 1.01)
+
+# The shortest body the decks accept, so that drc, lvs and rmatch run at the generator's limit
+SHORTEST_RESISTOR_UM = (RESISTOR_MIN_WIDTH / 1000, RESISTOR_MIN_LENGTH / 1000)
 
 
 def cells():
-    return [poly_resistor(width, RESISTOR_LENGTH_UM) for width in RESISTOR_WIDTHS_UM]
+    resistors = [poly_resistor(width, DEFAULT_LENGTH_UM) for width in RESISTOR_WIDTHS_UM]
+    resistors.append(poly_resistor(*SHORTEST_RESISTOR_UM))
+    return resistors

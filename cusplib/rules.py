@@ -4,6 +4,12 @@ GRID = 5  # x.1b, every vertex on the 5 nm grid
 
 # p+ poly resistor (sky130_fd_pr__res_high_po)
 RESISTOR_MIN_WIDTH = 350  # P+ poly.1a
+RESISTOR_TERMINAL = 80  # licon.8a, poly past a licon towards the body
+
+# Magic reads the first 0.08 um of the marker at each end as terminal and holds the rest to P+ poly.1a,
+# so the marker, which is the drawn L, must be 0.51 um or longer.
+RESISTOR_MIN_LENGTH = RESISTOR_MIN_WIDTH + 2 * RESISTOR_TERMINAL
+
 LICON_SLOT_WIDTH = 190  # licon.1b
 LICON_SLOT_LENGTH = 2000  # licon.1c
 LICON_SLOT_SPACE = 510  # licon.2c, between the 2.0 um edges of slots

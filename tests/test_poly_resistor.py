@@ -100,6 +100,8 @@ def build_and_write(width, length, folder):
         (0, 10),
         (-1, 10),
         (0.35, 0),
+        (0.35, 0.005),
+        (0.35, 0.505),
         ("0.35", 10),
         (None, 10),
         (float("nan"), 10),
@@ -112,9 +114,24 @@ def test_bad_input(width, length, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+# Shortest body
+
+def test_shortest_body(tmp_path):
+    cell = poly_resistor(0.35, 0.51)
+    [marker] = boxes(cell, layers.POLY_RESISTOR)
+    assert marker == (0, 0, 350, 510)
+    assert "l=0.51" in cell.spice.split()
+    assert problems_of(cell, tmp_path) == []
+
+
+def test_shorter_body_names_the_rule(tmp_path):
+    with pytest.raises(LayoutError, match=r"under the 0\.51 um shortest body .*P\+ poly\.1a.*draw L = 0\.51 um"):
+        build_and_write(0.35, 0.505, tmp_path)
+
+
 # Layout check
 
-@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("index", range(len(library.cells())))
 def test_library_cells_pass(index, tmp_path):
     assert problems_of(library.cells()[index], tmp_path) == []
 
@@ -264,6 +281,26 @@ def test_names_keep_every_digit():
     assert poly_resistor(0.70, 10).name == "cusp_res_hpo_w0p70"
     assert poly_resistor(0.705, 10).name == "cusp_res_hpo_w0p705"
     assert poly_resistor(5.73, 10).name == "cusp_res_hpo_w5p73"
+
+
+def test_names_carry_length():
+    assert poly_resistor(0.35, 10).name == "cusp_res_hpo_w0p35"
+    assert poly_resistor(0.35, 20).name == "cusp_res_hpo_w0p35_l20p00"
+    assert poly_resistor(0.35, 0.51).name == "cusp_res_hpo_w0p35_l0p51"
+    assert poly_resistor(0.705, 12.505).name == "cusp_res_hpo_w0p705_l12p505"
+
+
+def test_two_lengths_in_one_gds(tmp_path):
+    short, long = poly_resistor(0.35, 10), poly_resistor(0.35, 20)
+    gds = gdstk.Library("both", unit=1e-6, precision=1e-9)
+    gds.add(short.gds, long.gds)
+    gds.write_gds(tmp_path / "both.gds")
+    cells = {cell.name: cell for cell in gdstk.read_gds(tmp_path / "both.gds").cells}
+    assert sorted(cells) == [short.name, long.name]
+    for cell, length in ((cells[short.name], 10), (cells[long.name], 20)):
+        [marker] = cell.get_polygons(layer=layers.POLY_RESISTOR[0], datatype=layers.POLY_RESISTOR[1])
+        assert marker.bounding_box()[1][1] == pytest.approx(length)
+    assert check(tmp_path / "both.gds", long.name) == []
 
 
 @pytest.mark.parametrize("layer, rule", [(layers.RPM, "rpm.3"), (layers.PSDM, "rpm.4"), (layers.NPC, "rpm.5")])

@@ -24,12 +24,15 @@ from ..rules import (
     POLY_ENCLOSURE_OF_SLOT,
     PSDM_ENCLOSURE_OF_RESISTOR,
     PSDM_ENCLOSURE_OF_RPM,
+    RESISTOR_MIN_LENGTH,
     RESISTOR_MIN_WIDTH,
+    RESISTOR_TERMINAL,
     RPM_ENCLOSURE_OF_POLY,
     RPM_MIN_WIDTH,
 )
 
 DEVICE = "sky130_fd_pr__res_high_po"
+DEFAULT_LENGTH_UM = 10.0
 HEAD_LENGTH = LICON_SLOT_LENGTH + 2 * POLY_ENCLOSURE_OF_SLOT
 
 
@@ -45,11 +48,19 @@ def nanometres(value_um, what):
     return nm
 
 
-def cell_name(width_um):
-    """cusp_res_hpo_w0p35 for 0.35 um, cusp_res_hpo_w0p705 for 0.705 um."""
-    digits = f"{width_um:.3f}"
-    digits = digits[:-1] if digits.endswith("0") else digits
-    return "cusp_res_hpo_w" + digits.replace(".", "p")
+def _size_digits(nm):
+    """350 nm as 0p35, 705 nm as 0p705, 10000 nm as 10p00."""
+    digits = f"{nm // 1000}p{nm % 1000:03d}"
+    return digits[:-1] if digits.endswith("0") else digits
+
+
+def cell_name(width_um, length_um=DEFAULT_LENGTH_UM):
+    """cusp_res_hpo_w0p35 at the default L, cusp_res_hpo_w0p35_l0p51 at any other."""
+    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
+    name = "cusp_res_hpo_w" + _size_digits(width)
+    if length != nanometres(DEFAULT_LENGTH_UM, "L"):
+        name += "_l" + _size_digits(length)
+    return name
 
 
 def span(count, size, space):
@@ -108,13 +119,18 @@ def rpm_width(width):
     return width + 2 * RPM_ENCLOSURE_OF_POLY
 
 
-def poly_resistor(width_um=0.35, length_um=10.0, name=None):
+def poly_resistor(width_um=0.35, length_um=DEFAULT_LENGTH_UM, name=None):
     """A res_high_po of the given body W and L (um), with licon-slot heads at both ends."""
     width = nanometres(width_um, "W")
     length = nanometres(length_um, "L")
     if width < RESISTOR_MIN_WIDTH:
-        raise LayoutError(f"W = {width_um} um is under the {RESISTOR_MIN_WIDTH / 1000} um minimum of res_high_po")
-    name = name or cell_name(width_um)
+        raise LayoutError(f"W = {width_um} um is under the {RESISTOR_MIN_WIDTH / 1000} um minimum of res_high_po "
+                          f"(P+ poly.1a); draw W = {RESISTOR_MIN_WIDTH / 1000} um or wider")
+    if length < RESISTOR_MIN_LENGTH:
+        raise LayoutError(f"L = {length_um} um is under the {RESISTOR_MIN_LENGTH / 1000} um shortest body of res_high_po "
+                          f"(P+ poly.1a on the marker less {RESISTOR_TERMINAL / 1000} um of licon.8a terminal at each end); "
+                          f"draw L = {RESISTOR_MIN_LENGTH / 1000} um or longer")
+    name = name or cell_name(width_um, length_um)
     cell = gdstk.Cell(name)
 
     # body and heads

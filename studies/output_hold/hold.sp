@@ -1,6 +1,7 @@
 cusp_supervisor output hold at brown-out, leakage only
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ngspice expands $PDK_ROOT from the environment, and stops when it is unset.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vsup = 1.2
 .param iptat = 0

@@ -2,6 +2,7 @@
 # Reruns every case of hold.sp and prints the tables.
 # Usage: ./run.sh [scratch directory]
 set -eu
+: "${PDK_ROOT:?must name the folder that holds sky130A}"
 
 deck=$(cd "$(dirname "$0")" && pwd)/hold.sp
 work=${1:-$(mktemp -d)}

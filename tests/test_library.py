@@ -1,0 +1,51 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cusplib import library
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def drawn_sizes(cell):
+    [device] = [line.split() for line in cell.spice.splitlines() if line.startswith("x")]
+    values = dict(field.split("=") for field in device if "=" in field)
+    return float(values["w"]), float(values["l"])
+
+
+def rmatch_deck():
+    """Cell, kit W and L, long L and the control vectors of benches/rmatch.sp, by position."""
+    text = (ROOT / "benches" / "rmatch.sp").read_text()
+    cells = dict(re.findall(r"^xcell(\d+) cell\1 0 (\S+)$", text, re.M))
+    kits = {n: (float(w), float(l)) for n, w, l in re.findall(r"^xkit(\d+) kit\1 0 0 sky130_fd_pr__res_high_po w=(\S+) l=(\S+)$", text, re.M)}
+    longs = {n: (float(w), float(l)) for n, w, l in re.findall(r"^xlong(\d+) long\1 0 0 sky130_fd_pr__res_high_po w=(\S+) l=(\S+)$", text, re.M)}
+    widths = {str(int(i) + 1): float(v) for i, v in re.findall(r"^let widths\[(\d+)\] = (\S+)$", text, re.M)}
+    lengths = {str(int(i) + 1): float(v) for i, v in re.findall(r"^let lengths\[(\d+)\] = (\S+)$", text, re.M)}
+    [count] = re.findall(r"^while n <= (\d+)$", text, re.M)
+    return cells, kits, longs, widths, lengths, int(count)
+
+
+def test_names_unique():
+    names = [cell.name for cell in library.cells()]
+    assert len(names) == len(set(names))
+
+
+def test_signoff_lists_every_cell():
+    config = tomllib.loads((ROOT / "signoff" / "cusplib.toml").read_text())
+    listed = config["library"]["cells"]
+    assert len(listed) == len(set(listed))
+    assert sorted(listed) == sorted(cell.name for cell in library.cells())
+
+
+def test_rmatch_measures_every_cell_at_its_size():
+    cells, kits, longs, widths, lengths, count = rmatch_deck()
+    built = {cell.name: drawn_sizes(cell) for cell in library.cells()}
+    assert sorted(cells.values()) == sorted(built)
+    assert count == len(cells) == len(kits) == len(longs) == len(widths) == len(lengths)
+    for n, name in cells.items():
+        width, length = built[name]
+        assert kits[n] == pytest.approx((width, length)), name
+        assert longs[n] == pytest.approx((width, 2 * length)), name
+        assert (widths[n], lengths[n]) == pytest.approx((width, length)), name

@@ -21,8 +21,9 @@ The machine must have `signoff`, the project's sign-off command, with Magic, net
 | cusp_res_hpo_w5p73 | poly_resistor | 5.73 x 10 | r0 r1 |
 | cusp_res_hpo_w1p00 | poly_resistor | 1.00 x 10 | r0 r1 |
 | cusp_res_hpo_w1p01 | poly_resistor | 1.01 x 10 | r0 r1 |
+| cusp_res_hpo_w0p35_l0p51 | poly_resistor | 0.35 x 0.51 | r0 r1 |
 
-The design of each primitive is in `doc/`. `cusp_supervisor` has a sign-off configuration with every row of its specification, and no circuit or layout yet.
+A resistor cell's name carries L only when L is not the default 10 um. The design of each primitive is in `doc/`. `cusp_supervisor` has a sign-off configuration with every row of its specification, and no circuit or layout yet.
 
 ## Layout
 
