@@ -8,7 +8,7 @@ Geometry
 
 The body is W by L of poly, and the poly resistor marker (66/13) covers exactly the body. Magic takes the resistor as the marker less 0.08 um at each end and adds 0.16 um back, so the extracted L is the marker length. Each end carries a head of poly 2.12 um long with a row of licon slots, 0.19 by 2.0 um, 0.51 um apart and 0.06 um inside the poly at both ends of the slot.
 
-The 0.08 um at each end is the poly past a contact that licon.8a asks for, which Magic reads as terminal. Magic holds the rest of the marker to P+ poly.1a (0.35 um) along the body as well as across it, so the shortest body is 0.35 + 2 x 0.08 = 0.51 um. The generator refuses a shorter L with a ``LayoutError`` that names the rule and the shortest L it can draw. A scratch sign-off run outside the project, at W = 0.35 and 1.01 um, found Magic's ``xhrpoly resistor width < 0.35um (P+ poly.1a)`` at L = 0.50 and 0.505 um and no violation at 0.51 um, and lvs matched at all three lengths.
+The 0.08 um at each end is the poly past a contact that licon.8a asks for, which Magic reads as terminal. Magic holds the rest of the marker to P+ poly.1a (0.35 um) along the body as well as across it, so the shortest body is 0.35 + 2 x 0.08 = 0.51 um. The generator refuses a shorter L with a ``LayoutError`` that names the rule and the shortest L it can draw. A scratch ``signoff run --only drc,lvs`` outside the project, on cells built at W = 0.35 and 1.01 um from a copy with the limit lowered, found Magic's ``xhrpoly resistor width < 0.35um (P+ poly.1a)`` at L = 0.50 and 0.505 um and no violation at 0.51 um, and lvs matched at all three lengths.
 
 The slot count is ceil(W / 0.70 um), reduced by one when the first slot would sit less than 0.06 um from the poly edge. The offset is rounded down to the 5 nm grid before that test, so an odd width such as 0.705 um gives 0.255 um on the left and 0.260 um on the right. The count steps at W = 0.70k - 0.39 um. At 1.00 um two slots would leave 0.055 um, so the head has one, and at 1.01 um they leave 0.060 um, so it has two.
 
@@ -33,7 +33,7 @@ length_um   um    0.51 or longer, on the 5 nm grid  10
 name              any cell name                     from W and L
 ==========  ====  ================================  ============
 
-A cell is named after its drawn sizes, cusp_res_hpo_w0p35 at the default L of 10 um and cusp_res_hpo_w0p35_l0p51 at any other L. Each size is written to the nanometre with at least two decimals and a ``p`` for the point (0.705 um is ``0p705``, 20 um is ``20p00``), so two sizes never share a name. A string or divider that places several lengths of one width therefore gets one cell per length.
+A cell is named after its drawn sizes. At the default L of 10 um the name carries W alone (cusp_res_hpo_w0p35), and at any other L it carries both (cusp_res_hpo_w0p35_l0p51 for L = 0.51 um). Each size is written to the nanometre with at least two decimals and a ``p`` for the point (0.705 um is ``0p705``, 20 um is ``20p00``), so two sizes never share a name. A string or divider that places several lengths of one width therefore gets one cell per length.
 
 Ports
 -----
