@@ -54,11 +54,10 @@ def _size_digits(nm):
     return digits[:-1] if digits.endswith("0") else digits
 
 
-def cell_name(width_um, length_um=DEFAULT_LENGTH_UM):
-    """cusp_res_hpo_w0p35 at the default L, cusp_res_hpo_w0p35_l0p51 at any other."""
-    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
+def cell_name(width, length):
+    """cusp_res_hpo_w0p35 at the default L, cusp_res_hpo_w0p35_l0p51 at any other; sizes in nm."""
     name = "cusp_res_hpo_w" + _size_digits(width)
-    if length != nanometres(DEFAULT_LENGTH_UM, "L"):
+    if length != round(DEFAULT_LENGTH_UM * 1000):
         name += "_l" + _size_digits(length)
     return name
 
@@ -130,7 +129,7 @@ def poly_resistor(width_um=0.35, length_um=DEFAULT_LENGTH_UM, name=None):
         raise LayoutError(f"L = {length_um} um is under the {RESISTOR_MIN_LENGTH / 1000} um shortest body of res_high_po "
                           f"(P+ poly.1a on the marker less {RESISTOR_TERMINAL / 1000} um of licon.8a terminal at each end); "
                           f"draw L = {RESISTOR_MIN_LENGTH / 1000} um or longer")
-    name = name or cell_name(width_um, length_um)
+    name = name or cell_name(width, length)
     cell = gdstk.Cell(name)
 
     # body and heads
