@@ -1,6 +1,7 @@
 """Layout checks of built cells.
 
-python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive
+python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive (an array also reads
+                                        GDS/../../spice/CELL.spice)
 python -m cusplib.check library FOLDER  every library cell, from FOLDER/gds/CELL.gds
 """
 
@@ -8,13 +9,14 @@ import sys
 from pathlib import Path
 
 from .library import cells
-from .primitives import guard_ring, poly_resistor, resistor_string
+from .primitives import guard_ring, mos_array, poly_resistor, resistor_string
 
 CHECKS = {
     "poly_resistor": poly_resistor.check,
     "resistor_string": resistor_string.check,
     "ptap_ring": guard_ring.checker("ptap"),
     "nwell_ring": guard_ring.checker("nwell"),
+    "mos_array": mos_array.check,
 }
 
 

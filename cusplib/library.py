@@ -1,6 +1,7 @@
 """The cells that cusplib builds and signs off."""
 
 from .primitives.guard_ring import guard_ring
+from .primitives.mos_array import mos_array
 from .primitives.poly_resistor import DEFAULT_LENGTH_UM, poly_resistor
 from .primitives.resistor_string import resistor_string
 from .rules import RESISTOR_MIN_LENGTH, RESISTOR_MIN_WIDTH
@@ -18,9 +19,15 @@ FOLDED_STRING = {"segments": 2, "stripes": 2, "taps": (0, 1, 2)}
 
 NWELL_RING_BOX_UM = (5.0, 5.0)
 
+# Input pairs of 1000 um2 of gate per device in two cross-coupled rows, and mirrors at L = 4 um
+INPUT_PAIR = {"width_um": 20.0, "length_um": 6.25, "rows": ("ABBA", "BAAB")}
+NMOS_MIRROR = {"device": "nfet", "width_um": 4.0, "length_um": 4.0, "rows": ("AB", "BA"), "diode": "A"}
+PMOS_MIRROR = {"device": "pfet", "width_um": 4.0, "length_um": 4.0, "rows": ("BABBAB",), "diode": "A"}
+
 
 def cells():
     resistors = [poly_resistor(width, DEFAULT_LENGTH_UM) for width in RESISTOR_WIDTHS_UM]
     resistors.append(poly_resistor(*SHORTEST_RESISTOR_UM))
     strings = [resistor_string(**SIX_SEGMENT_STRING), resistor_string(**FOLDED_STRING)]
-    return resistors + strings + [guard_ring("nwell", NWELL_RING_BOX_UM)]
+    arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR)]
+    return resistors + strings + [guard_ring("nwell", NWELL_RING_BOX_UM)] + arrays

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import layers
 from .rules import GRID
 
 
@@ -83,3 +84,70 @@ def where(polygons):
 
 def inside(box, area):
     return area[0] <= box[0] and area[1] <= box[1] and box[2] <= area[2] and box[3] <= area[3]
+
+
+class Nets:
+    """Connected pieces of diffusion less gates, tap, poly, li, m1 and m2, joined through licon, mcon and via1 and
+    named by the text labels on li, m1 and m2. A piece that no label reaches gets no name."""
+
+    def __init__(self, cell):
+        self.pieces = {
+            "sd": _pieces(gdstk.boolean(polygons(cell, layers.DIFF), polygons(cell, layers.POLY), "not", precision=1e-3)),
+            "tap": _pieces(polygons(cell, layers.TAP)),
+            "poly": _pieces(polygons(cell, layers.POLY)),
+            "li": _pieces(polygons(cell, layers.LI)),
+            "m1": _pieces(polygons(cell, layers.MET1)),
+            "m2": _pieces(polygons(cell, layers.MET2)),
+        }
+        self.parent = {(layer, index): (layer, index) for layer, found in self.pieces.items() for index in range(len(found))}
+        for cut, lower, upper in ((layers.LICON, ("sd", "tap", "poly"), ("li",)),
+                                  (layers.MCON, ("li",), ("m1",)),
+                                  (layers.VIA, ("m1",), ("m2",))):
+            centres = [((box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000) for box in boxes(cell, cut)]
+            below, above = self._holders(centres, lower), self._holders(centres, upper)
+            for number in range(len(centres)):
+                if number in below and number in above:
+                    self._join(below[number], above[number])
+
+        self.names = {}
+        for label_layer, layer in ((layers.LI_LABEL, "li"), (layers.MET1_LABEL, "m1"), (layers.MET2_LABEL, "m2")):
+            for label in cell.get_labels(layer=label_layer[0], texttype=label_layer[1]):
+                piece = self.piece_at(layer, label.origin)
+                if piece is not None:
+                    self.names.setdefault(self._root(piece), set()).add(label.text)
+
+    def piece_at(self, layer, point):
+        """(layer, index) of the piece holding the point (in um), or None."""
+        for index, polygon in enumerate(self.pieces[layer]):
+            if gdstk.inside([point], [polygon])[0]:
+                return layer, index
+        return None
+
+    def name(self, piece):
+        """The label of the net, several joined by '+', or None when the net has none."""
+        if piece is None:
+            return None
+        found = self.names.get(self._root(piece))
+        return "+".join(sorted(found)) if found else None
+
+    def _holders(self, centres, layers_below):
+        held = {}
+        for layer in layers_below:
+            for index, polygon in enumerate(self.pieces[layer]):
+                for number, inside in enumerate(gdstk.inside(centres, [polygon])):
+                    if inside:
+                        held.setdefault(number, (layer, index))
+        return held
+
+    def _root(self, piece):
+        while self.parent[piece] != piece:
+            self.parent[piece] = self.parent[self.parent[piece]]
+            piece = self.parent[piece]
+        return piece
+
+    def _join(self, first, second):
+        self.parent[self._root(first)] = self._root(second)
+
+
+def _pieces(shapes):
+    return [piece for piece in merged(shapes) if piece.area() > 1e-7]

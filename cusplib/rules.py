@@ -45,3 +45,27 @@ NWELL_ENCLOSURE_OF_TAP = 180  # difftap.10
 
 # A ring carries a contact at least every 0.5 um along its centre line.
 RING_CONTACT_PITCH = 500
+
+# 5 V transistors (nfet_g5v0d10v5, pfet_g5v0d10v5), with everything around them under hvi
+MOS_MIN_WIDTH = 420  # diff/tap.2
+MOS_MIN_LENGTH = 500  # hvpoly.13
+DIFF_PAST_GATE = 250  # poly.7
+POLY_PAST_DIFF = 130  # poly.8
+LICON_TO_GATE = 55  # licon.11
+DIFF_ENCLOSURE_OF_LICON = 60  # licon.5c, 0.04 all round (licon.5a)
+POLY_LICON_TO_DIFF = 235  # licon.9 and psd.5a, as Magic holds it towards p diffusion; licon.14 asks 0.19
+POLY_ENCLOSURE_OF_LICON = 50  # licon.8, 0.08 on two opposite sides (licon.8a)
+LI_ENCLOSURE_OF_LICON = 80  # li.5, on two opposite sides
+NPC_ENCLOSURE_OF_LICON = 100  # licon.15
+NPC_TO_DIFF_LICON = 90  # licon.4
+IMPLANT_ENCLOSURE_OF_DIFF = 125  # nsd.5a, psd.5a
+NWELL_ENCLOSURE_OF_MV_TAP = 330  # hvdifftap.19, n-tap under hvi
+HVI_ENCLOSURE = 185  # hvdifftap.22 asks 0.18; Magic grows its own hvi 0.185
+HVNTM_ENCLOSURE_OF_DIFF = 185  # hvntm.3
+
+# via1 and m2
+VIA_SIZE = 150  # via.1a
+MET1_ENCLOSURE_OF_VIA = 55  # via.4a, 0.085 on two adjacent sides (via.5a)
+MET2_ENCLOSURE_OF_VIA = 55  # m2.4, 0.085 on two adjacent sides (m2.5)
+VIA_ENCLOSURE_ADJACENT = 85  # via.5a, m2.5
+MET2_SPACE = 140  # m2.2

@@ -31,7 +31,7 @@ First review
      - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma.
      - A
      - PMOS input pair of about 1000 um2 per device, reference area budget about 10000 um2.
-     - Not built yet: ``unbuilt:study:reference_mismatch``, ``unbuilt:primitive:mos_array``.
+     - The PMOS pair cell ``cusp_pmos_pair_w20p00_l6p25_abba_baab`` (8 fingers of 20 x 6.25 um per device, 1000 um2) passes drc and lvs in ``signoff run signoff/cusplib.toml``. The 40-seed run of the reference is not built yet: ``unbuilt:study:reference_mismatch``.
    * - 4
      - The mismatch budget left out the output mirror ratio, the amplifier load and R2/R1, and took the sample sigma of 40 draws as exact.
      - A

@@ -7,7 +7,9 @@ Each side is drawn as one rectangle per layer, and the sides overlap at the corn
 
 The ring keeps 0.38 um (psd.2) between the box and its own implant band, or its n-well band for an n-well ring. A box that is the outline of a cell's implants then keeps psdm apart from psdm, and puts the p-tap 0.83 um from the poly of a resistor string, over poly.9 (0.48 um).
 
-``guard_ring(kind, around)`` gives a ring alone, around an empty box of (width, height) in um or around the bounding box of a cell. ``add_ring(cell, kind, box)`` draws a ring into another primitive's cell, which is how the resistor string gets its own.
+A ring that will lie under hvi, as the rings of the transistor arrays do, has mv taps. An mv n-tap needs 0.33 um of n-well around it (hvdifftap.19), so ``add_ring(..., thick_oxide=True)`` draws the n-well band 1.07 um wide, and the ring keeps its 0.38 um from the box to that wider band.
+
+``guard_ring(kind, around)`` gives a ring alone, around an empty box of (width, height) in um or around the bounding box of a cell. ``add_ring(cell, kind, box)`` draws a ring into another primitive's cell, which is how the resistor string and the transistor arrays get theirs.
 
 Cells
 -----
@@ -18,7 +20,7 @@ Cell                          Kind   Box (um)       Pin          Area (um2)
 cusp_ring_nwell_w5p00_h5p00   nwell  5.00 x 5.00    vdd (met1)   55.354
 ============================  =====  =============  ===========  ===========
 
-The p-tap ring is in the library inside both resistor strings. The n-well ring passes drc in both decks in ``signoff run signoff/cusplib.toml``. Its lvs stays open under the 'tool:' row ``cusplib:lvs:cusp_ring_nwell_w5p00_h5p00``, because signoff's lvs refuses a schematic with no device, and an n-well ring holds none (Magic extracts no n-well to substrate diode). The ring check stands in, since it checks each contact from the tap up to the m1 that carries the pin.
+The p-tap ring is in the library inside both resistor strings and both NMOS arrays, and the thick-oxide n-well ring inside both PMOS arrays. The n-well ring passes drc in both decks in ``signoff run signoff/cusplib.toml``. Its lvs stays open under the 'tool:' row ``cusplib:lvs:cusp_ring_nwell_w5p00_h5p00``, because signoff's lvs refuses a schematic with no device, and an n-well ring holds none (Magic extracts no n-well to substrate diode). The ring check stands in, since it checks each contact from the tap up to the m1 that carries the pin.
 
 Layout check
 ------------

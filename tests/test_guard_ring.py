@@ -3,7 +3,7 @@ import pytest
 
 from cusplib import layers, library
 from cusplib.cell import LayoutError
-from cusplib.primitives.guard_ring import check, checker, guard_ring
+from cusplib.primitives.guard_ring import add_ring, check, checker, guard_ring
 from cusplib.primitives.poly_resistor import poly_resistor
 from cusplib.primitives.resistor_string import resistor_string
 from gds_helpers import GARBAGE, add, box_of, boxes, on
@@ -412,3 +412,17 @@ def test_ring_around_cell(kind, bands, width, tmp_path):
     combined.add(*[polygon.copy() for polygon in resistor.gds.polygons + ring.gds.polygons])
     combined.add(*[label.copy() for label in ring.gds.labels])
     assert check(write(combined, tmp_path / "combined.gds"), "resistor_in_ring", kind) == []
+
+
+@pytest.mark.parametrize("thick, enclosure", [(False, 215), (True, 330)])
+def test_nwell_band_around_the_tap(thick, enclosure, tmp_path):
+    # an mv n-tap under hvi needs 0.33 um of n-well (hvdifftap.19), a thin one 0.18 um (difftap.10)
+    cell = gdstk.Cell("ring")
+    add_ring(cell, "nwell", (0, 0, 5000, 5000), thick_oxide=thick)
+    path = write(cell, tmp_path / "ring.gds")
+    taps = [box_of(p) for p in cell.polygons if (p.layer, p.datatype) == layers.TAP]
+    wells = [box_of(p) for p in cell.polygons if (p.layer, p.datatype) == layers.NWELL]
+    outer = (min(b[0] for b in taps), min(b[1] for b in taps), max(b[2] for b in taps), max(b[3] for b in taps))
+    well = (min(b[0] for b in wells), min(b[1] for b in wells), max(b[2] for b in wells), max(b[3] for b in wells))
+    assert outer[0] - well[0] == well[2] - outer[2] == enclosure
+    assert check(path, "ring", "nwell") == []

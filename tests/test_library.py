@@ -36,7 +36,8 @@ def test_names_unique():
 @pytest.mark.parametrize("index", range(len(library.cells())))
 def test_every_cell_passes_its_own_check(index, tmp_path):
     cell = library.cells()[index]
-    path = cell.write_gds(tmp_path / f"{cell.name}.gds")
+    path = cell.write_gds(tmp_path / "gds" / f"{cell.name}.gds")
+    cell.write_spice(tmp_path / "spice" / f"{cell.name}.spice")
     assert cell.check(path, cell.name) == []
 
 
@@ -81,3 +82,21 @@ def test_rstring_probes_every_string_at_its_taps():
             assert re.search(rf"v\({node}\) / v\({top}\)", text), node
             assert f"- {tap} / {segments})" in text, node
         assert dict(zip(ports, nodes))["tap0"] == "0" and dict(zip(ports, nodes))["vss"] == "0"
+
+
+def test_mirror_bench_ratios_follow_the_drawn_sizes():
+    text = (ROOT / "benches" / "mirror.sp").read_text()
+    mirrors = {cell.name: cell for cell in library.cells() if "_mirror_" in cell.name}
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert sorted(fields[-1] for fields in instances) == sorted(mirrors)
+    for fields in instances:
+        cell = mirrors[fields[-1]]
+        assert len(fields) - 2 == len(subckt_ports(cell))
+        devices = [line.split() for line in cell.spice.splitlines() if line.startswith("x") and not line.startswith("xdummy")]
+
+        def strength(prefix):
+            return sum(float(d[6][2:]) / float(d[7][2:]) for d in devices if d[0].startswith(prefix))
+
+        ratio = strength("xb") / strength("xa")
+        kind = fields[-1].split("_")[1]
+        assert re.search(rf"let {kind}_error_pct = 100 \* \({kind}_ratio( / {ratio:g})? - 1\)", text), (kind, ratio)

@@ -256,6 +256,7 @@ def test_command_line(tmp_path):
 def test_command_line_library(tmp_path):
     for cell in library.cells():
         cell.write_gds(tmp_path / "gds" / f"{cell.name}.gds")
+        cell.write_spice(tmp_path / "spice" / f"{cell.name}.spice")
     assert run_check("library", str(tmp_path)).returncode == 0
 
     (tmp_path / "gds" / "cusp_res_hpo_w1p01.gds").unlink()

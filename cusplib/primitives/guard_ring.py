@@ -15,6 +15,7 @@ from ..rules import (
     LICON_SPACE,
     MCON_SIZE,
     MCON_SPACE,
+    NWELL_ENCLOSURE_OF_MV_TAP,
     NWELL_ENCLOSURE_OF_TAP,
     NWELL_WIDTH,
     RING_CONTACT_PITCH,
@@ -24,6 +25,7 @@ from ..rules import (
 # tap, li and m1 share one band
 BAND = LICON_SIZE + 2 * TAP_ENCLOSURE_OF_LICON
 NWELL_BAND = max(NWELL_WIDTH, BAND + 2 * NWELL_ENCLOSURE_OF_TAP)
+THICK_NWELL_BAND = max(NWELL_WIDTH, BAND + 2 * NWELL_ENCLOSURE_OF_MV_TAP)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,11 +60,15 @@ def kind_of(kind):
     return KINDS[kind]
 
 
-def clearance(kind):
+def nwell_band(thick_oxide):
+    return THICK_NWELL_BAND if thick_oxide else NWELL_BAND
+
+
+def clearance(kind, thick_oxide=False):
     """Distance in nm from the box to the centre line of the band."""
     if kind == "ptap":
         return IMPLANT_SPACE + IMPLANT_ENCLOSURE_OF_TAP + BAND // 2
-    return IMPLANT_SPACE + NWELL_BAND // 2
+    return IMPLANT_SPACE + nwell_band(thick_oxide) // 2
 
 
 def contact_centres(centre, least_pitch):
@@ -82,10 +88,13 @@ def contact_centres(centre, least_pitch):
     return found
 
 
-def add_ring(cell, kind, box):
-    """Draws a closed, contacted ring around box (nm) and pins its m1 band; returns the Ring."""
+def add_ring(cell, kind, box, thick_oxide=False):
+    """Draws a closed, contacted ring around box (nm) and pins its m1 band; returns the Ring.
+
+    A ring that will sit under hvi (thick_oxide) gets the wider n-well that an mv n-tap needs.
+    """
     implant = kind_of(kind).implant
-    centre = grown(box, clearance(kind))
+    centre = grown(box, clearance(kind, thick_oxide))
     half = BAND // 2
     left, bottom, right, top = centre
     sides = [
@@ -100,7 +109,7 @@ def add_ring(cell, kind, box):
         add_box(cell, layers.LI, side)
         add_box(cell, layers.MET1, side)
         if kind == "nwell":
-            add_box(cell, layers.NWELL, grown(side, (NWELL_BAND - BAND) // 2))
+            add_box(cell, layers.NWELL, grown(side, (nwell_band(thick_oxide) - BAND) // 2))
 
     for layer, size, space in ((layers.LICON, LICON_SIZE, LICON_SPACE), (layers.MCON, MCON_SIZE, MCON_SPACE)):
         for x, y in contact_centres(centre, size + space + GRID):

@@ -1,0 +1,42 @@
+mirror: current ratios of the extracted mirrors, each output held at its input's voltage
+
+* Holding the output at the diode's voltage leaves out channel-length modulation, so the ratio is that of the
+* drawn W/L: 1 for the NMOS quad, 2 for the PMOS 1:2 mirror.
+vdd vdd 0 {vdd}
+
+* NMOS 1:1, 1 uA into the diode
+iinn 0 nin 1u
+xnmos nin nout 0 0 cusp_nmos_mirror_w4p00_l4p00_ab_ba
+eoutn nout 0 nin 0 1
+
+* PMOS 1:2, 1 uA out of the diode
+iinp pin 0 1u
+xpmos pin pout vdd vdd cusp_pmos_mirror_w4p00_l4p00_babbab
+eoutp pout 0 pin 0 1
+
+.control
+op
+let nmos_ratio = -i(eoutn) / 1u
+let nmos_error_pct = 100 * (nmos_ratio - 1)
+let nmos_vgs = v(nin)
+let pmos_ratio = i(eoutp) / 1u
+let pmos_error_pct = 100 * (pmos_ratio / 2 - 1)
+let pmos_vsg = v(vdd) - v(pin)
+echo "nmos_ratio = $&nmos_ratio"
+echo "nmos_error_pct = $&nmos_error_pct"
+echo "nmos_vgs = $&nmos_vgs"
+echo "pmos_ratio = $&pmos_ratio"
+echo "pmos_error_pct = $&pmos_error_pct"
+echo "pmos_vsg = $&pmos_vsg"
+
+* gm/Id of each diode from a 1 % step of its input current, for the hand check of the mismatch sigma
+alter iinn dc = 1.01u
+alter iinp dc = 1.01u
+op
+let nmos_gm_per_id = ln(1.01) / (v(nin) - op1.v(nin))
+let pmos_gm_per_id = ln(1.01) / (op1.v(pin) - v(pin))
+echo "nmos_gm_per_id = $&nmos_gm_per_id"
+echo "pmos_gm_per_id = $&pmos_gm_per_id"
+.endc
+
+.end

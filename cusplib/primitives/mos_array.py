@@ -1,0 +1,446 @@
+"""Common-centroid arrays of 5 V transistors: matched pairs and mirrors with a dummy gate at each row end."""
+
+import collections
+import dataclasses
+import fractions
+import numbers
+from pathlib import Path
+
+import gdstk
+
+from .. import layers
+from ..cell import Cell, LayoutError, add_box, add_pin, grown, nanometres, on_grid, size_digits
+from ..readback import Nets, bounds, load, merged, polygons
+from ..rules import (
+    DIFF_ENCLOSURE_OF_LICON,
+    DIFF_PAST_GATE,
+    GRID,
+    HVI_ENCLOSURE,
+    HVNTM_ENCLOSURE_OF_DIFF,
+    IMPLANT_ENCLOSURE_OF_DIFF,
+    IMPLANT_ENCLOSURE_OF_TAP,
+    LI_ENCLOSURE_OF_LICON,
+    LI_SPACE,
+    LICON_SIZE,
+    LICON_SPACE,
+    LICON_TO_GATE,
+    MCON_SIZE,
+    MCON_SPACE,
+    MET1_ENCLOSURE_OF_MCON,
+    MET1_ENCLOSURE_OF_MCON_ADJACENT,
+    MET1_ENCLOSURE_OF_VIA,
+    MET1_SPACE,
+    MET2_ENCLOSURE_OF_VIA,
+    MET2_SPACE,
+    MOS_MIN_LENGTH,
+    MOS_MIN_WIDTH,
+    NPC_ENCLOSURE_OF_LICON,
+    NPC_TO_DIFF_LICON,
+    POLY_ENCLOSURE_OF_LICON,
+    POLY_LICON_TO_DIFF,
+    POLY_PAST_DIFF,
+    VIA_ENCLOSURE_ADJACENT,
+    VIA_SIZE,
+)
+from . import guard_ring
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    model: str
+    implant: tuple
+    ring: str
+    body: str
+    short: str
+
+
+DEVICES = {
+    "nfet": Device("sky130_fd_pr__nfet_g5v0d10v5", layers.NSDM, "ptap", "vss", "nmos"),
+    "pfet": Device("sky130_fd_pr__pfet_g5v0d10v5", layers.PSDM, "nwell", "vdd", "pmos"),
+}
+MODELS = {device.model: kind for kind, device in DEVICES.items()}
+
+SOURCE = "s"
+
+# source and drain strips
+STRIP = LICON_SIZE + 2 * DIFF_ENCLOSURE_OF_LICON
+assert STRIP >= LICON_SIZE + 2 * LICON_TO_GATE and STRIP >= DIFF_PAST_GATE
+assert (STRIP - VIA_SIZE) // 2 >= MET1_ENCLOSURE_OF_VIA
+
+# gate pads above the diffusion, inset from the gate edges so that the strips' li and m1 can rise past them
+LI_PAD_INSET = (STRIP - LICON_SIZE) // 2 + LI_SPACE
+MET1_PAD_INSET = LI_PAD_INSET - (MET1_ENCLOSURE_OF_MCON_ADJACENT - MET1_ENCLOSURE_OF_MCON)
+assert MET1_PAD_INSET >= MET1_SPACE
+PAD_LICON_INSET = LI_PAD_INSET + LI_ENCLOSURE_OF_LICON
+PAD_MCON_INSET = MET1_PAD_INSET + MET1_ENCLOSURE_OF_MCON_ADJACENT
+PAD_BOTTOM = POLY_LICON_TO_DIFF
+PAD_TOP = PAD_BOTTOM + LICON_SIZE
+POLY_TOP = PAD_TOP + POLY_ENCLOSURE_OF_LICON
+assert PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON + LI_ENCLOSURE_OF_LICON >= NPC_TO_DIFF_LICON
+MIN_LENGTH = max(MOS_MIN_LENGTH, 2 * PAD_LICON_INSET + LICON_SIZE)
+
+# m2 buses, and the m1 spines that join a net's buses across rows
+BUS_WIDTH = VIA_SIZE + 2 * VIA_ENCLOSURE_ADJACENT
+assert VIA_ENCLOSURE_ADJACENT >= max(MET1_ENCLOSURE_OF_VIA, MET2_ENCLOSURE_OF_VIA)
+BUS_PITCH = BUS_WIDTH + 2 * MET2_SPACE
+SOURCE_BUS_GAP = 500
+GATE_BUS_GAP = 800
+SPINE_GAP = 600
+TIE_GAP = 500
+DUMMY_STRAP_OVERLAP = 300
+
+
+def array_name(device, width, length, rows, fingers, diode):
+    """cusp_nmos_pair_w25p00_l5p00_abba_baab; fingers per unit and the diode appear only when not the default."""
+    letters = sorted(set("".join(rows)))
+    kind = "mirror" if diode else ("pair" if len(letters) == 2 else "array")
+    name = f"cusp_{DEVICES[device].short}_{kind}_w{size_digits(width)}_l{size_digits(length)}"
+    if fingers != 2:
+        name += f"_f{fingers}"
+    if diode and diode != letters[0]:
+        name += f"_d{diode.lower()}"
+    return name + "_" + "_".join(row.lower() for row in rows)
+
+
+def centroids(rows):
+    """Centroid of each letter's units in (column, row), exactly."""
+    places = collections.defaultdict(list)
+    for row_number, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            places[letter].append((column, row_number))
+    return {letter: (fractions.Fraction(sum(x for x, _ in found), len(found)), fractions.Fraction(sum(y for _, y in found), len(found)))
+            for letter, found in sorted(places.items())}
+
+
+def _arrangement(rows):
+    rows = (rows,) if isinstance(rows, str) else tuple(rows) if isinstance(rows, (list, tuple)) else None
+    if not rows or any(not isinstance(row, str) or not row or not (row.isascii() and row.isalpha() and row.isupper()) for row in rows):
+        raise LayoutError("rows must be strings of capital letters, one letter for each unit of a device")
+    if len({len(row) for row in rows}) > 1:
+        raise LayoutError(f"rows {rows} differ in length")
+    found = centroids(rows)
+    if len(set(found.values())) > 1:
+        places = ", ".join(f"{letter} at ({float(x):g}, {float(y):g})" for letter, (x, y) in found.items())
+        raise LayoutError(f"rows {rows} are not common-centroid: {places}")
+    return rows
+
+
+def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), fingers=2, diode=None, name=None):
+    """Units of `fingers` gates sharing their drains, placed in the order of `rows`, one letter per unit.
+
+    Each letter is a device with drain d<letter> and gate g<letter>; all share the source s. With a diode letter the
+    array is a mirror, and every gate is tied to that device's drain.
+    """
+    if device not in DEVICES:
+        raise LayoutError(f"no transistor {device!r}; draw one of {', '.join(DEVICES)}")
+    kind = DEVICES[device]
+    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
+    if width < MOS_MIN_WIDTH:
+        raise LayoutError(f"W = {width_um} um is under the {MOS_MIN_WIDTH / 1000} um of diff/tap.2")
+    if length < MIN_LENGTH:
+        raise LayoutError(f"L = {length_um} um is under the {MIN_LENGTH / 1000} um that a gate pad between the strips needs")
+    rows = _arrangement(rows)
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 2 or fingers % 2:
+        raise LayoutError(f"fingers must be an even whole number, so that every unit ends on the source, not {fingers!r}")
+    letters = sorted(set("".join(rows)))
+    if diode is not None and diode not in letters:
+        raise LayoutError(f"diode {diode!r} is not a device of {rows}")
+    name = name or array_name(device, width, length, rows, fingers, diode)
+
+    def drain(letter):
+        return "d" + letter.lower()
+
+    def gate(letter):
+        return drain(diode) if diode else "g" + letter.lower()
+
+    source_nets = [SOURCE] + [drain(letter) for letter in letters]
+    gate_nets = list(dict.fromkeys(gate(letter) for letter in letters))
+    cell = gdstk.Cell(name)
+    pitch = length + STRIP
+    count = 2 + len(rows[0]) * fingers
+    row_length = (count + 1) * STRIP + count * length
+    buses = collections.defaultdict(list)
+    diffs = []
+    ties = []
+    lines = []
+    numbers_used = collections.Counter()
+    size = f"w={width / 1000:g} l={length / 1000:g}"
+
+    cursor = 0
+    for number, row in enumerate(rows):
+        if number:
+            cursor = _add_tie(cell, kind, cursor, row_length, ties)
+
+        # source and drain buses below the row, s nearest
+        source_bus = {}
+        for index, net in enumerate(reversed(source_nets)):
+            bottom = cursor + index * BUS_PITCH
+            source_bus[net] = (bottom, bottom + BUS_WIDTH)
+            buses[net].append(source_bus[net])
+        low = cursor + (len(source_nets) - 1) * BUS_PITCH + BUS_WIDTH + SOURCE_BUS_GAP
+        high = low + width
+        diffs.append((0, low, row_length, high))
+        add_box(cell, layers.DIFF, (0, low, row_length, high))
+
+        # gate buses above
+        gate_bus = {}
+        for index, net in enumerate(gate_nets):
+            bottom = high + GATE_BUS_GAP + index * BUS_PITCH
+            gate_bus[net] = (bottom, bottom + BUS_WIDTH)
+            buses[net].append(gate_bus[net])
+        cursor = high + GATE_BUS_GAP + (len(gate_nets) - 1) * BUS_PITCH + BUS_WIDTH
+
+        owners = [None] + [letter for letter in row for _ in range(fingers)] + [None]
+        strips = [SOURCE, SOURCE]
+        for letter in row:
+            strips += [drain(letter) if finger % 2 == 0 else SOURCE for finger in range(fingers)]
+        strips.append(SOURCE)
+
+        # strips: licons, li, mcons and m1 down to their bus
+        for index, net in enumerate(strips):
+            left = index * pitch
+            middle = left + STRIP // 2
+            _column(cell, layers.LICON, middle, low, high, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
+            add_box(cell, layers.LI, (middle - LICON_SIZE // 2, low, middle + LICON_SIZE // 2, high))
+            _column(cell, layers.MCON, middle, low, high, MCON_SIZE, MCON_SPACE, MET1_ENCLOSURE_OF_MCON_ADJACENT)
+            bus = source_bus[net]
+            add_box(cell, layers.MET1, (left, bus[0], left + STRIP, high))
+            _via(cell, middle, (bus[0] + bus[1]) // 2)
+
+        # gates, their pads, and the m1 up to the gate bus or across a dummy
+        for index, letter in enumerate(owners):
+            left = STRIP + index * pitch
+            right = left + length
+            add_box(cell, layers.POLY, (left, low - POLY_PAST_DIFF, right, high + POLY_TOP))
+            _row(cell, layers.LICON, left + PAD_LICON_INSET, right - PAD_LICON_INSET, high + PAD_BOTTOM, LICON_SIZE, LICON_SPACE)
+            add_box(cell, layers.LI, (left + LI_PAD_INSET, high + PAD_BOTTOM, right - LI_PAD_INSET, high + PAD_TOP))
+            _row(cell, layers.MCON, left + PAD_MCON_INSET, right - PAD_MCON_INSET, high + PAD_BOTTOM, MCON_SIZE, MCON_SPACE)
+            pad_bottom = high + PAD_BOTTOM - MET1_ENCLOSURE_OF_MCON
+            pad_top = high + PAD_TOP + MET1_ENCLOSURE_OF_MCON
+            if letter is None:
+                add_box(cell, layers.MET1, (left + MET1_PAD_INSET, pad_bottom, right - MET1_PAD_INSET, pad_top))
+                add_box(cell, layers.MET1, (left - STRIP, high - DUMMY_STRAP_OVERLAP, right + STRIP, pad_top))
+                numbers_used["dummy"] += 1
+                lines.append(f"xdummy{numbers_used['dummy']} {SOURCE} {SOURCE} {SOURCE} {kind.body} {kind.model} {size}")
+                continue
+            bus = gate_bus[gate(letter)]
+            add_box(cell, layers.MET1, (left + MET1_PAD_INSET, pad_bottom, right - MET1_PAD_INSET, bus[1]))
+            _via(cell, left + on_grid(length // 2), (bus[0] + bus[1]) // 2)
+            numbers_used[letter] += 1
+            lines.append(f"x{letter.lower()}{numbers_used[letter]} {drain(letter)} {gate(letter)} {SOURCE} {kind.body} {kind.model} {size}")
+
+        add_box(cell, layers.NPC, (STRIP + PAD_LICON_INSET - NPC_ENCLOSURE_OF_LICON, high + PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON,
+                                   row_length - STRIP - PAD_LICON_INSET + NPC_ENCLOSURE_OF_LICON,
+                                   high + PAD_TOP + NPC_ENCLOSURE_OF_LICON))
+
+    # buses, spines on the left, and a pin on each net's lowest bus
+    pins = []
+    for index, net in enumerate(source_nets + [net for net in gate_nets if net not in source_nets]):
+        right = -SPINE_GAP - index * BUS_PITCH
+        left = right - BUS_WIDTH
+        spans = buses[net]
+        add_box(cell, layers.MET1, (left, min(bottom for bottom, _ in spans), right, max(top for _, top in spans)))
+        for bottom, top in spans:
+            add_box(cell, layers.MET2, (left, bottom, row_length, top))
+            _via(cell, left + BUS_WIDTH // 2, (bottom + top) // 2)
+        lowest = min(spans)
+        pins.append(add_pin(cell, net, layers.MET2, (left, lowest[0], row_length, lowest[1])))
+
+    # implants, thick-oxide and mv markers, ring and well
+    for diff in diffs:
+        add_box(cell, kind.implant, grown(diff, IMPLANT_ENCLOSURE_OF_DIFF))
+        if device == "nfet":
+            add_box(cell, layers.HVNTM, grown(diff, HVNTM_ENCLOSURE_OF_DIFF))
+    (left, bottom), (right, top) = cell.bounding_box()
+    content = tuple(round(value * 1000) for value in (left, bottom, right, top))
+    ring = guard_ring.add_ring(cell, kind.ring, content, thick_oxide=True)
+    well = guard_ring.nwell_band(True) // 2
+    if device == "pfet":
+        add_box(cell, layers.NWELL, grown(ring.centre, well))
+    add_box(cell, layers.HVI, grown(ring.centre, well if device == "pfet" else guard_ring.BAND // 2 + HVI_ENCLOSURE))
+    for tie in ties:
+        add_box(cell, layers.MET1, (tie[2], tie[1], ring.inner[2], tie[3]))
+    pins.append(ring.pin)
+
+    ports = [drain(letter) for letter in letters] + ([] if diode else gate_nets) + [SOURCE, kind.body]
+    spice = "\n".join([f"* {name}: generated by cusplib.primitives.mos_array", f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}", ""])
+    return Cell(name, cell, pins, spice, check)
+
+
+def _add_tie(cell, kind, cursor, row_length, ties):
+    """A body tap across the array between two rows, so that no diffusion lies far from a tap (Magic's LU.2 and
+    LU.3 ask 15 um). Its m1 is run out to the ring once the ring is drawn. Returns the next free height."""
+    low = cursor + TIE_GAP
+    tie = (0, low, row_length, low + guard_ring.BAND)
+    add_box(cell, layers.TAP, tie)
+    add_box(cell, guard_ring.KINDS[kind.ring].implant, grown(tie, IMPLANT_ENCLOSURE_OF_TAP))
+    add_box(cell, layers.LI, tie)
+    add_box(cell, layers.MET1, tie)
+    middle = low + guard_ring.BAND // 2
+    for layer, size, space in ((layers.LICON, LICON_SIZE, LICON_SPACE), (layers.MCON, MCON_SIZE, MCON_SPACE)):
+        _row(cell, layer, LI_ENCLOSURE_OF_LICON, row_length - LI_ENCLOSURE_OF_LICON, middle - size // 2, size, space)
+    ties.append(tie)
+    return tie[3] + TIE_GAP
+
+
+def _centred(low, high, size, space):
+    """Lower edges of as many cuts as fit between low and high, centred on the grid."""
+    count = (high - low - size) // (size + space) + 1
+    if count < 1:
+        raise LayoutError(f"no room for a {size / 1000} um cut in {(high - low) / 1000} um")
+    span = count * size + (count - 1) * space
+    start = low + on_grid((high - low - span) // 2)
+    return [start + step * (size + space) for step in range(count)]
+
+
+def _column(cell, layer, middle, low, high, size, space, margin):
+    for bottom in _centred(low + margin, high - margin, size, space):
+        add_box(cell, layer, (middle - size // 2, bottom, middle + size // 2, bottom + size))
+
+
+def _row(cell, layer, low, high, bottom, size, space):
+    for left in _centred(low, high, size, space):
+        add_box(cell, layer, (left, bottom, left + size, bottom + size))
+
+
+def _via(cell, x, y):
+    half = VIA_SIZE // 2
+    add_box(cell, layers.VIA, (x - half, y - half, x + half, y + half))
+
+
+# Layout check
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    instance: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+
+    @property
+    def dummy(self):
+        return self.drain == self.gate == self.source
+
+    @property
+    def key(self):
+        return self.gate, frozenset((self.drain, self.source))
+
+
+def read_netlist(path, name):
+    """Fingers of the named subcircuit, one per transistor line, and the problems found."""
+    path = Path(path)
+    if not path.is_file():
+        return [], [f"{path}: no such netlist"]
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        return [], [f"{path}: not a readable netlist ({error})"]
+    fingers, problems, inside = [], [], False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            inside = False
+            if not fingers:
+                problems.append(f"{path}: subcircuit {name} holds no transistor")
+            return fingers, problems
+        elif inside:
+            if words[0][0].lower() == "x" and len(words) >= 6 and words[5] in MODELS:
+                fingers.append(Finger(words[0], *words[1:6]))
+            else:
+                problems.append(f"{path}:{number}: not a transistor of this array: {line.strip()}")
+    return [], problems + [f"{path}: no complete subcircuit {name}"]
+
+
+def check(gds_path, name):
+    """Problems of a built array, its ring and dummies, or an empty list. The netlist is read from the spice folder
+    next to the gds folder."""
+    cell, problems = load(gds_path, name)
+    if problems:
+        return problems
+    fingers, problems = read_netlist(Path(gds_path).parent.parent / "spice" / f"{name}.spice", name)
+    if problems:
+        return problems
+    kinds = {MODELS[finger.model] for finger in fingers}
+    if len(kinds) > 1:
+        return [f"{name}: the netlist mixes {' and '.join(sorted(kinds))} in one array"]
+    return guard_ring.check_layout(cell, name, DEVICES[kinds.pop()].ring) + check_array(cell, name, fingers)
+
+
+def _describe(key):
+    gate, sides = key
+    return f"gate {gate} with {' and '.join(sorted(sides))}"
+
+
+def check_array(cell, name, fingers):
+    """A dummy tied to the source rail at each row end, the finger counts of the netlist, and one centroid."""
+    active = [finger for finger in fingers if not finger.dummy]
+    if not active:
+        return [f"{name}: the netlist holds no active transistor"]
+    rails = set.intersection(*({finger.drain, finger.source} for finger in active))
+    if len(rails) != 1:
+        return [f"{name}: the netlist's devices share {len(rails)} source nets, where an array has one"]
+    rail = rails.pop()
+
+    nets = Nets(cell)
+    rows = [piece for piece in merged(polygons(cell, layers.DIFF)) if piece.area() > 1e-7]
+    gates = [piece for piece in merged(gdstk.boolean(polygons(cell, layers.DIFF), polygons(cell, layers.POLY), "and", precision=1e-3))
+             if piece.area() > 1e-7]
+    if not gates:
+        return [f"{name}: no gate drawn"]
+    problems = []
+    drawn = collections.defaultdict(list)
+    in_row = collections.defaultdict(list)
+    for polygon in gates:
+        box = bounds(polygon)
+        middle = ((box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000)
+        where_text = f"({box[0] / 1000:.3f}, {box[1] / 1000:.3f})"
+        gate = nets.name(nets.piece_at("poly", middle))
+        sides = [nets.name(nets.piece_at("sd", point)) for point in
+                 (((box[0] - GRID) / 1000, middle[1]), ((box[2] + GRID) / 1000, middle[1]))]
+        if gate is None or None in sides:
+            problems.append(f"{name}: the gate at {where_text} or its source or drain is on no named net")
+            continue
+        key = (gate, frozenset(sides))
+        drawn[key].append((box, polygon.area()))
+        row = next((number for number, piece in enumerate(rows) if gdstk.inside([middle], [piece])[0]), None)
+        in_row[row].append((box[0], key, where_text))
+
+    # a dummy at each row end
+    for row in sorted(in_row, key=lambda number: -1 if number is None else number):
+        found = sorted(in_row[row])
+        for (_, key, where_text), end in ((found[0], "left"), (found[-1], "right")):
+            if key != (rail, frozenset((rail,))):
+                problems.append(f"{name}: no dummy tied to {rail} at the {end} end of the row: the end gate at {where_text} "
+                                f"is {_describe(key)}")
+
+    # finger counts
+    dummy_key = (rail, frozenset((rail,)))
+    wanted = collections.Counter(finger.key for finger in active)
+    wanted[dummy_key] = sum(finger.dummy for finger in fingers)
+    for key in sorted(set(wanted) | set(drawn), key=lambda key: (key[0], sorted(key[1]))):
+        if len(drawn[key]) != wanted[key]:
+            what = "dummies" if key == dummy_key else f"fingers of {_describe(key)}"
+            problems.append(f"{name}: {what}: {len(drawn[key])} drawn, where the netlist has {wanted[key]}")
+
+    # one centroid for every device
+    centres = {}
+    for key in sorted(wanted, key=lambda key: (key[0], sorted(key[1]))):
+        if key == dummy_key or not drawn[key]:
+            continue
+        total = sum(area for _, area in drawn[key])
+        centres[key] = (sum((box[0] + box[2]) / 2 * area for box, area in drawn[key]) / total,
+                        sum((box[1] + box[3]) / 2 * area for box, area in drawn[key]) / total)
+    keys = list(centres)
+    for number, first in enumerate(keys):
+        for second in keys[number + 1:]:
+            dx, dy = (round(centres[second][axis] - centres[first][axis]) for axis in (0, 1))
+            if max(abs(dx), abs(dy)) > GRID:
+                problems.append(f"{name}: the centroids of {_describe(first)} and {_describe(second)} are "
+                                f"{dx / 1000:.3f} um and {dy / 1000:.3f} um apart in x and y")
+    return problems

@@ -1,0 +1,80 @@
+Transistor arrays
+=================
+
+``cusplib.primitives.mos_array`` draws matched groups of 5 V thick-oxide transistors (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) for input pairs and current mirrors. The array is built from units. A unit is an even number of gates side by side on one diffusion, with the drains inside and a source at each end, so neighbouring units share a source strip and any unit can stand next to any other. Each device is named by a capital letter, and the arrangement is given as rows of letters, one letter per unit. ``("ABBA", "BAAB")`` is a pair in two cross-coupled rows, and ``("BABBAB",)`` is a 1:2 mirror in one row. The generator refuses an arrangement in which the devices' centroids do not coincide exactly.
+
+Every row starts and ends with a dummy gate whose gate and both sides are on the source, so the outer fingers see the same neighbours as the inner ones. A dummy is an off transistor with all three terminals shorted, which lvs drops.
+
+Each source or drain strip is 0.29 um wide, a column of 0.17 um licons 0.06 um from either gate (licon.11 asks 0.055), with li and an mcon column over them. Its m1 runs down past the diffusion to an m2 bus of its net below the row, with a via at the crossing. Each gate runs up past the diffusion to a pad of poly licons under one npc bar for the whole row, and its m1 runs up to the gate bus of its device above the row. The pads are inset 0.23 um (li) and 0.20 um (m1) from the gate edges, so the source m1 that straps a dummy gate can rise beside them. This sets the shortest gate the generator draws at 0.79 um, where one poly licon still fits with its li enclosure. Every net has one m1 spine left of the rows that joins its buses from row to row, and its pin is on its lowest bus, in m2.
+
+The gate licons sit 0.235 um above the diffusion, which is licon.9 and psd.5a as Magic holds them towards p diffusion, so a pad is never closer than 0.11 um to psdm. The implant (nsdm or psdm) encloses each row's diffusion by 0.125 um. An NMOS row also gets hvntm 0.185 um around it (hvntm.3), as Magic draws it for its own devices. A tie row of tap under the other implant, with licons, li and m1, lies across the array between each two rows and is joined to the ring on the right. Magic's LU.2 and LU.3 ask for every diffusion to lie within 15 um of a tap, which 20 um fingers in two rows miss without it.
+
+The NMOS array sits in a p-tap ring and the PMOS array in an n-well ring, both from ``guard_ring.add_ring``. hvi covers the whole cell, rings included, so the ring taps are mv taps. An mv n-tap needs 0.33 um of n-well around it (hvdifftap.19) in place of 0.18 um, so the n-well ring is drawn with a 1.07 um well band, and the PMOS array's n-well is one rectangle out to that band's outer edge. hvi is that rectangle for the PMOS (nwell.9 asks that hvi enclose every n-well that holds an mv device) and the p-tap's outer edge plus 0.185 um for the NMOS.
+
+Parameters
+----------
+
+==========  ====  ================================================  =============
+Parameter   Unit  Range                                             Default
+==========  ====  ================================================  =============
+device            ``nfet`` or ``pfet``                              ``nfet``
+width_um    um    W of each finger, 0.42 or more, on the 5 nm grid  4
+length_um   um    L, 0.79 or more, on the 5 nm grid                 4
+rows              strings of capital letters of one length          ``("ABBA",)``
+fingers           gates per unit, even                              2
+diode             a letter whose drain all gates are tied to        none
+name              any cell name                                     from the sizes
+==========  ====  ================================================  =============
+
+A cell with a diode is a mirror, a cell of two devices without one is a pair, and any other is an array. The name carries the kind, W, L, the rows and, where they differ from the defaults, the fingers and the diode, as in ``cusp_nmos_pair_w20p00_l6p25_abba_baab``.
+
+Ports
+-----
+
+=========  =====  ===================================================================
+Port       Layer  Description
+=========  =====  ===================================================================
+da, db     met2   drain of device A, B and so on; in a mirror, da is also every gate
+ga, gb     met2   gate of each device; a mirror has none
+s          met2   common source, and every dummy
+vss        met1   p-tap ring of an NMOS array; substrate
+vdd        met1   n-well ring of a PMOS array; n-well
+=========  =====  ===================================================================
+
+The subcircuit lists every finger as one kit device, in row order, with its drain, gate, the source and the body, and every dummy with drain, gate and source on s.
+
+Cells
+-----
+
+=========================================  ============================  =========================  ===========
+Cell                                       Devices                       Fingers of W x L (um)      Area (um2)
+=========================================  ============================  =========================  ===========
+cusp_nmos_pair_w20p00_l6p25_abba_baab      NMOS pair, 1000 um2 each      8 + 8 of 20 x 6.25         3647.6
+cusp_pmos_pair_w20p00_l6p25_abba_baab      PMOS pair, 1000 um2 each      8 + 8 of 20 x 6.25         3730.7
+cusp_nmos_mirror_w4p00_l4p00_ab_ba         NMOS 1:1 mirror, 2 x 2 quad   4 + 4 of 4 x 4             546.27
+cusp_pmos_mirror_w4p00_l4p00_babbab        PMOS 1:2 mirror, one row      4 + 8 of 4 x 4             657.57
+=========================================  ============================  =========================  ===========
+
+The pairs are at the input-pair size of the mismatch budget, 1000 um2 of gate per device. In ``signoff run signoff/cusplib.toml`` all four pass drc in both decks and match in lvs with W and L within 1 % (20, 20, 12 and 14 devices), and the areas above are from that run. A scratch run with the NMOS pair's schematic W changed to 20.5 um failed lvs on W (164 against 160 um after the parallel fingers were merged).
+
+Layout check
+------------
+
+``mos_array.check`` reads the built GDS and the cell's netlist from the ``spice`` folder next to the ``gds`` folder, runs the ring check of the ring that the netlist's devices need, and then its own. It traces nets through diffusion, poly, li, m1 and m2 and their contacts and vias, and names them by their labels. Each gate (poly over diffusion) becomes a finger of the device given by its gate net and the nets on its two sides. The source rail is the one net that every active device of the netlist has on one side. The check fails when:
+
+* the first or last gate of a row is not a dummy with its gate and both sides on the source rail;
+* a device, or the dummies, has a different number of fingers drawn than the netlist lists, or the layout holds a device that the netlist does not;
+* the centroids of two devices, averaged over their drawn gates, lie more than one 5 nm grid step apart in x or in y;
+* a gate or either of its sides is on a net that no label names;
+* the GDS or the netlist is missing or unreadable, the netlist has no complete subcircuit of the cell, a line in it is not a transistor of this kit, or it mixes NMOS and PMOS.
+
+``tests/test_mos_array.py`` removes a dummy at each end of each row, builds a pair with a finger out of order (``BABA`` in the first row, which puts A 6.54 um right of B), moves every A gate 5 nm and 10 nm each way (5 nm passes, 10 nm fails), drops and repeats a finger in the netlist, and moves one finger's gate via to the other device's bus.
+
+Mirror ratios
+-------------
+
+The ``mirror`` bench (``benches/mirror.sp``) drives 1 uA into each extracted mirror's diode and holds the output at the diode's voltage, so channel-length modulation drops out and the ratio is that of the drawn W/L. By hand from the drawn sizes, the NMOS quad is 4 fingers of 4 x 4 um against 4, a ratio of 1, and the PMOS mirror is 8 fingers against 4, a ratio of 2. ``signoff run signoff/cusplib.toml`` gives 1.000046 and 2.000198 at tt_27 (errors of 0.0046 % and 0.0099 %). The rows are stretch rows at the typical corner, printed only.
+
+With mismatch, the 30 fixed-seed samples of that run give a ratio sigma of 1.85 % for the NMOS quad and 2.35 % for the PMOS mirror. ``signoff sim signoff/cusplib.toml mirror --corner tt_27 --samples 300``, run once outside CI, gives 2.51 % and 2.41 %.
+
+Hand check of the mismatch sigma. The kit varies only the threshold of these devices, by sw_mm_vth0 / sqrt(W L) per finger (8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5, W and L in um). A 4 x 4 um finger then has 2.05 mV (NMOS) and 3.0 mV (PMOS). A device of n fingers averages them to 1/sqrt(n) of that, so the difference between A and B has 1.45 mV for the NMOS quad and sqrt(1.5^2 + 1.06^2) = 1.84 mV for the PMOS mirror. The bench also prints gm/Id of each diode from a 1 % step of its current, 16.8 /V (NMOS) and 13.8 /V (PMOS) at tt_27. The ratio sigma is gm/Id times the threshold difference, 2.44 % and 2.54 %. The 300-sample run lies within 3 % and 5 % of that. A factor of 2 either way falls far outside that. The 30-sample figures in CI can read 0.74 to 1.26 times the true sigma (95 % of draws), and the NMOS 1.85 % sits near the low edge of that spread.

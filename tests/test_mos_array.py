@@ -1,0 +1,218 @@
+import gdstk
+import pytest
+
+from cusplib import layers, library
+from cusplib.cell import LayoutError
+from cusplib.primitives import mos_array as array_module
+from cusplib.primitives.mos_array import MIN_LENGTH, array_name, check, mos_array, read_netlist
+from cusplib.readback import Nets
+from gds_helpers import GARBAGE, add, box_of, boxes, on
+
+
+def nmos_pair():
+    return mos_array("nfet", **library.INPUT_PAIR)
+
+
+def build(cell, tmp_path, spice=None):
+    """Writes the cell as the build does, GDS and netlist in sibling folders, and returns its problems."""
+    path = cell.write_gds(tmp_path / "gds" / f"{cell.name}.gds")
+    (tmp_path / "spice").mkdir(exist_ok=True)
+    (tmp_path / "spice" / f"{cell.name}.spice").write_text(cell.spice if spice is None else spice)
+    return check(path, cell.name)
+
+
+def gates(cell):
+    """Poly boxes of every row, each row from left to right."""
+    polys = boxes(cell, layers.POLY)
+    rows = sorted({box[1] for box in polys})
+    return [sorted(box for box in polys if box[1] == bottom) for bottom in rows]
+
+
+def remove(cell, layer, box):
+    [polygon] = [p for p in on(cell, layer) if box_of(p) == box]
+    cell.gds.remove(polygon)
+    return cell
+
+
+def move(cell, layer, box, dx):
+    remove(cell, layer, box)
+    return add(cell, layer, (box[0] + dx, box[1], box[2] + dx, box[3]))
+
+
+def test_library_arrays_pass(tmp_path):
+    for cell in (nmos_pair(), mos_array("pfet", **library.INPUT_PAIR), mos_array(**library.NMOS_MIRROR),
+                 mos_array(**library.PMOS_MIRROR)):
+        assert build(cell, tmp_path) == [], cell.name
+
+
+def test_pair_has_1000_um2_of_gate_per_device():
+    cell = nmos_pair()
+    devices = [line.split() for line in cell.spice.splitlines() if line.startswith("xa")]
+    area = sum(float(fields[6][2:]) * float(fields[7][2:]) for fields in devices)
+    assert area == pytest.approx(1000)
+
+
+def test_pmos_mirror_is_one_to_two():
+    lines = mos_array(**library.PMOS_MIRROR).spice.splitlines()
+    assert sum(line.startswith("xa") for line in lines) * 2 == sum(line.startswith("xb") for line in lines) == 8
+
+
+@pytest.mark.parametrize("row, end", [(0, 0), (0, -1), (1, 0), (1, -1)])
+def test_dummy_removed(tmp_path, row, end):
+    cell = nmos_pair()
+    remove(cell, layers.POLY, gates(cell)[row][end])
+    problems = build(cell, tmp_path)
+    side = "left" if end == 0 else "right"
+    assert any(f"no dummy tied to s at the {side} end of the row" in problem for problem in problems), problems
+    assert any("dummies: 3 drawn, where the netlist has 4" in problem for problem in problems), problems
+
+
+def test_finger_out_of_order(tmp_path, monkeypatch):
+    # B A B A in the first row puts A half a unit (one finger pitch, 6.54 um) right of B; the netlist still
+    # matches the drawing
+    monkeypatch.setattr(array_module, "_arrangement", tuple)
+    cell = mos_array("nfet", **{**library.INPUT_PAIR, "rows": ("BABA", "BAAB")})
+    problems = build(cell, tmp_path)
+    assert len(problems) == 1 and "the centroids of gate ga with da and s and gate gb with db and s are -6.540 um and 0.000 um apart" in problems[0], problems
+
+
+@pytest.mark.parametrize("shift, fails", [(5, False), (10, True), (-5, False), (-10, True)])
+def test_centroid_within_one_grid_step(tmp_path, shift, fails):
+    # every A gate moved sideways moves A's centroid by the same amount
+    cell = nmos_pair()
+    for row, text in zip(gates(cell), library.INPUT_PAIR["rows"]):
+        owners = [None] + [letter for letter in text for _ in range(2)] + [None]
+        for box, letter in zip(row, owners):
+            if letter == "A":
+                move(cell, layers.POLY, box, shift)
+    problems = build(cell, tmp_path)
+    assert bool(problems) == fails, problems
+    if fails:
+        assert f"are {-shift / 1000:.3f} um and 0.000 um apart" in problems[0]
+
+
+@pytest.mark.parametrize("change, drawn, listed", [("drop", 8, 7), ("repeat", 8, 9)])
+def test_finger_count_against_netlist(tmp_path, change, drawn, listed):
+    cell = nmos_pair()
+    lines = cell.spice.splitlines()
+    [first] = [number for number, line in enumerate(lines) if line.startswith("xa1 ")]
+    lines[first:first + 1] = [] if change == "drop" else [lines[first], lines[first].replace("xa1", "xa9")]
+    problems = build(cell, tmp_path, "\n".join(lines) + "\n")
+    assert problems == [f"{cell.name}: fingers of gate ga with da and s: {drawn} drawn, where the netlist has {listed}"]
+
+
+def test_finger_moved_to_the_other_gate(tmp_path):
+    # the gate via of one A finger moved from the ga bus to the gb bus, with its m1 run up to it
+    cell = nmos_pair()
+    first_a = gates(cell)[0][1]
+    vias = [box for box in boxes(cell, layers.VIA) if first_a[0] < box[0] < first_a[2] and first_a[3] < box[1] < first_a[3] + 2000]
+    [via] = vias
+    remove(cell, layers.VIA, via)
+    add(cell, layers.VIA, (via[0], via[1] + array_module.BUS_PITCH, via[2], via[3] + array_module.BUS_PITCH))
+    stub = [box for box in boxes(cell, layers.MET1) if box[0] == first_a[0] + array_module.MET1_PAD_INSET and box[3] == via[3] + 85]
+    [stub] = stub
+    add(cell, layers.MET1, (stub[0], stub[1], stub[2], stub[3] + array_module.BUS_PITCH))
+    problems = build(cell, tmp_path)
+    assert f"{cell.name}: fingers of gate ga with da and s: 7 drawn, where the netlist has 8" in problems
+    assert f"{cell.name}: fingers of gate gb with da and s: 1 drawn, where the netlist has 0" in problems
+
+
+def test_missing_and_garbled_inputs(tmp_path):
+    cell = nmos_pair()
+    assert "no such GDS" in check(tmp_path / "none.gds", cell.name)[0]
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(GARBAGE)
+    assert "not a readable GDS" in check(garbled, cell.name)[0]
+    path = cell.write_gds(tmp_path / "gds" / f"{cell.name}.gds")
+    assert "no such netlist" in check(path, cell.name)[0]
+    assert "no cell" in check(path, "other")[0]
+
+
+@pytest.mark.parametrize("text, expected", [
+    (b"\xff\xfe\x00garbage", "not a readable netlist"),
+    (".subckt other a b\n.ends other\n", "no complete subcircuit"),
+    (".subckt NAME a b\nxa1 da ga s vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6.25\n", "no complete subcircuit"),
+    (".subckt NAME a b\nr1 a b 1k\n.ends NAME\n", "not a transistor of this array"),
+    (".subckt NAME a b\nxa1 da ga s vss nokit_nfet w=20 l=6.25\n.ends NAME\n", "not a transistor of this array"),
+    (".subckt NAME a b\n.ends NAME\n", "holds no transistor"),
+])
+def test_netlist_problems(tmp_path, text, expected):
+    path = tmp_path / "cell.spice"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text.replace("NAME", "cell"))
+    fingers, problems = read_netlist(path, "cell")
+    assert any(expected in problem for problem in problems), problems
+
+
+def test_mixed_devices_fail(tmp_path):
+    cell = nmos_pair()
+    spice = cell.spice.replace("xa1 da ga s vss sky130_fd_pr__nfet_g5v0d10v5", "xa1 da ga s vss sky130_fd_pr__pfet_g5v0d10v5")
+    assert build(cell, tmp_path, spice) == [f"{cell.name}: the netlist mixes nfet and pfet in one array"]
+
+
+def test_missing_ring_fails(tmp_path):
+    cell = nmos_pair()
+    for polygon in on(cell, layers.PSDM):
+        cell.gds.remove(polygon)
+    problems = build(cell, tmp_path)
+    assert problems[0] == f"{cell.name}: no p-tap ring (tap 65/44 under psdm 94/20)"
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"device": "nokit"}, "no transistor 'nokit'"),
+    ({"width_um": 0.415}, "under the 0.42 um of diff/tap.2"),
+    ({"length_um": MIN_LENGTH / 1000 - 0.005}, "that a gate pad between the strips needs"),
+    ({"fingers": 3}, "fingers must be an even whole number"),
+    ({"fingers": 0}, "fingers must be an even whole number"),
+    ({"rows": ("ABAB",)}, "not common-centroid: A at (1, 0), B at (2, 0)"),
+    ({"rows": ("ABBA", "BA")}, "differ in length"),
+    ({"rows": ("AbbA",)}, "strings of capital letters"),
+    ({"rows": ()}, "strings of capital letters"),
+    ({"rows": ("ABBA",), "diode": "C"}, "diode 'C' is not a device"),
+])
+def test_refused_sizes_and_orders(arguments, message):
+    with pytest.raises(LayoutError, match=None) as error:
+        mos_array(**arguments)
+    assert message in str(error.value)
+
+
+def test_shortest_and_narrowest_draw(tmp_path):
+    cell = mos_array("pfet", width_um=0.42, length_um=MIN_LENGTH / 1000, rows=("AB", "BA"))
+    assert build(cell, tmp_path) == []
+
+
+def test_names_carry_every_size():
+    rows = ("ABBA",)
+    names = {array_name("nfet", 4000, 4000, rows, 2, None), array_name("nfet", 4005, 4000, rows, 2, None),
+             array_name("nfet", 4000, 4005, rows, 2, None), array_name("nfet", 4000, 4000, rows, 4, None),
+             array_name("pfet", 4000, 4000, rows, 2, None), array_name("nfet", 4000, 4000, rows, 2, "A"),
+             array_name("nfet", 4000, 4000, rows, 2, "B"), array_name("nfet", 4000, 4000, ("AB", "BA"), 2, None)}
+    assert len(names) == 8
+    assert array_name("nfet", 20000, 6250, ("ABBA", "BAAB"), 2, None) == "cusp_nmos_pair_w20p00_l6p25_abba_baab"
+
+
+def test_mirror_gates_are_the_diode_drain():
+    cell = mos_array(**library.NMOS_MIRROR)
+    devices = [line.split() for line in cell.spice.splitlines() if line.startswith("x") and not line.startswith("xdummy")]
+    assert {fields[2] for fields in devices} == {"da"}
+    assert cell.spice.splitlines()[1] == f".subckt {cell.name} da db s vss"
+
+
+def test_nets_join_through_cuts_and_name_by_labels():
+    cell = gdstk.Cell("nets")
+    add_to = lambda layer, box: cell.add(gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000),
+                                                         layer=layer[0], datatype=layer[1]))
+    add_to(layers.MET1, (0, 0, 1000, 300))
+    add_to(layers.MET2, (700, 0, 2000, 300))
+    add_to(layers.VIA, (775, 75, 925, 225))
+    add_to(layers.MET1, (3000, 0, 4000, 300))
+    add_to(layers.MET2, (5000, 0, 6000, 300))
+    cell.add(gdstk.Label("left", (0.1, 0.1), layer=layers.MET1_LABEL[0], texttype=layers.MET1_LABEL[1]))
+    cell.add(gdstk.Label("right", (1.9, 0.1), layer=layers.MET2_LABEL[0], texttype=layers.MET2_LABEL[1]))
+    nets = Nets(cell)
+    assert nets.name(nets.piece_at("m1", (0.5, 0.1))) == "left+right"
+    assert nets.name(nets.piece_at("m1", (3.5, 0.1))) is None
+    assert nets.name(nets.piece_at("m2", (5.5, 0.1))) is None
+    assert nets.piece_at("m2", (2.5, 0.1)) is None
