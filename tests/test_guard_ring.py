@@ -194,22 +194,19 @@ def test_contacts_all_missing(layer, what, tmp_path):
     assert problems_of(cell, tmp_path) == [f"{cell.name}: no {what} on the p-tap ring"]
 
 
-def test_licon_off_li(tmp_path):
+@pytest.mark.parametrize("cut, what, cover, side, edge, height", [
+    (layers.LICON, "licon", layers.LI, "bottom", 1, -0.795),
+    (layers.MCON, "mcon", layers.MET1, "top", 3, 5.625),
+])
+def test_contact_off_its_cover(cut, what, cover, side, edge, height, tmp_path):
+    # cutting li under a licon also leaves the mcon above it bare, so that case reports two
     cell = guard_ring("ptap", (5.0, 5.0))
     line = centre_line(cell)
-    x = sorted(x for x, y in centres(cell, layers.LICON) if y == line[1])[2]
-    split(cell, layers.LI, "bottom", x - 85, x + 85)
+    x = sorted(x for x, y in centres(cell, cut) if y == line[edge])[2]
+    split(cell, cover, side, x - 85, x + 85)
     problems = problems_of(cell, tmp_path)
-    assert any(f"licon at ({(x - 85) / 1000:.3f}, -0.795) on the ring is not covered by li" in problem for problem in problems)
-
-
-def test_mcon_off_m1(tmp_path):
-    cell = guard_ring("ptap", (5.0, 5.0))
-    line = centre_line(cell)
-    x = sorted(x for x, y in centres(cell, layers.MCON) if y == line[3])[2]
-    split(cell, layers.MET1, "top", x - 85, x + 85)
-    problems = problems_of(cell, tmp_path)
-    assert len(problems) == 1 and f"mcon at ({(x - 85) / 1000:.3f}, 5.625) on the ring is not covered by m1" in problems[0]
+    assert len(problems) == (2 if cut == layers.LICON else 1)
+    assert any(f"{what} at ({(x - 85) / 1000:.3f}, {height:.3f}) on the ring is not covered by" in problem for problem in problems)
 
 
 # Pin
