@@ -68,6 +68,8 @@ Layout check
 * a gate or either of its sides is on a net that no label names;
 * the GDS or the netlist is missing or unreadable, the netlist has no complete subcircuit of the cell, a line in it is not a transistor of this kit, or it mixes NMOS and PMOS.
 
+The check does not compare the drawn W and L of a finger with the netlist; LVS through ``signoff`` does, within 1 %.
+
 ``tests/test_mos_array.py`` removes a dummy at each end of each row, builds a pair with a finger out of order (``BABA`` in the first row, which puts A 6.54 um right of B), moves every A gate 5 nm and 10 nm each way (5 nm passes, 10 nm fails), drops and repeats a finger in the netlist, and moves one finger's gate via to the other device's bus.
 
 Mirror ratios
