@@ -1,6 +1,6 @@
 """The cells that cusplib builds and signs off."""
 
-from .primitives.guard_ring import guard_ring
+from .primitives.guard_ring import guard_ring, least_box
 from .primitives.mos_array import mos_array
 from .primitives.poly_resistor import DEFAULT_LENGTH_UM, poly_resistor
 from .primitives.resistor_string import resistor_string
@@ -19,6 +19,10 @@ FOLDED_STRING = {"segments": 2, "stripes": 2, "taps": (0, 1, 2)}
 
 NWELL_RING_BOX_UM = (5.0, 5.0)
 
+# n-well rings at the smallest box each form draws clean, so that drc holds nwell.2a and nwell.8 at the limit
+SMALLEST_NWELL_RINGS = [{"kind": "nwell", "around": (least_box("nwell", thick) / 1000,) * 2, "thick_oxide": thick}
+                        for thick in (False, True)]
+
 # Input pairs of 1000 um2 of gate per device in two cross-coupled rows, and mirrors at L = 4 um
 INPUT_PAIR = {"width_um": 20.0, "length_um": 6.25, "rows": ("ABBA", "BAAB")}
 NMOS_MIRROR = {"device": "nfet", "width_um": 4.0, "length_um": 4.0, "rows": ("AB", "BA"), "diode": "A"}
@@ -30,4 +34,5 @@ def cells():
     resistors.append(poly_resistor(*SHORTEST_RESISTOR_UM))
     strings = [resistor_string(**SIX_SEGMENT_STRING), resistor_string(**FOLDED_STRING)]
     arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR)]
-    return resistors + strings + [guard_ring("nwell", NWELL_RING_BOX_UM)] + arrays
+    rings = [guard_ring("nwell", NWELL_RING_BOX_UM)] + [guard_ring(**ring) for ring in SMALLEST_NWELL_RINGS]
+    return resistors + strings + rings + arrays

@@ -41,6 +41,8 @@ TAP_ENCLOSURE_OF_LICON = 120  # licon.7, kept on both sides of a ring
 IMPLANT_ENCLOSURE_OF_TAP = 125  # psd.5b, nsd.5b
 IMPLANT_SPACE = 380  # psd.2, nsd.2
 NWELL_WIDTH = 840  # nwell.1
+NWELL_SPACE = 1270  # nwell.2a, also across the hole of an n-well ring
+HV_NWELL_SPACE = 2000  # nwell.8, n-well under hvi
 NWELL_ENCLOSURE_OF_TAP = 180  # difftap.10
 
 # A ring carries a contact at least every 0.5 um along its centre line.

@@ -1,15 +1,17 @@
 import gdstk
 import pytest
 
+from cusplib import build as build_module
 from cusplib import layers, library
 from cusplib.cell import LayoutError
-from cusplib.primitives.guard_ring import add_ring, check, checker, guard_ring
+from cusplib.primitives.guard_ring import add_ring, check, checker, guard_ring, least_box
 from cusplib.primitives.poly_resistor import poly_resistor
 from cusplib.primitives.resistor_string import resistor_string
 from gds_helpers import GARBAGE, add, box_of, boxes, on
 
 
-SIZES_UM = [(5.0, 5.0), (1.005, 3.2), (3.2, 1.005), (20.0, 7.0), (0.35, 0.35)]
+SIZES_UM = [(5.0, 5.0), (1.24, 3.2), (3.2, 1.24), (20.0, 7.0), (1.24, 1.24)]
+FORMS = [("ptap", False), ("nwell", False), ("ptap", True), ("nwell", True)]
 
 
 def problems_of(cell, tmp_path, kind=None):
@@ -89,17 +91,22 @@ def write(gds_cell, path):
 
 # Rings alone
 
-@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+@pytest.mark.parametrize("kind, thick", FORMS)
 @pytest.mark.parametrize("size", SIZES_UM)
-def test_ring_alone_passes(kind, size, tmp_path):
+def test_ring_alone_passes(kind, thick, size, tmp_path):
+    assert problems_of(guard_ring(kind, size, thick), tmp_path) == []
+
+
+@pytest.mark.parametrize("kind, size", [("ptap", (0.35, 0.35)), ("ptap", (0.005, 0.005)), ("nwell", (0.51, 0.51)), ("nwell", (0.51, 5.0))])
+def test_small_thin_ring_passes(kind, size, tmp_path):
     assert problems_of(guard_ring(kind, size), tmp_path) == []
 
 
-@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+@pytest.mark.parametrize("kind, thick", FORMS)
 @pytest.mark.parametrize("size", SIZES_UM)
 @pytest.mark.parametrize("layer, least", [(layers.LICON, 340), (layers.MCON, 360)])
-def test_contact_spacing_along_sides(kind, size, layer, least):
-    cell = guard_ring(kind, size)
+def test_contact_spacing_along_sides(kind, thick, size, layer, least):
+    cell = guard_ring(kind, size, thick)
     line = centre_line(cell)
     points = centres(cell, layer)
     corners = [(x, y) for x in (line[0], line[2]) for y in (line[1], line[3])]
@@ -111,9 +118,57 @@ def test_contact_spacing_along_sides(kind, size, layer, least):
         assert steps and least <= min(steps) and max(steps) <= 500, (fixed, steps)
 
 
-def test_library_ring_passes(tmp_path):
-    [ring] = [cell for cell in library.cells() if cell.name.startswith("cusp_ring_")]
-    assert problems_of(ring, tmp_path) == []
+def test_library_rings():
+    names = [cell.name for cell in library.cells() if cell.name.startswith("cusp_ring_")]
+    assert names == ["cusp_ring_nwell_w5p00_h5p00", "cusp_ring_nwell_w0p51_h0p51", "cusp_ring_nwell_hv_w1p24_h1p24"]
+
+
+# Smallest n-well box: nwell.2a across the hole, nwell.8 under hvi
+
+@pytest.mark.parametrize("thick, least, rule", [(False, 510, "nwell.2a (1.27 um between n-wells)"),
+                                                (True, 1240, "nwell.8 (2.0 um between n-wells under hvi)")])
+@pytest.mark.parametrize("narrow", ["width", "height"])
+def test_nwell_box_at_its_limit(thick, least, rule, narrow, tmp_path):
+    assert least_box("nwell", thick) == least
+    long_side = 5.0
+    at = (least / 1000, long_side) if narrow == "width" else (long_side, least / 1000)
+    under = tuple(side - 0.005 if side != long_side else side for side in at)
+    assert problems_of(guard_ring("nwell", at, thick), tmp_path) == []
+    form = "thick-oxide n-well" if thick else "n-well"
+    with pytest.raises(LayoutError) as error:
+        guard_ring("nwell", under, thick)
+    assert str(error.value) == (f"a box of {under[0]:g} x {under[1]:g} um leaves the hole of the {form} ring under {rule}; "
+                                f"draw a box of at least {least / 1000:g} um a side")
+
+
+def test_small_box_refused_in_another_cell():
+    with pytest.raises(LayoutError, match="under nwell.8"):
+        add_ring(gdstk.Cell("array"), "nwell", (0, 0, 1235, 20000), thick_oxide=True)
+
+
+def test_refused_ring_writes_nothing(tmp_path, monkeypatch):
+    # the build makes every cell before it writes one, so a refused size leaves the folder empty
+    monkeypatch.setattr(build_module, "cells", lambda: library.cells() + [guard_ring("nwell", (0.505, 0.505))])
+    with pytest.raises(LayoutError, match="nwell.2a"):
+        build_module.main([str(tmp_path)])
+    assert list(tmp_path.iterdir()) == []
+
+
+# Thick-oxide form
+
+@pytest.mark.parametrize("kind, outer_layer, margin", [("ptap", layers.TAP, 185), ("nwell", layers.NWELL, 0)])
+def test_thick_ring_under_hvi(kind, outer_layer, margin):
+    cell = guard_ring(kind, (5.0, 5.0), thick_oxide=True)
+    assert cell.name == f"cusp_ring_{kind}_hv_w5p00_h5p00"
+    band = sides(cell, outer_layer)
+    outer = (band["left"][0], band["bottom"][1], band["right"][2], band["top"][3])
+    assert boxes(cell, layers.HVI) == [(outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)]
+    assert boxes(guard_ring(kind, (5.0, 5.0)), layers.HVI) == []
+
+
+def test_thick_ring_around_cell_named():
+    resistor = poly_resistor(0.35, 10)
+    assert guard_ring("nwell", around=resistor, thick_oxide=True).name == f"{resistor.name}_nwell_hv_ring"
 
 
 # Open rings
@@ -267,13 +322,7 @@ def test_string_content_held(build, tmp_path):
 @pytest.mark.parametrize("layer", [layers.POLY, layers.DIFF, layers.RPM, layers.POLY_RESISTOR, layers.NWELL])
 def test_content_across_ring(layer, tmp_path):
     cell = add(guard_ring("ptap", (5.0, 5.0)), layer, (2000, -2000, 2200, 1000))
-    problems = problems_of(cell, tmp_path)
-    assert problems and any(f"{layer[0]}/{layer[1]} reaches out" in problem or "is open" in problem for problem in problems)
-
-
-def test_poly_across_ring(tmp_path):
-    cell = add(guard_ring("ptap", (5.0, 5.0)), layers.POLY, (2000, -2000, 2200, 1000))
-    assert problems_of(cell, tmp_path) == [f"{cell.name}: 66/20 reaches out of the p-tap ring near (2.000, -2.000)"]
+    assert problems_of(cell, tmp_path) == [f"{cell.name}: {layer[0]}/{layer[1]} reaches out of the p-tap ring near (2.000, -2.000)"]
 
 
 @pytest.mark.parametrize("layer", [layers.POLY, layers.DIFF, layers.RPM, layers.POLY_RESISTOR])
@@ -281,13 +330,14 @@ def test_content_into_band(layer, tmp_path):
     cell = guard_ring("ptap", (5.0, 5.0))
     inner = hole(cell)
     add(cell, layer, (2000, inner[1] - 5, 2200, 1000))
-    assert any("reaches out" in problem for problem in problems_of(cell, tmp_path))
+    assert problems_of(cell, tmp_path) == [f"{cell.name}: {layer[0]}/{layer[1]} reaches out of the p-tap ring near (2.000, -0.510)"]
 
 
-@pytest.mark.parametrize("layer", [layers.POLY, layers.DIFF, layers.TAP])
-def test_content_outside_ring(layer, tmp_path):
+@pytest.mark.parametrize("layer, words", [(layers.POLY, "66/20 reaches out of"), (layers.DIFF, "65/20 reaches out of"),
+                                          (layers.TAP, "tap outside")])
+def test_content_outside_ring(layer, words, tmp_path):
     cell = add(guard_ring("ptap", (5.0, 5.0)), layer, (8000, 1000, 9000, 2000))
-    assert len(problems_of(cell, tmp_path)) == 1
+    assert problems_of(cell, tmp_path) == [f"{cell.name}: {words} the p-tap ring near (8.000, 1.000)"]
 
 
 def test_nwell_inside_ptap_ring(tmp_path):
@@ -341,10 +391,21 @@ def test_unknown_kind(tmp_path):
     assert len(checker("deepwell")(path, cell.name)) == 1
 
 
-@pytest.mark.parametrize("around", [(0, 5.0), (5.0, -1), (5.002, 5.0), ("5", 5.0), 5.0, (5.0,), None])
-def test_bad_box_refused(around):
-    with pytest.raises(LayoutError):
+@pytest.mark.parametrize("around, message", [
+    ((0, 5.0), "width must be positive, not 0 um"),
+    ((5.0, -1), "height must be positive, not -1 um"),
+    ((5.002, 5.0), "width = 5.002 um is off the 5 nm grid"),
+    (("5", 5.0), "width must be a number in um, not '5'"),
+    ("55", "around must be a (width, height) pair in um or a Cell, not '55'"),
+    (5.0, "around must be a (width, height) pair in um or a Cell, not 5.0"),
+    ((5.0,), "around must be a (width, height) pair in um or a Cell, not (5.0,)"),
+    ((5.0, 5.0, 5.0), "around must be a (width, height) pair in um or a Cell, not (5.0, 5.0, 5.0)"),
+    (None, "around must be a (width, height) pair in um or a Cell, not None"),
+])
+def test_bad_box_refused(around, message):
+    with pytest.raises(LayoutError) as error:
         guard_ring("ptap", around)
+    assert str(error.value) == message
 
 
 # Unreadable input

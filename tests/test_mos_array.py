@@ -169,7 +169,9 @@ def test_missing_ring_fails(tmp_path):
     ({"rows": ("ABAB",)}, "not common-centroid: A at (1, 0), B at (2, 0)"),
     ({"rows": ("ABBA", "BA")}, "differ in length"),
     ({"rows": ("AbbA",)}, "strings of capital letters"),
-    ({"rows": ()}, "strings of capital letters"),
+    ({"rows": ()}, "rows is empty; give one string of capital letters per row, such as ('ABBA',)"),
+    ({"rows": []}, "rows is empty"),
+    ({"rows": ("",)}, "strings of capital letters"),
     ({"rows": ("ABBA",), "diode": "C"}, "diode 'C' is not a device"),
 ])
 def test_refused_sizes_and_orders(arguments, message):

@@ -15,7 +15,6 @@ from ..rules import (
     DIFF_ENCLOSURE_OF_LICON,
     DIFF_PAST_GATE,
     GRID,
-    HVI_ENCLOSURE,
     HVNTM_ENCLOSURE_OF_DIFF,
     IMPLANT_ENCLOSURE_OF_DIFF,
     IMPLANT_ENCLOSURE_OF_TAP,
@@ -114,6 +113,8 @@ def centroids(rows):
 
 def _arrangement(rows):
     rows = (rows,) if isinstance(rows, str) else tuple(rows) if isinstance(rows, (list, tuple)) else None
+    if rows == ():
+        raise LayoutError("rows is empty; give one string of capital letters per row, such as ('ABBA',)")
     if not rows or any(not isinstance(row, str) or not row or not (row.isascii() and row.isalpha() and row.isupper()) for row in rows):
         raise LayoutError("rows must be strings of capital letters, one letter for each unit of a device")
     if len({len(row) for row in rows}) > 1:
@@ -254,10 +255,8 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
     (left, bottom), (right, top) = cell.bounding_box()
     content = tuple(round(value * 1000) for value in (left, bottom, right, top))
     ring = guard_ring.add_ring(cell, kind.ring, content, thick_oxide=True)
-    well = guard_ring.nwell_band(True) // 2
     if device == "pfet":
-        add_box(cell, layers.NWELL, grown(ring.centre, well))
-    add_box(cell, layers.HVI, grown(ring.centre, well if device == "pfet" else guard_ring.BAND // 2 + HVI_ENCLOSURE))
+        add_box(cell, layers.NWELL, grown(ring.centre, guard_ring.nwell_band(True) // 2))
     for tie in ties:
         add_box(cell, layers.MET1, (tie[2], tie[1], ring.inner[2], tie[3]))
     pins.append(ring.pin)
