@@ -22,3 +22,9 @@ def add(cell, layer, *rectangles):
     for left, bottom, right, top in rectangles:
         cell.gds.add(gdstk.rectangle((left / 1000, bottom / 1000), (right / 1000, top / 1000), layer=layer[0], datatype=layer[1]))
     return cell
+
+
+def remove(cell, layer, box):
+    [polygon] = [p for p in on(cell, layer) if box_of(p) == box]
+    cell.gds.remove(polygon)
+    return cell

@@ -1,12 +1,14 @@
+import re
+
 import gdstk
 import pytest
 
+import cusplib.build
 from cusplib import layers, library
 from cusplib.cell import LayoutError
 from cusplib.primitives.poly_resistor import slot_columns
 from cusplib.primitives.resistor_string import check, least_pitch, resistor_string
-from gds_helpers import GARBAGE, add, box_of, boxes, on
-
+from gds_helpers import GARBAGE, add, box_of, boxes, on, remove
 
 
 def six_segment():
@@ -194,11 +196,6 @@ def test_least_pitch():
     assert least_pitch(1000) == 1000 + 210
 
 
-def test_pitch_under_least():
-    with pytest.raises(LayoutError, match="under the 0.7 um"):
-        resistor_string(6, taps=(0, 4, 6), pitch_um=0.695)
-
-
 def test_pitch_over_least(tmp_path):
     cell = resistor_string(6, taps=(0, 4, 6), pitch_um=0.8)
     assert "_p0p80" in cell.name
@@ -207,27 +204,47 @@ def test_pitch_over_least(tmp_path):
     assert problems_of(cell, tmp_path) == []
 
 
-@pytest.mark.parametrize(
-    "arguments",
-    [
-        {"segments": 6, "taps": (0, 4)},
-        {"segments": 6, "taps": (4, 6)},
-        {"segments": 6, "taps": (0, 4, 7)},
-        {"segments": 6, "taps": (0, 2.5, 6)},
-        {"segments": 6, "taps": (0, "4", 6)},
-        {"segments": 6, "taps": (0, True, 6)},
-        {"segments": 0},
-        {"segments": 2.0},
-        {"segments": 6, "stripes": True},
-        {"segments": 6, "stripes": 0},
-        {"segments": 6, "width_um": 0.34},
-        {"segments": 6, "length_um": 0.505},
-        {"segments": 6, "pitch_um": 0.7025},
-    ],
-)
-def test_refused(arguments, tmp_path):
-    with pytest.raises(LayoutError):
-        resistor_string(**arguments).write_gds(tmp_path / "out.gds")
+TAPS_WITHOUT_AN_END = ({"segments": 6, "taps": (0, 4)}, "taps (0, 4) must include both ends, 0 and 6, and lie between them")
+PITCH_UNDER_LEAST = ({"segments": 6, "taps": (0, 4, 6), "pitch_um": 0.695},
+                     "pitch = 0.695 um is under the 0.7 um that W = 0.35 um allows "
+                     "(poly.2, li.3, m1.2 and licon.2c between neighbouring heads)")
+REFUSED = [
+    TAPS_WITHOUT_AN_END,
+    ({"segments": 6, "taps": (4, 6)}, "taps (4, 6) must include both ends, 0 and 6, and lie between them"),
+    ({"segments": 6, "taps": (0, 4, 7)}, "taps (0, 4, 7) must include both ends, 0 and 6, and lie between them"),
+    ({"segments": 6, "taps": (0, 2.5, 6)}, "taps must be whole numbers of segments, not (0, 2.5, 6)"),
+    ({"segments": 6, "taps": (0, "4", 6)}, "taps must be whole numbers of segments, not (0, '4', 6)"),
+    ({"segments": 6, "taps": (0, True, 6)}, "taps must be whole numbers of segments, not (0, True, 6)"),
+    ({"segments": 0}, "segments must be a whole number of 1 or more, not 0"),
+    ({"segments": 2.0}, "segments must be a whole number of 1 or more, not 2.0"),
+    ({"segments": 6, "stripes": True}, "stripes must be a whole number of 1 or more, not True"),
+    ({"segments": 6, "stripes": 0}, "stripes must be a whole number of 1 or more, not 0"),
+    ({"segments": 6, "width_um": 0.34}, "W = 0.34 um is under the 0.35 um minimum of res_high_po (P+ poly.1a); draw W = 0.35 um or wider"),
+    ({"segments": 6, "width_um": "0.35"}, "W must be a number in um, not '0.35'"),
+    ({"segments": 6, "length_um": 0.505},
+     "L = 0.505 um is under the 0.51 um shortest body of res_high_po (P+ poly.1a on the marker less 0.08 um of licon.8a "
+     "terminal at each end); draw L = 0.51 um or longer"),
+    PITCH_UNDER_LEAST,
+    ({"segments": 6, "pitch_um": 0.7025}, "pitch = 0.7025 um is off the 5 nm grid"),
+]
+
+
+@pytest.mark.parametrize("arguments, message", REFUSED)
+def test_refused(arguments, message):
+    with pytest.raises(LayoutError) as error:
+        resistor_string(**arguments)
+    assert str(error.value) == message
+
+
+@pytest.mark.parametrize("arguments, message", [TAPS_WITHOUT_AN_END, PITCH_UNDER_LEAST])
+def test_build_writes_nothing_for_a_refused_string(arguments, message, tmp_path, monkeypatch):
+    # the refused string goes last, so that a build writing each cell as it is made would leave files behind
+    def cells():
+        return library.cells() + [resistor_string(**arguments)]
+
+    monkeypatch.setattr(cusplib.build, "cells", cells)
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        cusplib.build.main([str(tmp_path)])
     assert list(tmp_path.iterdir()) == []
 
 
