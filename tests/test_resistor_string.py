@@ -51,6 +51,15 @@ def column(cell, index):
     return polygons, texts
 
 
+def shift_column(cell, index, dx=0, dy=0):
+    polygons, texts = column(cell, index)
+    for polygon in polygons:
+        polygon.translate(dx / 1000, dy / 1000)
+    for label in texts:
+        label.origin = (label.origin[0] + dx / 1000, label.origin[1] + dy / 1000)
+    return cell
+
+
 def head_m1(cell, index, end):
     """m1 box of the bottom (0) or top (1) head of resistor `index`."""
     left, bottom, right, top = boxes(cell, layers.POLY_RESISTOR)[index]
@@ -120,12 +129,7 @@ def test_dummy_not_strapped(end, tmp_path):
 def test_last_stripe_shifted(shift, gap, tmp_path):
     cell = six_segment()
     last = len(boxes(cell, layers.POLY_RESISTOR)) - 2
-    polygons, texts = column(cell, last)
-    for polygon in polygons:
-        polygon.translate(shift / 1000, 0)
-    for label in texts:
-        label.origin = (label.origin[0] + shift / 1000, label.origin[1])
-    problems = problems_of(cell, tmp_path)
+    problems = problems_of(shift_column(cell, last, dx=shift), tmp_path)
     if gap is None:
         assert problems == []
     else:
@@ -149,6 +153,49 @@ def test_stripe_of_another_width(tmp_path):
     assert boxes(cell, layers.POLY_RESISTOR)[3] == (left, 0, right + 5, 10000)
     problems = problems_of(cell, tmp_path)
     assert any("more than one W: 0.35, 0.355 um" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("change, lengths", [(5, "10, 10.005"), (-5, "9.995, 10")])
+def test_stripe_of_another_length(change, lengths, tmp_path):
+    # the marker's top edge alone moves, so the stripe no longer lines up either
+    cell = six_segment()
+    marker = boxes(cell, layers.POLY_RESISTOR)[3]
+    remove(cell, layers.POLY_RESISTOR, marker)
+    add(cell, layers.POLY_RESISTOR, (marker[0], marker[1], marker[2], marker[3] + change))
+    assert problems_of(cell, tmp_path) == [f"{cell.name}: resistors of more than one L: {lengths} um",
+                                           f"{cell.name}: resistors that do not line up at both ends"]
+
+
+def test_stripe_of_another_pitch(tmp_path):
+    # The right dummy is moved out by 5 nm, which widens the last gap alone. Its poly then comes 5 nm nearer
+    # the edges of the rpm and npc, which are drawn at their least enclosure.
+    cell = shift_column(six_segment(), 7, dx=5)
+    assert problems_of(cell, tmp_path) == [
+        f"{cell.name}: rpm.3: rpm encloses the poly by 0.195 um, under 0.2 um, near (5.450, -2.320)",
+        f"{cell.name}: rpm.5: npc encloses the resistor poly by 0.090 um, under 0.095 um, near (5.345, -0.095)",
+        f"{cell.name}: resistors of more than one pitch: 0.7, 0.705 um",
+    ]
+
+
+def test_stripe_out_of_line(tmp_path):
+    # the whole column moves, so its poly also comes 5 nm nearer the top edge of the rpm
+    cell = shift_column(six_segment(), 3, dy=5)
+    assert problems_of(cell, tmp_path) == [
+        f"{cell.name}: rpm.3: rpm encloses the poly by 0.195 um, under 0.2 um, near (1.900, 12.320)",
+        f"{cell.name}: resistors that do not line up at both ends",
+    ]
+
+
+@pytest.mark.parametrize("kept", [0, 2])
+def test_too_few_resistors(kept, tmp_path):
+    cell = six_segment()
+    markers = boxes(cell, layers.POLY_RESISTOR)
+    for marker in markers[1:-1] if kept == 2 else markers:
+        remove(cell, layers.POLY_RESISTOR, marker)
+    assert len(boxes(cell, layers.POLY_RESISTOR)) == kept
+    expected = [] if kept else [f"{cell.name}: no poly resistor marker (66/13)"]
+    expected.append(f"{cell.name}: {kept} resistors, where a string has a dummy at each end and one segment or more")
+    assert problems_of(cell, tmp_path) == expected
 
 
 # Inner head on vss
@@ -302,6 +349,7 @@ def test_tap_pins_on_their_nodes():
         ({"segments": 2, "stripes": 2, "width_um": 1.01}, 2),
         ({"segments": 6, "length_um": 0.51, "taps": (0, 4, 6)}, 1),
         ({"segments": 3, "width_um": 1.00}, 1),
+        ({"segments": 1}, 1),
     ],
 )
 def test_other_sizes_pass(arguments, slots, tmp_path):
