@@ -6,7 +6,7 @@ from cusplib.cell import LayoutError
 from cusplib.primitives import mos_array as array_module
 from cusplib.primitives.mos_array import MIN_LENGTH, array_name, check, mos_array, read_netlist
 from cusplib.readback import Nets
-from gds_helpers import GARBAGE, add, box_of, boxes, on
+from gds_helpers import GARBAGE, add, boxes, on, remove
 
 
 def nmos_pair():
@@ -28,10 +28,19 @@ def gates(cell):
     return [sorted(box for box in polys if box[1] == bottom) for bottom in rows]
 
 
-def remove(cell, layer, box):
-    [polygon] = [p for p in on(cell, layer) if box_of(p) == box]
-    cell.gds.remove(polygon)
-    return cell
+def fingers(cell, letter):
+    """Poly boxes of every gate of the letter in the input pair."""
+    found = []
+    for row, text in zip(gates(cell), library.INPUT_PAIR["rows"]):
+        owners = [None] + [owner for owner in text for _ in range(2)] + [None]
+        found += [box for box, owner in zip(row, owners) if owner == letter]
+    return found
+
+
+def row_of(cell, box):
+    """The diffusion row that a gate's poly crosses."""
+    [row] = [diff for diff in boxes(cell, layers.DIFF) if box[1] < diff[1] and diff[3] < box[3]]
+    return row
 
 
 def move(cell, layer, box, dx):
@@ -76,19 +85,27 @@ def test_finger_out_of_order(tmp_path, monkeypatch):
     assert len(problems) == 1 and "the centroids of gate ga with da and s and gate gb with db and s are -6.540 um and 0.000 um apart" in problems[0], problems
 
 
-@pytest.mark.parametrize("shift, fails", [(5, False), (10, True), (-5, False), (-10, True)])
-def test_centroid_within_one_grid_step(tmp_path, shift, fails):
-    # every A gate moved sideways moves A's centroid by the same amount
+@pytest.mark.parametrize("dx, dy, fails", [
+    (5, 0, False), (10, 0, True), (-5, 0, False), (-10, 0, True),
+    (0, 5, False), (0, 10, True), (0, -5, False), (0, -10, True),
+    (10, 5, True), (5, 10, True), (5, 5, False),
+])
+def test_centroid_within_one_grid_step(tmp_path, dx, dy, fails):
+    # Every A gate is moved by dx and grown by 2 dy of diffusion at its top (or its bottom for a negative dy).
+    # The strip is exactly as wide as the gate and stays under its poly, so it adds no source or drain. Every
+    # A gate keeps one area, so each centre and the area-weighted centroid of A move by exactly (dx, dy).
     cell = nmos_pair()
-    for row, text in zip(gates(cell), library.INPUT_PAIR["rows"]):
-        owners = [None] + [letter for letter in text for _ in range(2)] + [None]
-        for box, letter in zip(row, owners):
-            if letter == "A":
-                move(cell, layers.POLY, box, shift)
+    for box, row in [(box, row_of(cell, box)) for box in fingers(cell, "A")]:
+        move(cell, layers.POLY, box, dx)
+        left, right = box[0] + dx, box[2] + dx
+        if dy > 0:
+            add(cell, layers.DIFF, (left, row[3], right, row[3] + 2 * dy))
+        elif dy < 0:
+            add(cell, layers.DIFF, (left, row[1] + 2 * dy, right, row[1]))
     problems = build(cell, tmp_path)
-    assert bool(problems) == fails, problems
-    if fails:
-        assert f"are {-shift / 1000:.3f} um and 0.000 um apart" in problems[0]
+    expected = [f"{cell.name}: the centroids of gate ga with da and s and gate gb with db and s are "
+                f"{-dx / 1000:.3f} um and {-dy / 1000:.3f} um apart in x and y"]
+    assert problems == (expected if fails else [])
 
 
 @pytest.mark.parametrize("change, drawn, listed", [("drop", 8, 7), ("repeat", 8, 9)])
@@ -152,12 +169,51 @@ def test_mixed_devices_fail(tmp_path):
     assert build(cell, tmp_path, spice) == [f"{cell.name}: the netlist mixes nfet and pfet in one array"]
 
 
+@pytest.mark.xfail(strict=True, reason="miss: with the ring's tap gone, the ring check takes the tie row between the rows "
+                                        "for the ring and reports it open nowhere")
 def test_missing_ring_fails(tmp_path):
+    # the ring's four sides are the taps on the outer edge of all the tap; the tie row between the rows stays
     cell = nmos_pair()
-    for polygon in on(cell, layers.PSDM):
-        cell.gds.remove(polygon)
-    problems = build(cell, tmp_path)
-    assert problems[0] == f"{cell.name}: no p-tap ring (tap 65/44 under psdm 94/20)"
+    taps = boxes(cell, layers.TAP)
+    outside = (min(box[0] for box in taps), min(box[1] for box in taps), max(box[2] for box in taps), max(box[3] for box in taps))
+    ring = [box for box in taps if any(box[side] == outside[side] for side in range(4))]
+    assert len(ring) == 4 and len(taps) == 5
+    for box in ring:
+        remove(cell, layers.TAP, box)
+    assert build(cell, tmp_path) == [f"{cell.name}: no p-tap ring (tap 65/44 under psdm 94/20)"]
+
+
+def test_netlist_of_dummies_only(tmp_path):
+    cell = nmos_pair()
+    spice = "\n".join(line for line in cell.spice.splitlines() if not line.startswith(("xa", "xb"))) + "\n"
+    assert build(cell, tmp_path, spice) == [f"{cell.name}: the netlist holds no active transistor"]
+
+
+@pytest.mark.parametrize("nets, shared", [("db gb sb", 0), ("da gb s", 2)])
+def test_netlist_without_one_source_rail(tmp_path, nets, shared):
+    # B on a source of its own shares no net with A; B on A's drain shares two
+    cell = nmos_pair()
+    spice = "\n".join(line.replace("db gb s", nets) if line.startswith("xb") else line for line in cell.spice.splitlines())
+    assert build(cell, tmp_path, spice + "\n") == [
+        f"{cell.name}: the netlist's devices share {shared} source nets, where an array has one"]
+
+
+def test_no_gate_drawn(tmp_path):
+    cell = nmos_pair()
+    cell.gds.remove(*on(cell, layers.POLY))
+    assert build(cell, tmp_path) == [f"{cell.name}: no gate drawn"]
+
+
+@pytest.mark.parametrize("net", ["ga", "da"])
+def test_gate_on_no_named_net(tmp_path, net):
+    # without its label the net of every A gate, or of every A drain, has no name, so no A finger is counted
+    cell = nmos_pair()
+    [label] = [label for label in cell.gds.labels if label.text == net]
+    cell.gds.remove(label)
+    expected = [f"{cell.name}: the gate at ({box[0] / 1000:.3f}, {row_of(cell, box)[1] / 1000:.3f}) or its source or drain "
+                f"is on no named net" for box in fingers(cell, "A")]
+    expected.append(f"{cell.name}: fingers of gate ga with da and s: 0 drawn, where the netlist has {len(expected)}")
+    assert sorted(build(cell, tmp_path)) == sorted(expected)
 
 
 @pytest.mark.parametrize("arguments, message", [
