@@ -1,12 +1,14 @@
+import re
+
 import gdstk
 import pytest
 
+import cusplib.build
 from cusplib import layers, library
 from cusplib.cell import LayoutError
 from cusplib.primitives.poly_resistor import slot_columns
 from cusplib.primitives.resistor_string import check, least_pitch, resistor_string
-from gds_helpers import GARBAGE, add, box_of, boxes, on
-
+from gds_helpers import GARBAGE, add, box_of, boxes, on, remove
 
 
 def six_segment():
@@ -47,6 +49,15 @@ def column(cell, index):
     polygons = [p for p in cell.gds.polygons if within(box_of(p))]
     texts = [label for label in cell.gds.labels if within(2 * tuple(round(v * 1000) for v in label.origin))]
     return polygons, texts
+
+
+def shift_column(cell, index, dx=0, dy=0):
+    polygons, texts = column(cell, index)
+    for polygon in polygons:
+        polygon.translate(dx / 1000, dy / 1000)
+    for label in texts:
+        label.origin = (label.origin[0] + dx / 1000, label.origin[1] + dy / 1000)
+    return cell
 
 
 def head_m1(cell, index, end):
@@ -118,12 +129,7 @@ def test_dummy_not_strapped(end, tmp_path):
 def test_last_stripe_shifted(shift, gap, tmp_path):
     cell = six_segment()
     last = len(boxes(cell, layers.POLY_RESISTOR)) - 2
-    polygons, texts = column(cell, last)
-    for polygon in polygons:
-        polygon.translate(shift / 1000, 0)
-    for label in texts:
-        label.origin = (label.origin[0] + shift / 1000, label.origin[1])
-    problems = problems_of(cell, tmp_path)
+    problems = problems_of(shift_column(cell, last, dx=shift), tmp_path)
     if gap is None:
         assert problems == []
     else:
@@ -147,6 +153,49 @@ def test_stripe_of_another_width(tmp_path):
     assert boxes(cell, layers.POLY_RESISTOR)[3] == (left, 0, right + 5, 10000)
     problems = problems_of(cell, tmp_path)
     assert any("more than one W: 0.35, 0.355 um" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("change, lengths", [(5, "10, 10.005"), (-5, "9.995, 10")])
+def test_stripe_of_another_length(change, lengths, tmp_path):
+    # the marker's top edge alone moves, so the stripe no longer lines up either
+    cell = six_segment()
+    marker = boxes(cell, layers.POLY_RESISTOR)[3]
+    remove(cell, layers.POLY_RESISTOR, marker)
+    add(cell, layers.POLY_RESISTOR, (marker[0], marker[1], marker[2], marker[3] + change))
+    assert problems_of(cell, tmp_path) == [f"{cell.name}: resistors of more than one L: {lengths} um",
+                                           f"{cell.name}: resistors that do not line up at both ends"]
+
+
+def test_stripe_of_another_pitch(tmp_path):
+    # The right dummy is moved out by 5 nm, which widens the last gap alone. Its poly then comes 5 nm nearer
+    # the edges of the rpm and npc, which are drawn at their least enclosure.
+    cell = shift_column(six_segment(), 7, dx=5)
+    assert problems_of(cell, tmp_path) == [
+        f"{cell.name}: rpm.3: rpm encloses the poly by 0.195 um, under 0.2 um, near (5.450, -2.320)",
+        f"{cell.name}: rpm.5: npc encloses the resistor poly by 0.090 um, under 0.095 um, near (5.345, -0.095)",
+        f"{cell.name}: resistors of more than one pitch: 0.7, 0.705 um",
+    ]
+
+
+def test_stripe_out_of_line(tmp_path):
+    # the whole column moves, so its poly also comes 5 nm nearer the top edge of the rpm
+    cell = shift_column(six_segment(), 3, dy=5)
+    assert problems_of(cell, tmp_path) == [
+        f"{cell.name}: rpm.3: rpm encloses the poly by 0.195 um, under 0.2 um, near (1.900, 12.320)",
+        f"{cell.name}: resistors that do not line up at both ends",
+    ]
+
+
+@pytest.mark.parametrize("kept", [0, 2])
+def test_too_few_resistors(kept, tmp_path):
+    cell = six_segment()
+    markers = boxes(cell, layers.POLY_RESISTOR)
+    for marker in markers[1:-1] if kept == 2 else markers:
+        remove(cell, layers.POLY_RESISTOR, marker)
+    assert len(boxes(cell, layers.POLY_RESISTOR)) == kept
+    expected = [] if kept else [f"{cell.name}: no poly resistor marker (66/13)"]
+    expected.append(f"{cell.name}: {kept} resistors, where a string has a dummy at each end and one segment or more")
+    assert problems_of(cell, tmp_path) == expected
 
 
 # Inner head on vss
@@ -194,11 +243,6 @@ def test_least_pitch():
     assert least_pitch(1000) == 1000 + 210
 
 
-def test_pitch_under_least():
-    with pytest.raises(LayoutError, match="under the 0.7 um"):
-        resistor_string(6, taps=(0, 4, 6), pitch_um=0.695)
-
-
 def test_pitch_over_least(tmp_path):
     cell = resistor_string(6, taps=(0, 4, 6), pitch_um=0.8)
     assert "_p0p80" in cell.name
@@ -207,27 +251,47 @@ def test_pitch_over_least(tmp_path):
     assert problems_of(cell, tmp_path) == []
 
 
-@pytest.mark.parametrize(
-    "arguments",
-    [
-        {"segments": 6, "taps": (0, 4)},
-        {"segments": 6, "taps": (4, 6)},
-        {"segments": 6, "taps": (0, 4, 7)},
-        {"segments": 6, "taps": (0, 2.5, 6)},
-        {"segments": 6, "taps": (0, "4", 6)},
-        {"segments": 6, "taps": (0, True, 6)},
-        {"segments": 0},
-        {"segments": 2.0},
-        {"segments": 6, "stripes": True},
-        {"segments": 6, "stripes": 0},
-        {"segments": 6, "width_um": 0.34},
-        {"segments": 6, "length_um": 0.505},
-        {"segments": 6, "pitch_um": 0.7025},
-    ],
-)
-def test_refused(arguments, tmp_path):
-    with pytest.raises(LayoutError):
-        resistor_string(**arguments).write_gds(tmp_path / "out.gds")
+TAPS_WITHOUT_AN_END = ({"segments": 6, "taps": (0, 4)}, "taps (0, 4) must include both ends, 0 and 6, and lie between them")
+PITCH_UNDER_LEAST = ({"segments": 6, "taps": (0, 4, 6), "pitch_um": 0.695},
+                     "pitch = 0.695 um is under the 0.7 um that W = 0.35 um allows "
+                     "(poly.2, li.3, m1.2 and licon.2c between neighbouring heads)")
+REFUSED = [
+    TAPS_WITHOUT_AN_END,
+    ({"segments": 6, "taps": (4, 6)}, "taps (4, 6) must include both ends, 0 and 6, and lie between them"),
+    ({"segments": 6, "taps": (0, 4, 7)}, "taps (0, 4, 7) must include both ends, 0 and 6, and lie between them"),
+    ({"segments": 6, "taps": (0, 2.5, 6)}, "taps must be whole numbers of segments, not (0, 2.5, 6)"),
+    ({"segments": 6, "taps": (0, "4", 6)}, "taps must be whole numbers of segments, not (0, '4', 6)"),
+    ({"segments": 6, "taps": (0, True, 6)}, "taps must be whole numbers of segments, not (0, True, 6)"),
+    ({"segments": 0}, "segments must be a whole number of 1 or more, not 0"),
+    ({"segments": 2.0}, "segments must be a whole number of 1 or more, not 2.0"),
+    ({"segments": 6, "stripes": True}, "stripes must be a whole number of 1 or more, not True"),
+    ({"segments": 6, "stripes": 0}, "stripes must be a whole number of 1 or more, not 0"),
+    ({"segments": 6, "width_um": 0.34}, "W = 0.34 um is under the 0.35 um minimum of res_high_po (P+ poly.1a); draw W = 0.35 um or wider"),
+    ({"segments": 6, "width_um": "0.35"}, "W must be a number in um, not '0.35'"),
+    ({"segments": 6, "length_um": 0.505},
+     "L = 0.505 um is under the 0.51 um shortest body of res_high_po (P+ poly.1a on the marker less 0.08 um of licon.8a "
+     "terminal at each end); draw L = 0.51 um or longer"),
+    PITCH_UNDER_LEAST,
+    ({"segments": 6, "pitch_um": 0.7025}, "pitch = 0.7025 um is off the 5 nm grid"),
+]
+
+
+@pytest.mark.parametrize("arguments, message", REFUSED)
+def test_refused(arguments, message):
+    with pytest.raises(LayoutError) as error:
+        resistor_string(**arguments)
+    assert str(error.value) == message
+
+
+@pytest.mark.parametrize("arguments, message", [TAPS_WITHOUT_AN_END, PITCH_UNDER_LEAST])
+def test_build_writes_nothing_for_a_refused_string(arguments, message, tmp_path, monkeypatch):
+    # the refused string goes last, so that a build writing each cell as it is made would leave files behind
+    def cells():
+        return library.cells() + [resistor_string(**arguments)]
+
+    monkeypatch.setattr(cusplib.build, "cells", cells)
+    with pytest.raises(LayoutError, match=re.escape(message)):
+        cusplib.build.main([str(tmp_path)])
     assert list(tmp_path.iterdir()) == []
 
 
@@ -285,6 +349,7 @@ def test_tap_pins_on_their_nodes():
         ({"segments": 2, "stripes": 2, "width_um": 1.01}, 2),
         ({"segments": 6, "length_um": 0.51, "taps": (0, 4, 6)}, 1),
         ({"segments": 3, "width_um": 1.00}, 1),
+        ({"segments": 1}, 1),
     ],
 )
 def test_other_sizes_pass(arguments, slots, tmp_path):
