@@ -207,6 +207,17 @@ def test_ring_deleted_from_string(tmp_path):
     assert any("no p-tap ring" in problem for problem in check(path, cell.name, "ptap"))
 
 
+@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+def test_bar_is_no_ring(kind, tmp_path):
+    # one side alone fills its bounding box, so it closes in nothing
+    cell = guard_ring(kind, (5.0, 5.0))
+    band = sides(cell)
+    cell.gds.remove(*[p for p in on(cell, layers.TAP) if box_of(p) != band["bottom"]])
+    title, words = ("p-tap ring", "tap 65/44 under psdm 94/20") if kind == "ptap" else \
+        ("n-well ring", "tap 65/44 under nsdm 93/44, in nwell 64/20")
+    assert problems_of(cell, tmp_path) == [f"{cell.name}: no {title} ({words})"]
+
+
 # Contacts along the loop
 
 @pytest.mark.parametrize("kind, layer, what", [("ptap", layers.LICON, "licons"), ("nwell", layers.MCON, "mcons")])

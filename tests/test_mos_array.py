@@ -169,8 +169,6 @@ def test_mixed_devices_fail(tmp_path):
     assert build(cell, tmp_path, spice) == [f"{cell.name}: the netlist mixes nfet and pfet in one array"]
 
 
-@pytest.mark.xfail(strict=True, reason="miss: with the ring's tap gone, the ring check takes the tie row between the rows "
-                                        "for the ring and reports it open nowhere")
 def test_missing_ring_fails(tmp_path):
     # the ring's four sides are the taps on the outer edge of all the tap; the tie row between the rows stays
     cell = nmos_pair()
@@ -228,6 +226,7 @@ def test_gate_on_no_named_net(tmp_path, net):
     ({"rows": ()}, "rows is empty; give one string of capital letters per row, such as ('ABBA',)"),
     ({"rows": []}, "rows is empty"),
     ({"rows": ("",)}, "strings of capital letters"),
+    ({"rows": ("AAAA",)}, "rows ('AAAA',) name one device; an array matches two or more"),
     ({"rows": ("ABBA",), "diode": "C"}, "diode 'C' is not a device"),
 ])
 def test_refused_sizes_and_orders(arguments, message):

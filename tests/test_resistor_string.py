@@ -186,15 +186,15 @@ def test_stripe_out_of_line(tmp_path):
     ]
 
 
-@pytest.mark.parametrize("kept", [0, 2])
-def test_too_few_resistors(kept, tmp_path):
+@pytest.mark.parametrize("kept, count", [(0, "0 resistors"), (1, "1 resistor"), (2, "2 resistors")])
+def test_too_few_resistors(kept, count, tmp_path):
     cell = six_segment()
     markers = boxes(cell, layers.POLY_RESISTOR)
-    for marker in markers[1:-1] if kept == 2 else markers:
+    for marker in markers[:-kept] if kept == 1 else markers[1:-1] if kept == 2 else markers:
         remove(cell, layers.POLY_RESISTOR, marker)
     assert len(boxes(cell, layers.POLY_RESISTOR)) == kept
     expected = [] if kept else [f"{cell.name}: no poly resistor marker (66/13)"]
-    expected.append(f"{cell.name}: {kept} resistors, where a string has a dummy at each end and one segment or more")
+    expected.append(f"{cell.name}: {count}, where a string has a dummy at each end and one segment or more")
     assert problems_of(cell, tmp_path) == expected
 
 

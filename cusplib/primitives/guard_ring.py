@@ -182,13 +182,14 @@ def check(gds_path, name, kind):
 
 
 def _hole(ring, outer):
-    """The largest part of the ring's bounding box that the ring closes in, or None and where the inside leaks out."""
+    """The largest part of the ring's bounding box that the ring closes in, or None and where the inside leaks out.
+    A piece that fills its bounding box has no inside at all, and gives None and None."""
     pieces = gdstk.boolean([rectangle(outer)], [ring], "not", precision=1e-3)
     holes = [piece for piece in pieces if _strictly_inside(bounds(piece), outer)]
     if holes:
         return max(holes, key=lambda piece: piece.area()), None
     if not pieces:
-        return None, "nowhere: it closes in nothing"
+        return None, None
     leaking = max(pieces, key=lambda piece: piece.area())
     edge = gdstk.boolean([rectangle(outer)], [rectangle(grown(outer, -GRID))], "not", precision=1e-3)
     gap = gdstk.boolean([leaking], edge, "and", precision=1e-3)
@@ -240,6 +241,9 @@ def check_layout(cell, name, kind):
     ring = max(region, key=lambda piece: _area(bounds(piece)))
     outer = bounds(ring)
     hole, leak = _hole(ring, outer)
+    # a bar such as an array's tie row is no ring
+    if hole is None and leak is None:
+        return [f"{name}: no {words.title} ({words.layers})"]
     if hole is None:
         return [f"{name}: the {words.title} is open {leak}"]
 

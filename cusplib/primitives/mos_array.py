@@ -120,6 +120,8 @@ def _arrangement(rows):
     if len({len(row) for row in rows}) > 1:
         raise LayoutError(f"rows {rows} differ in length")
     found = centroids(rows)
+    if len(found) < 2:
+        raise LayoutError(f"rows {rows} name one device; an array matches two or more")
     if len(set(found.values())) > 1:
         places = ", ".join(f"{letter} at ({float(x):g}, {float(y):g})" for letter, (x, y) in found.items())
         raise LayoutError(f"rows {rows} are not common-centroid: {places}")

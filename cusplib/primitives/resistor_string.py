@@ -169,7 +169,8 @@ def check_string(cell, name):
     """One W, one L and one pitch, slots apart by licon.2c, and a dummy tied to vss at each end."""
     markers = sorted(box[:4] for box in boxes(cell, layers.POLY_RESISTOR))
     if len(markers) < 3:
-        return [f"{name}: {len(markers)} resistors, where a string has a dummy at each end and one segment or more"]
+        return [f"{name}: {len(markers)} resistor{'' if len(markers) == 1 else 's'}, where a string has a dummy at each end and "
+                "one segment or more"]
     problems = []
     widths = sorted({right - left for left, _, right, _ in markers})
     lengths = sorted({top - bottom for _, bottom, _, top in markers})
