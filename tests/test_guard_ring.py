@@ -5,6 +5,7 @@ from cusplib import build as build_module
 from cusplib import layers, library
 from cusplib.cell import LayoutError
 from cusplib.primitives.guard_ring import add_ring, check, checker, guard_ring, least_box
+from cusplib.primitives.mos_array import mos_array
 from cusplib.primitives.poly_resistor import poly_resistor
 from cusplib.primitives.resistor_string import resistor_string
 from gds_helpers import GARBAGE, add, box_of, boxes, on
@@ -169,6 +170,31 @@ def test_thick_ring_under_hvi(kind, outer_layer, margin):
 def test_thick_ring_around_cell_named():
     resistor = poly_resistor(0.35, 10)
     assert guard_ring("nwell", around=resistor, thick_oxide=True).name == f"{resistor.name}_nwell_hv_ring"
+
+
+@pytest.mark.parametrize("mirror", [library.NMOS_MIRROR, library.PMOS_MIRROR])
+@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+@pytest.mark.parametrize("thick", [False, True])
+def test_ring_around_5v_array(mirror, kind, thick, tmp_path):
+    # an n-well ring ends 0.38 um from a PMOS array's own n-well, and a thin one leaves an NMOS array under hvi.5
+    array = mos_array(**mirror)
+    refusal = None
+    if kind == "nwell" and mirror["device"] == "pfet":
+        refusal = (f"{array.name} has n-well of its own, which would end 0.38 um from the ring's n-well, under nwell.2a "
+                   f"and nwell.8; tie that well with the cell's own n-well ring")
+    elif kind == "nwell" and not thick:
+        refusal = (f"{array.name} holds 5 V devices under hvi, which a thin-oxide n-well ring leaves under hvi.5; draw the "
+                   f"ring with thick_oxide=True")
+    if refusal:
+        with pytest.raises(LayoutError) as error:
+            guard_ring(kind, around=array, thick_oxide=thick)
+        assert str(error.value) == refusal
+        return
+    ring = guard_ring(kind, around=array, thick_oxide=thick)
+    combined = gdstk.Cell("array_in_ring")
+    combined.add(*[polygon.copy() for polygon in array.gds.polygons + ring.gds.polygons])
+    combined.add(*[label.copy() for label in ring.gds.labels])
+    assert check(write(combined, tmp_path / "combined.gds"), "array_in_ring", kind) == []
 
 
 # Open rings

@@ -149,6 +149,7 @@ def guard_ring(kind="ptap", around=(5.0, 5.0), thick_oxide=False, name=None):
     kind_of(kind)
     form = f"{kind}_hv" if thick_oxide else kind
     if isinstance(around, Cell):
+        _refuse_content(kind, thick_oxide, around)
         (left, bottom), (right, top) = around.gds.bounding_box()
         box = tuple(round(value * 1000) for value in (left, bottom, right, top))
         name = name or f"{around.name}_{form}_ring"
@@ -165,6 +166,20 @@ def guard_ring(kind="ptap", around=(5.0, 5.0), thick_oxide=False, name=None):
              f".subckt {name} {net}\n"
              f".ends {name}\n")
     return Cell(name, cell, [ring.pin], spice, checker(kind))
+
+
+def _refuse_content(kind, thick_oxide, around):
+    """An n-well ring can't be drawn clean around a cell that has n-well of its own, nor in its thin form around
+    5 V devices."""
+    if kind != "nwell":
+        return
+    held = {(polygon.layer, polygon.datatype) for polygon in around.gds.get_polygons()}
+    if layers.NWELL in held:
+        raise LayoutError(f"{around.name} has n-well of its own, which would end {IMPLANT_SPACE / 1000:g} um from the "
+                          f"ring's n-well, under nwell.2a and nwell.8; tie that well with the cell's own n-well ring")
+    if layers.HVI in held and not thick_oxide:
+        raise LayoutError(f"{around.name} holds 5 V devices under hvi, which a thin-oxide n-well ring leaves under hvi.5; "
+                          f"draw the ring with thick_oxide=True")
 
 
 # Layout check
