@@ -1,5 +1,5 @@
 #!/bin/sh
-# Reruns drc and lvs on the cells of each limit probe and prints a table per probe.
+# Reruns drc, and lvs where it applies, on the cells of each limit probe and prints a table per probe.
 # Usage: ./run.sh [scratch directory]   (PYTHON may name a python with gdstk, default .venv/bin/python)
 set -eu
 : "${PDK_ROOT:?must name the folder that holds sky130A}"
@@ -21,18 +21,18 @@ fail() {
   exit 1
 }
 
-# Prints one row per deck that failed, or one pass row, and one lvs row for every cell.
+# Prints one row per deck that failed, or one pass row, and one lvs row for every cell when lvs ran.
 table() {
   "$python" - "$@" << 'EOF'
 import json
 import sys
 
-report, cells = sys.argv[1], sys.argv[2:]
+report, ran, cells = sys.argv[1], sys.argv[2].split(","), sys.argv[3:]
 checks = json.load(open(report))["checks"]
 print(f"{'cell':40} {'check':12} {'result':6} text")
 for cell in cells:
     drc = [item for item in checks["drc"]["items"] if item["name"].split("/")[0] == cell]
-    lvs = [item for item in checks["lvs"]["items"] if item["name"] == cell]
+    lvs = [item for item in checks["lvs"]["items"] if item["name"] == cell] if "lvs" in ran else [None]
     if not drc or len(lvs) != 1:
         sys.exit(f"{report} has no drc or lvs item for {cell}")
     rows = []
@@ -48,14 +48,15 @@ for cell in cells:
         rows = [("", drc[0]["status"], drc[0]["text"])]
     for deck, status, text in rows:
         print(f"{cell:40} {('drc ' + deck).strip():12} {status:6} {text}")
-    print(f"{cell:40} {'lvs':12} {lvs[0]['status']:6} {lvs[0]['text']}")
+    if lvs[0]:
+        print(f"{cell:40} {'lvs':12} {lvs[0]['status']:6} {lvs[0]['text']}")
 EOF
 }
 
 # One probe in its own copy of HEAD. A patch of built files goes in after the build.
 probe() {
-  name=$1 patch=$2 stage=$3
-  shift 3
+  name=$1 patch=$2 stage=$3 checks=$4
+  shift 4
   copy=$work/$name
   rm -rf "$copy"
   mkdir -p "$copy"
@@ -90,26 +91,35 @@ EOF
 
   # signoff exits 1 on a FAIL verdict, which is a probe's result; 2 and above are errors
   status=0
-  (cd "$copy" && signoff run "$config" --only drc,lvs) > "$work/$name.signoff.log" 2>&1 || status=$?
+  (cd "$copy" && signoff run "$config" --only "$checks") > "$work/$name.signoff.log" 2>&1 || status=$?
   [ "$status" -le 1 ] || fail "$name" "signoff exited with $status, see $work/$name.signoff.log"
   report=$copy/build/signoff/limit_probe_$name/report.json
   [ -f "$report" ] || fail "$name" "no report.json, see $work/$name.signoff.log"
 
   echo
-  echo "$name: ${patch:-no patch}, signoff run $config --only drc,lvs"
+  echo "$name: ${patch:-no patch}, signoff run $config --only $checks"
   echo
-  table "$report" "$@" || fail "$name" "no table from $report"
+  table "$report" "$checks" "$@" || fail "$name" "no table from $report"
 }
 
 echo "Copies of $commit in $work"
 
-probe resistor_length resistor_length.patch source \
+probe resistor_length resistor_length.patch source drc,lvs \
   cusp_res_hpo_w0p35_l0p50 cusp_res_hpo_w0p35_l0p505 cusp_res_hpo_w0p35_l0p51 \
   cusp_res_hpo_w1p01_l0p50 cusp_res_hpo_w1p01_l0p505 cusp_res_hpo_w1p01_l0p51
-probe string_pitch string_pitch.patch source \
+probe string_pitch string_pitch.patch source drc,lvs \
   cusp_rstring_w0p35_n6_t0_4_6 cusp_rstring_w0p35_n6_p0p56_t0_4_6 cusp_rstring_w0p35_n6_p0p555_t0_4_6
-probe pair_control "" none cusp_nmos_pair_w20p00_l6p25_abba_baab
-probe pair_width pair_width.patch built cusp_nmos_pair_w20p00_l6p25_abba_baab
+probe pair_control "" none drc,lvs cusp_nmos_pair_w20p00_l6p25_abba_baab
+probe pair_width pair_width.patch built drc,lvs cusp_nmos_pair_w20p00_l6p25_abba_baab
+probe ring_box ring_box.patch source drc \
+  cusp_ring_nwell_w0p51_h0p51 cusp_ring_nwell_w0p51_h5p00 cusp_ring_nwell_w0p505_h5p00 cusp_ring_nwell_w5p00_h0p505 \
+  cusp_ring_nwell_w0p50_h0p50 cusp_ring_nwell_hv_w1p24_h1p24 cusp_ring_nwell_hv_w1p24_h5p00 \
+  cusp_ring_nwell_hv_w1p235_h5p00 cusp_ring_nwell_hv_w5p00_h1p235 cusp_ring_nwell_hv_w0p51_h0p51
+probe ring_around ring_around.patch source drc \
+  cusp_nmos_mirror_w4p00_l4p00_ab_ba_in_ptap cusp_nmos_mirror_w4p00_l4p00_ab_ba_in_ptap_hv \
+  cusp_nmos_mirror_w4p00_l4p00_ab_ba_in_nwell cusp_nmos_mirror_w4p00_l4p00_ab_ba_in_nwell_hv \
+  cusp_pmos_mirror_w4p00_l4p00_babbab_in_ptap cusp_pmos_mirror_w4p00_l4p00_babbab_in_ptap_hv \
+  cusp_pmos_mirror_w4p00_l4p00_babbab_in_nwell cusp_pmos_mirror_w4p00_l4p00_babbab_in_nwell_hv
 
 echo
 echo "Logs in $work"
