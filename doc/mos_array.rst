@@ -3,7 +3,7 @@ Transistor arrays
 
 ``cusplib.primitives.mos_array`` draws matched groups of 5 V thick-oxide transistors (sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5) for input pairs and current mirrors. The array is built from units. A unit is an even number of gates side by side on one diffusion, with the drains inside and a source at each end, so neighbouring units share a source strip and any unit can stand next to any other. Each device is named by a capital letter, and the arrangement is given as rows of letters, one letter per unit. ``("ABBA", "BAAB")`` is a pair in two cross-coupled rows, and ``("BABBAB",)`` is a 1:2 mirror in one row. The generator refuses an arrangement in which the devices' centroids do not coincide exactly.
 
-Every row starts and ends with a dummy gate whose gate and both sides are on the source, so the outer fingers see the same neighbours as the inner ones. A dummy is an off transistor with all three terminals shorted, which lvs drops.
+Every row starts and ends with a dummy gate whose gate and both sides are on the source, so the outer fingers see the same neighbours as the inner ones. A dummy is an off transistor with all three terminals shorted. lvs drops it (signoff drops shorted dummies before netgen compares), so the layout check is the dummies' only guard, through ``test_dummy_removed`` in ``tests/test_mos_array.py``.
 
 Each source or drain strip is 0.29 um wide, a column of 0.17 um licons 0.06 um from either gate (licon.11 asks 0.055), with li and an mcon column over them. Its m1 runs down past the diffusion to an m2 bus of its net below the row, with a via at the crossing. Each gate runs up past the diffusion to a pad of poly licons under one npc bar for the whole row, and its m1 runs up to the gate bus of its device above the row. The pads are inset 0.23 um (li) and 0.20 um (m1) from the gate edges, so the source m1 that straps a dummy gate can rise beside them. This sets the shortest gate the generator draws at 0.79 um, where one poly licon still fits with its li enclosure. Every net has one m1 spine left of the rows that joins its buses from row to row, and its pin is on its lowest bus, in m2.
 
@@ -31,17 +31,17 @@ A cell with a diode is a mirror, a cell of two devices without one is a pair, an
 Ports
 -----
 
-=========  =====  ===================================================================
+=========  =====  ==========================================
 Port       Layer  Description
-=========  =====  ===================================================================
-da, db     met2   drain of device A, B and so on; in a mirror, da is also every gate
-ga, gb     met2   gate of each device; a mirror has none
+=========  =====  ==========================================
+da, db     met2   drain of device A, B and so on
+ga, gb     met2   gate of device A, B and so on
 s          met2   common source, and every dummy
-vss        met1   p-tap ring of an NMOS array; substrate
-vdd        met1   n-well ring of a PMOS array; n-well
-=========  =====  ===================================================================
+vss        met1   p-tap ring and substrate of an NMOS array
+vdd        met1   n-well ring and n-well of a PMOS array
+=========  =====  ==========================================
 
-The subcircuit lists every finger as one kit device, in row order, with its drain, gate, the source and the body, and every dummy with drain, gate and source on s.
+A mirror has no gate ports, because every gate is tied to the diode's drain (da). The subcircuit lists every finger as one kit device, in row order, with its drain, gate, the source and the body, and every dummy with drain, gate and source on s.
 
 Cells
 -----
@@ -55,7 +55,18 @@ cusp_nmos_mirror_w4p00_l4p00_ab_ba         NMOS 1:1 mirror, 2 x 2 quad   4 + 4 o
 cusp_pmos_mirror_w4p00_l4p00_babbab        PMOS 1:2 mirror, one row      4 + 8 of 4 x 4             657.57
 =========================================  ============================  =========================  ===========
 
-The pairs are at the input-pair size of the mismatch budget, 1000 um2 of gate per device. In ``signoff run signoff/cusplib.toml`` all four pass drc in both decks and match in lvs with W and L within 1 % (20, 20, 12 and 14 devices), and the areas above are from that run. A scratch run with the NMOS pair's schematic W changed to 20.5 um failed lvs on W (164 against 160 um after the parallel fingers were merged).
+The pairs are at the input-pair size of the mismatch budget, 1000 um2 of gate per device. In ``signoff run signoff/cusplib.toml`` all four pass drc in both decks and lvs, and the areas above are from that run. signoff's lvs compares sizes within 1 % after parallel devices are merged and shorted dummies dropped (``signoff help drawn``). Its items read 20, 20, 12 and 14 devices, which are the device lines of our subcircuits, dummies included. What netgen compared is in its report (``netgen.out`` in each cell's folder under ``build/signoff/cusplib/cells``):
+
+=========================================  ==========================  ============================================
+Cell                                       netgen devices              What they are
+=========================================  ==========================  ============================================
+cusp_nmos_pair_w20p00_l6p25_abba_baab      8 (6 ports, 2 transistors)  8 fingers of each device as one transistor
+cusp_pmos_pair_w20p00_l6p25_abba_baab      8 (6 ports, 2 transistors)  8 fingers of each device as one transistor
+cusp_nmos_mirror_w4p00_l4p00_ab_ba         6 (4 ports, 2 transistors)  4 fingers of each device as one transistor
+cusp_pmos_mirror_w4p00_l4p00_babbab        6 (4 ports, 2 transistors)  4 and 8 fingers as one transistor each
+=========================================  ==========================  ============================================
+
+Probe pair_width of ``studies/limit_probes`` sets the NMOS pair's built schematic to W = 20.5 um and leaves the layout at 20 um. lvs fails on W for both devices, 164 against 160 um after the eight fingers of each are merged.
 
 Layout check
 ------------
@@ -66,11 +77,13 @@ Layout check
 * a device, or the dummies, has a different number of fingers drawn than the netlist lists, or the layout holds a device that the netlist does not;
 * the centroids of two devices, averaged over their drawn gates, lie more than one 5 nm grid step apart in x or in y;
 * a gate or either of its sides is on a net that no label names;
+* no gate is drawn at all;
+* the netlist holds no active transistor, or its active devices do not share exactly one source net;
 * the GDS or the netlist is missing or unreadable, the netlist has no complete subcircuit of the cell, a line in it is not a transistor of this kit, or it mixes NMOS and PMOS.
 
-The check does not compare the drawn W and L of a finger with the netlist; LVS through ``signoff`` does, within 1 %.
+The check does not compare the drawn W and L of a finger with the netlist. lvs through ``signoff`` does, within 1 %.
 
-``tests/test_mos_array.py`` removes a dummy at each end of each row, builds a pair with a finger out of order (``BABA`` in the first row, which puts A 6.54 um right of B), moves every A gate 5 nm and 10 nm each way (5 nm passes, 10 nm fails), drops and repeats a finger in the netlist, and moves one finger's gate via to the other device's bus.
+``tests/test_mos_array.py`` removes a dummy at each end of each row, builds a pair with a finger out of order (``BABA`` in the first row, which puts A 6.54 um right of B), drops and repeats a finger in the netlist, and moves one finger's gate via to the other device's bus. It moves device A's centroid by 5 and 10 nm in x alone, in y alone, and by unequal amounts in both orders (10 and 5 nm, 5 and 10 nm), so that the greater of the two offsets is the one judged: 5 nm passes and 10 nm fails. Each of the check's other messages has a test of its own with the exact text, among them the missing ring (the ring's tap deleted, the tie row left), no active transistor, no source net or two, no gate, and a gate on an unnamed net.
 
 Mirror ratios
 -------------

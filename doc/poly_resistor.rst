@@ -8,7 +8,7 @@ Geometry
 
 The body is W by L of poly, and the poly resistor marker (66/13) covers exactly the body. Magic takes the resistor as the marker less 0.08 um at each end and adds 0.16 um back, so the extracted L is the marker length. Each end carries a head of poly 2.12 um long with a row of licon slots, 0.19 by 2.0 um, 0.51 um apart and 0.06 um inside the poly at both ends of the slot.
 
-The 0.08 um at each end is the poly past a contact that licon.8a asks for, which Magic reads as terminal. Magic holds the rest of the marker to P+ poly.1a (0.35 um) along the body as well as across it, so the shortest body is 0.35 + 2 x 0.08 = 0.51 um. The generator refuses a shorter L with a ``LayoutError`` that names the rule and the shortest L it can draw. A scratch ``signoff run --only drc,lvs`` outside the project, on cells built at W = 0.35 and 1.01 um from a copy with the limit lowered, found Magic's ``xhrpoly resistor width < 0.35um (P+ poly.1a)`` at L = 0.50 and 0.505 um and no violation at 0.51 um, and lvs matched at all three lengths.
+The 0.08 um at each end is the poly past a contact that licon.8a asks for, which Magic reads as terminal. Magic holds the rest of the marker to P+ poly.1a (0.35 um) along the body as well as across it, so the shortest body is 0.35 + 2 x 0.08 = 0.51 um. The generator refuses a shorter L with a ``LayoutError`` that names the rule and the shortest L it can draw. Probe resistor_length of ``studies/limit_probes`` builds cells at W = 0.35 and 1.01 um in a copy with the limit lowered and runs ``signoff run --only drc,lvs`` on them. Magic flags ``xhrpoly resistor width < 0.35um (P+ poly.1a)`` at L = 0.50 and 0.505 um and nothing at 0.51 um, KLayout's deck flags none of them, and lvs matches at all three lengths.
 
 The slot count is ceil(W / 0.70 um), reduced by one when the first slot would sit less than 0.06 um from the poly edge. The offset is rounded down to the 5 nm grid before that test, so an odd width such as 0.705 um gives 0.255 um on the left and 0.260 um on the right. The count steps at W = 0.70k - 0.39 um. At 1.00 um two slots would leave 0.055 um, so the head has one, and at 1.01 um they leave 0.060 um, so it has two.
 

@@ -10,7 +10,7 @@ Pitch
 
 The smallest pitch is set by the heads, not by the bodies. Between neighbouring heads the generator keeps poly.2 (0.21 um), li.3 (0.17 um), m1.2 (0.14 um between the m1 heads, which are 0.01 um wider than li) and licon.2c, 0.51 um between slots side by side. At W = 0.35 um each head has one slot 0.08 um from either poly edge, so licon.2c asks for 0.51 - 2 x 0.08 = 0.35 um between bodies and the pitch is 0.70 um. At W = 1.00 um (one slot, 0.405 um margin) poly.2 governs and the pitch is 1.21 um. A larger pitch can be asked for, and a smaller one is refused with a ``LayoutError``.
 
-Neither deck that signoff runs checks licon.2c. A scratch ``signoff run --only drc,lvs`` outside the project, on the six-segment string built from a copy whose pitch limit was lowered, found no violation at a 0.56 um pitch (0.37 um between slots) and poly.2 in both decks at 0.555 um. The string check below holds licon.2c instead.
+Neither deck that signoff runs checks licon.2c. Probe string_pitch of ``studies/limit_probes`` builds the six-segment string in a copy whose pitch limit is lowered and runs ``signoff run --only drc,lvs`` on it. Both decks pass it at a 0.56 um pitch (0.37 um between slots) and flag poly.2 at 0.555 um. The string check below holds licon.2c instead.
 
 Parameters
 ----------
@@ -41,7 +41,7 @@ tapn       met1   far head of the last stripe, at the bottom for an even stripe 
 vss        met1   bottom side of the p-tap ring; dummies and substrate
 =========  =====  ===================================================================
 
-The subcircuit lists every stripe as a kit device from tap0 to tapn, with internal nets ``n1``, ``n2`` and so on, the body terminals on vss and both dummies with all three terminals on vss. signoff's lvs matches every device of the layout with one of the subcircuit, dummies included, and reports 8 devices and 4 ports for the six-segment string.
+The subcircuit lists every stripe as a kit device from tap0 to tapn, with internal nets ``n1``, ``n2`` and so on, the body terminals on vss and both dummies with all three terminals on vss. lvs does not see the dummies. signoff merges series resistors and drops shorted dummies before netgen compares the netlists (``signoff help drawn``), so the netlists in netgen's report hold one resistor for each run of segments between two ports and no dummy. The layout check is the dummies' only guard, through ``test_dummy_missing`` and ``test_dummy_not_strapped`` in ``tests/test_resistor_string.py``.
 
 Cells
 -----
@@ -53,7 +53,14 @@ cusp_rstring_w0p35_n6_t0_4_6        6 x 1, W x L 0.35 x 10  0, 4, 6      0.70   
 cusp_rstring_w0p35_n2x2_t0_1_2      2 x 2, W x L 0.35 x 10  0, 1, 2      0.70        111.66
 ==================================  ======================  ===========  ==========  ===========
 
-The areas are from ``signoff run signoff/cusplib.toml``, where both cells pass drc in both decks and match in lvs (8 and 6 devices, 4 ports each).
+The areas are from ``signoff run signoff/cusplib.toml``, where both cells pass drc in both decks and lvs. signoff's lvs item reads "8 devices and 4 ports match" for the six-segment string and "6 devices and 4 ports match" for the folded one, which are the device lines of our subcircuits. What netgen compared is in its report (``netgen.out`` in each cell's folder under ``build/signoff/cusplib/cells``):
+
+==================================  ============================  ===================================================
+Cell                                netgen devices                What they are
+==================================  ============================  ===================================================
+cusp_rstring_w0p35_n6_t0_4_6        6 (4 ports, 2 resistors)      segments 1 to 4 as one resistor, 5 and 6 as another
+cusp_rstring_w0p35_n2x2_t0_1_2      6 (4 ports, 2 resistors)      each segment's two stripes as one resistor
+==================================  ============================  ===================================================
 
 Layout check
 ------------
@@ -70,18 +77,25 @@ A head that loses one mcon still connects through the others, so Magic extracts 
 Tap ratios
 ----------
 
-The ``rstring`` bench (``benches/rstring.sp``) puts 1 V across each extracted string, tap0 and vss at 0 V, and prints each inner tap's ratio and its error against k / n. The rows are stretch rows, measured and printed only. These figures are from ``signoff run signoff/cusplib.toml`` (run logs in ``build/signoff/cusplib/spec/rstring``).
+The ``rstring`` bench (``benches/rstring.sp``) puts 1 V across each extracted string, tap0 and vss at 0 V, and prints each inner tap's ratio and its error against k / n, and each string's resistance. The rows are stretch rows, measured and printed only. Every stripe carries the same head wiring, so the wiring cancels in the ratio, and what is left is the m1 of the tap's own joint bar, a fraction of an ohm against 65.7 kΩ.
 
-==============  =======================  ==========================  ===============  ==================
-Corner          six-segment, tap 4 (%)   folded, tap 1 (%)           six-segment (Ω)  folded (Ω)
-==============  =======================  ==========================  ===============  ==================
-tt_27           -0.000105                -1.2e-8                     65700.1          43800.2
-ss_125_rhigh    -0.000090                -2.5e-8                     76468.8          50979.3
-ff_m40_rlow     -0.000122                -1.6e-8                     56496.7          37664.5
-==============  =======================  ==========================  ===============  ==================
+The figures below are from ``signoff run signoff/cusplib.toml`` in CI (run logs in ``build/signoff/cusplib/spec/rstring`` and ``spec/rmatch``). The last two columns compare each string with its stripe count times the extracted cusp_res_hpo_w0p35 of the rmatch bench at the same corner (10950.3, 12745 and 9416.34 Ω). The strings read 1 to 1.7 Ω low, within 0.003 % at every corner, which is the size of the rounding of the single cell's printed value, so the joints add nothing measurable.
 
-Every stripe carries the same head wiring, so the wiring cancels in the ratio. What is left is the m1 of the tap's own joint bar, a fraction of an ohm against 65.7 kΩ. Each string reads exactly its stripe count times the extracted cusp_res_hpo_w0p35 of the rmatch bench (10950.3 Ω at tt_27), so the joints add nothing measurable.
+==============  ===================  ================  ================  ==============  =============================  ==========================
+Corner          Six-segment, tap 4   Folded, tap 1     Six-segment (Ω)   Folded (Ω)      Six-segment against 6 stripes  Folded against 4 stripes
+==============  ===================  ================  ================  ==============  =============================  ==========================
+tt_27           -0.000105 %          -1.2e-8 %         65700.1           43800.2         -0.0026 %                      -0.0023 %
+ss_125_rhigh    -0.000090 %          -2.5e-8 %         76468.8           50979.3         -0.0016 %                      -0.0014 %
+ff_m40_rlow     -0.000122 %          -1.6e-8 %         56496.7           37664.5         -0.0024 %                      -0.0023 %
+==============  ===================  ================  ================  ==============  =============================  ==========================
 
-With mismatch, the 30 fixed-seed samples at tt_27 give a sigma of 0.395 % at tap 4 of the six-segment string and 0.645 % at tap 1 of the folded string.
+With mismatch, from the 30 fixed-seed samples at tt_27 of the same run:
+
+======================  ===============  =============
+Tap                     Sigma, 30 runs   Sigma by hand
+======================  ===============  =============
+six-segment, tap 4      0.395 %          0.36 %
+folded, tap 1           0.645 %          0.62 %
+======================  ===============  =============
 
 Hand check of the mismatch sigma. The kit gives the body a sigma of 2.06 % / sqrt(W L) and the head 6.3 % / sqrt(W), with W and L in um. At W = 0.35 um and L = 10 um the body is 10211 Ω (325 Ω/sq over weff = 0.3262 um and leff = 10.247 um) with a sigma of 1.10 %, or 112.4 Ω, and the head is 717.6 Ω with a sigma of 10.6 %, or 76.4 Ω. One stripe then has a sigma of 135.9 Ω, 1.24 % of 10929 Ω. For tap k of n equal parts, each of sigma s, the ratio's sigma is s sqrt(k (n - k) / n^3) of full scale. The six-segment tap gives 1.24 % x sqrt(8 / 216) = 0.239 % of full scale, or 0.36 % of 4/6. A folded segment is two stripes, so s = 1.24 % / sqrt(2), and tap 1 of 2 gives 0.311 % of full scale, or 0.62 % of 1/2. The bench's 0.395 % and 0.645 % lie within the spread of a 30-sample sigma (about 13 %), and both a factor of 2 and the ratio taken from the wrong end (2/6 in place of 4/6, which would give 0.72 %) fall outside it.

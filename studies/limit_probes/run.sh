@@ -47,9 +47,9 @@ for cell in cells:
     if not rows:
         rows = [("", drc[0]["status"], drc[0]["text"])]
     for deck, status, text in rows:
-        print(f"{cell:40} {('drc ' + deck).strip():12} {status:6} {text}")
+        print(f"{cell:48} {('drc ' + deck).strip():12} {status:6} {text}")
     if lvs[0]:
-        print(f"{cell:40} {'lvs':12} {lvs[0]['status']:6} {lvs[0]['text']}")
+        print(f"{cell:48} {'lvs':12} {lvs[0]['status']:6} {lvs[0]['text']}")
 EOF
 }
 

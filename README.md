@@ -25,6 +25,8 @@ The machine must have `signoff`, the project's sign-off command, with Magic, net
 | cusp_rstring_w0p35_n6_t0_4_6 | resistor_string | six segments of 0.35 x 10, in a p-tap ring | tap0 tap4 tap6 vss |
 | cusp_rstring_w0p35_n2x2_t0_1_2 | resistor_string | two segments of two 0.35 x 10 stripes, in a p-tap ring | tap0 tap1 tap2 vss |
 | cusp_ring_nwell_w5p00_h5p00 | guard_ring | n-well ring around a 5 x 5 box | vdd |
+| cusp_ring_nwell_w0p51_h0p51 | guard_ring | n-well ring around the smallest box, 0.51 x 0.51 | vdd |
+| cusp_ring_nwell_hv_w1p24_h1p24 | guard_ring | thick-oxide n-well ring, under hvi, around its smallest box, 1.24 x 1.24 | vdd |
 | cusp_nmos_pair_w20p00_l6p25_abba_baab | mos_array | NMOS pair, 8 fingers of 20 x 6.25 each, rows ABBA and BAAB, in a p-tap ring | da db ga gb s vss |
 | cusp_pmos_pair_w20p00_l6p25_abba_baab | mos_array | PMOS pair, 8 fingers of 20 x 6.25 each, rows ABBA and BAAB, in an n-well ring | da db ga gb s vdd |
 | cusp_nmos_mirror_w4p00_l4p00_ab_ba | mos_array | NMOS 1:1 mirror, 4 fingers of 4 x 4 each, 2 x 2 quad, in a p-tap ring | da db s vss |
