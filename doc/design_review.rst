@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, the plan and the statement of work went through an independent review. Each fault below was shown with its failing case, in a hand calculation or a short ngspice run on the kit's models, and the plan was fixed. A means a binding row or CI fails by construction, B means a budget does not close.
+Before any design work, the plan (cusplib architecture) was read against the statement of work three times, once for each kind of failure: ordinary operation, limits and mode changes, and the budgets. None of the readings had a part in writing the plan. Each fault below was shown with its failing case, in a hand calculation or a short ngspice run on the kit's models, and the plan was fixed. The record of that reading is Design review of the cusplib plan. Its ngspice runs were made outside this repository and were not kept, so a figure below that came from one says so. Where a figure can be worked out from the kit's parameters, the working is given beside it. A means a binding row or CI fails by construction, B means a budget does not close.
 
 Rows whose part is not built yet name the row of ``signoff/pending`` that holds them.
 
@@ -18,7 +18,7 @@ First review
      - Fix
      - Test or run that covers it
    * - 1
-     - An rpm enclosure cut from 0.2 to 0.19 um passes both decks that signoff runs. sky130A_mr.drc checks rpm width, space and grid only, and Magic regrows rpm from its own resistor layers.
+     - An rpm enclosure cut from 0.2 to 0.19 um passes both decks that signoff runs. sky130A_mr.drc checks rpm width, space and grid only, and Magic regrows rpm from its own resistor layers. In every CI run the [[fault]] ``rpm_enclosure_cut_drc`` plants that cut in all seven resistor bodies of the library, and drc stays clean.
      - A
      - The poly_resistor layout check measures rpm.3 around all the poly, and rpm.4, rpm.5 and rpm.1a. The rpm fault is a command fault against that check, cut where rpm sits exactly 0.2 um from the poly. Its drc entry stays open as a 'tool:' row.
      - ``test_rpm_enclosure`` (0.200 um passes, 0.195 um fails at the bottom, the top and a side), ``test_missing_gds``, ``test_gds_without_cell``, ``test_garbage_file``. The [[fault]] ``rpm_enclosure_cut`` in ``signoff/cusplib.toml`` is caught. ``rpm_enclosure_cut_drc`` is not caught by drc and stays open as ``cusplib:faults:rpm_enclosure_cut_drc``.
@@ -28,7 +28,7 @@ First review
      - Both ramp figures come from the power-up ramp alone, up to the first time VDDA reaches the rising trip and at the first release.
      - Not built yet: ``supervisor:spec:ramp_low``, ``supervisor:spec:ramp_release``.
    * - 3
-     - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma.
+     - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma. These figures come from the reading's runs (40 to 60 tt_mm pairs), which were not kept. From the kit's sw_mm_vth0 of 12.0 mV um for pfet_g5v0d10v5, a 200 um2 device has 0.85 mV, the pair 1.20 mV, and about 24 times that is 29 mV at VDDA.
      - A
      - PMOS input pair of about 1000 um2 per device, reference area budget about 10000 um2.
      - The PMOS pair cell ``cusp_pmos_pair_w20p00_l6p25_abba_baab`` (8 fingers of 20 x 6.25 um per device, 1000 um2) passes drc and lvs in ``signoff run signoff/cusplib.toml``. The 40-seed run of the reference is not built yet: ``unbuilt:study:reference_mismatch``.
@@ -38,7 +38,7 @@ First review
      - Vref is taken from the balanced resistor legs, the budget lists every term, and the design targets a true sigma of 21 mV.
      - Not built yet: ``unbuilt:study:reference_mismatch``, ``unbuilt:study:sizing``, ``supervisor:spec:trip_fall_sigma``, ``supervisor:spec:trip_rise_sigma``.
    * - 5
-     - A separate npc per string segment leaves gaps under npc.2 (0.27 um) at any pitch below 0.81 um.
+     - A separate npc per string segment leaves gaps under npc.2 (0.27 um) at any pitch below 0.81 um. The npc of one 0.35 um segment is 0.35 + 2 x 0.095 = 0.54 um wide (rpm.5), and 0.54 + 0.27 = 0.81 um, so at the 0.56 um pitch of the plan the gap is 0.02 um.
      - A
      - One npc, one rpm and one psdm over the whole string. licon.2c (0.51 um between slots) sets the smallest pitch at 0.70 um for W = 0.35 um, which is still under 0.81 um.
      - Both string cells, at 0.70 um, pass drc in both decks in ``signoff run signoff/cusplib.toml``. ``test_one_implant_of_each_over_the_string`` and the string check's licon.2c test ``test_last_stripe_shifted`` (0.510 um passes, 0.505 um fails).
@@ -48,7 +48,7 @@ First review
      - The planted via fault removes the whole mcon array of one head. The layout checks count slots and mcons in every head.
      - The [[fault]] ``string_via_opened`` in ``signoff/cusplib.toml`` is caught by lvs (the string opens at the second segment). The string check counts slots and mcons in every head of every body: ``test_one_mcon_missing``, ``test_mcon_array_missing``, and for single resistors ``test_missing_slots``, ``test_missing_mcon``.
    * - 7
-     - A short across the tap_hi switch leaves 51 to 56 mV of hysteresis once the switch is 2 um wide or more, inside the window.
+     - A short across the tap_hi switch leaves 51 to 56 mV of hysteresis once the switch is 2 um wide or more, inside the window. These figures come from the reading's rough bench, which was not kept. The fault entries will measure it on the block.
      - A
      - The short is planted across the tap_lo switch. lvs catches it, and a second entry names spec:hysteresis.
      - Not built yet: ``unbuilt:fault:hysteresis_switch_short``.
@@ -58,7 +58,7 @@ First review
      - One row per item, in the locked list and in ours.
      - signoff's lock item on every run. ``signoff/pending`` holds no wildcard.
    * - 9
-     - The weak always-on PMOS of the output stage draws 1.6 to 2.2 uA at L = 20 um, against a 0.4 uA budget line.
+     - The weak always-on PMOS of the output stage draws 1.6 to 2.2 uA at L = 20 um, against a 0.4 uA budget line. These figures come from the reading's runs, which were not kept. The supply bench will measure the stack that replaced it.
      - B
      - A series stack of eleven 0.42/20 PMOS, and a 0.5 uA budget line. See also row 12.
      - Not built yet: ``supervisor:spec:iq``, ``unbuilt:block:schematic``.
@@ -71,7 +71,7 @@ First review
 Second review
 -------------
 
-Two more cases came from a second reading of the plan and the specification, in which nothing was simulated. Neither part is built yet, so each case is held as a narrowed row under ``unbuilt:block:schematic`` and the rule below is part of the schematic's requirements.
+Two more cases came from a second reading of the plan and the specification, in which nothing was simulated. The voltages in row 11 illustrate the case and were not computed for a corner. Neither part is built yet, so each case is held as a narrowed row under ``unbuilt:block:schematic`` and the rule below is part of the schematic's requirements.
 
 .. list-table::
    :header-rows: 1
