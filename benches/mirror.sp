@@ -1,4 +1,4 @@
-mirror: current ratios of the extracted mirrors, each output held at its input's voltage
+mirror: current ratios of the extracted mirrors at 1 uA and 100 nA, each output held at its input's voltage
 
 * Holding the output at the diode's voltage leaves out channel-length modulation, so the ratio is that of the
 * drawn W/L: 1 for the NMOS quad, 2 for the PMOS 1:2 mirror.
@@ -37,6 +37,32 @@ let nmos_gm_per_id = ln(1.01) / (v(nin) - op1.v(nin))
 let pmos_gm_per_id = ln(1.01) / (op1.v(pin) - v(pin))
 echo "nmos_gm_per_id = $&nmos_gm_per_id"
 echo "pmos_gm_per_id = $&pmos_gm_per_id"
+
+* 100 nA, near the supervisor's branch current, where these devices are close to weak inversion
+alter iinn dc = 100n
+alter iinp dc = 100n
+op
+let nmos_ratio_100n = -i(eoutn) / 100n
+let nmos_error_pct_100n = 100 * (nmos_ratio_100n - 1)
+let nmos_vgs_100n = v(nin)
+let pmos_ratio_100n = i(eoutp) / 100n
+let pmos_error_pct_100n = 100 * (pmos_ratio_100n / 2 - 1)
+let pmos_vsg_100n = v(vdd) - v(pin)
+echo "nmos_ratio_100n = $&nmos_ratio_100n"
+echo "nmos_error_pct_100n = $&nmos_error_pct_100n"
+echo "nmos_vgs_100n = $&nmos_vgs_100n"
+echo "pmos_ratio_100n = $&pmos_ratio_100n"
+echo "pmos_error_pct_100n = $&pmos_error_pct_100n"
+echo "pmos_vsg_100n = $&pmos_vsg_100n"
+
+* gm/Id at 100 nA, 1 % step
+alter iinn dc = 101n
+alter iinp dc = 101n
+op
+let nmos_gm_per_id_100n = ln(1.01) / (v(nin) - op3.v(nin))
+let pmos_gm_per_id_100n = ln(1.01) / (op3.v(pin) - v(pin))
+echo "nmos_gm_per_id_100n = $&nmos_gm_per_id_100n"
+echo "pmos_gm_per_id_100n = $&pmos_gm_per_id_100n"
 .endc
 
 .end
