@@ -75,8 +75,22 @@ The check does not compare the drawn W and L of a finger with the netlist; LVS t
 Mirror ratios
 -------------
 
-The ``mirror`` bench (``benches/mirror.sp``) drives 1 uA into each extracted mirror's diode and holds the output at the diode's voltage, so channel-length modulation drops out and the ratio is that of the drawn W/L. By hand from the drawn sizes, the NMOS quad is 4 fingers of 4 x 4 um against 4, a ratio of 1, and the PMOS mirror is 8 fingers against 4, a ratio of 2. ``signoff run signoff/cusplib.toml`` gives 1.000046 and 2.000198 at tt_27 (errors of 0.0046 % and 0.0099 %). The rows are stretch rows at the typical corner, printed only.
+The ``mirror`` bench (``benches/mirror.sp``) drives a current into each extracted mirror's diode and holds the output at the diode's voltage, so channel-length modulation drops out and the ratio is that of the drawn W/L. By hand from the drawn sizes, the NMOS quad is 4 fingers of 4 x 4 um against 4, a ratio of 1, and the PMOS mirror is 8 fingers against 4, a ratio of 2. The bench runs at 1 uA and then again at 100 nA, which is near the supervisor's branch current. At 100 nA these devices are close to weak inversion, where gm/Id is higher, so the same threshold mismatch gives a larger ratio error. The rows are stretch rows at tt_27, printed only, and each ratio also has a row for its sigma over 30 fixed-seed mismatch samples.
 
-With mismatch, the 30 fixed-seed samples of that run give a ratio sigma of 1.85 % for the NMOS quad and 2.35 % for the PMOS mirror. ``signoff sim signoff/cusplib.toml mirror --corner tt_27 --samples 300``, run once outside CI, gives 2.51 % and 2.41 %.
+=======  =============  ========  =========  =========  ==========  ===========  =======
+Current  Mirror         Ratio     Error      gm/Id      Sigma, 30   Sigma, 300   Sigma
+                                                        samples     samples      by hand
+=======  =============  ========  =========  =========  ==========  ===========  =======
+1 uA     NMOS 1:1 quad  1.000046  0.0046 %   16.8 /V    1.85 %      2.51 %       2.44 %
+1 uA     PMOS 1:2       2.000198  0.0099 %   13.8 /V    2.35 %      2.41 %       2.54 %
+100 nA   NMOS 1:1 quad  1.000005  0.0005 %   18.0 /V    1.99 %      2.69 %       2.61 %
+100 nA   PMOS 1:2       2.000027  0.0014 %   18.9 /V    3.20 %      3.28 %       3.47 %
+=======  =============  ========  =========  =========  ==========  ===========  =======
 
-Hand check of the mismatch sigma. The kit varies only the threshold of these devices, by sw_mm_vth0 / sqrt(W L) per finger (8.2 mV um for nfet_g5v0d10v5, 12.0 mV um for pfet_g5v0d10v5, W and L in um). A 4 x 4 um finger then has 2.05 mV (NMOS) and 3.0 mV (PMOS). A device of n fingers averages them to 1/sqrt(n) of that, so the difference between A and B has 1.45 mV for the NMOS quad and sqrt(1.5^2 + 1.06^2) = 1.84 mV for the PMOS mirror. The bench also prints gm/Id of each diode from a 1 % step of its current, 16.8 /V (NMOS) and 13.8 /V (PMOS) at tt_27. The ratio sigma is gm/Id times the threshold difference, 2.44 % and 2.54 %. The 300-sample run lies within 3 % and 5 % of that. A factor of 2 either way falls far outside that. The 30-sample figures in CI can read 0.74 to 1.26 times the true sigma (95 % of draws), and the NMOS 1.85 % sits near the low edge of that spread.
+The ratio, error, gm/Id and 30-sample sigma are from ``signoff run signoff/cusplib.toml`` at tt_27 (the ratio is worked out from the printed error). The 300-sample sigma is from ``signoff sim signoff/cusplib.toml mirror --corner tt_27 --samples 300``, run once outside CI. The hand figures are worked out below from the kit's mismatch parameters and the signoff run's gm/Id. gm/Id is that of each diode, from a 1 % step of its input current.
+
+Hand check of the mismatch sigma. The kit varies only the threshold of these devices, by sw_mm_vth0 / sqrt(W L) per finger, with W and L in um. The kit's nfet_g5v0d10v5 and pfet_g5v0d10v5 mismatch parameters give 8.2 mV um and 12.0 mV um, and the PMOS value is marked there as an estimate. A 4 x 4 um finger then has 2.05 mV (NMOS) and 3.0 mV (PMOS). A device averages its fingers to one over the square root of their number, so the difference between A and B has 1.45 mV for the NMOS quad and sqrt(1.5^2 + 1.06^2) = 1.84 mV for the PMOS mirror. The ratio sigma is gm/Id times that difference. At 1 uA this gives 2.44 % and 2.54 %, and at 100 nA it gives 2.61 % and 3.47 %.
+
+We also worked out the weak-inversion limit, where gm/Id reaches 1/(n kT/q) and kT/q is 25.9 mV at 27 C. We took n from the kit's BSIM4 model of a 4 x 4 um finger, in the bin for L from 2 to 4 um that ngspice picks, as n = 1 + (nfactor Cdep + cit) / Cox, with nfactor binned to the finger's size, Cdep at zero body bias and Cox from toxe. This gives n = 1.14 and 33.9 /V for the NMOS, and n = 1.78 and 21.7 /V for the PMOS. At that limit the 100 nA sigma would be 4.91 % (NMOS) and 3.99 % (PMOS). The PMOS diode at 100 nA is at 87 % of its limit, but the NMOS diode is at only 53 %. The NMOS model has minv = 0 and voff + voffl / Leff = -0.32 V, so its current follows exp(Vgst / (2 n kT/q)) down to a Vgs of about 0.27 V, and the full slope appears only below that. A scratch sweep of one finger at Vds = 1 V, not kept, showed gm/Id rising towards the limit only at a few pA per finger. Taking n from the measured gm/Id instead (2.14 and 2.05) just gives back the bench estimate.
+
+With 300 samples the measured sigma reads 0.92 to 1.08 times the true one (95 % of draws). The 300-sample run lies 3 % above the bench estimate for the NMOS and 6 % below it for the PMOS, at 100 nA as at 1 uA (3 % and 5 %), so the estimate from the bench's gm/Id holds. A factor of 2 either way falls far outside. The weak-inversion limit overstates the sigma of these devices. It is 1.82 times the 300-sample NMOS figure and 1.22 times the PMOS one. The 30-sample figures in CI can read 0.74 to 1.26 times the true sigma. The NMOS sits near the low edge at both currents (0.76 of the estimate at 100 nA) because each sample keeps its mismatch from the 1 uA part to the 100 nA part. For the same reason, the 100 nA sigma over the 1 uA sigma from the same samples follows the gm/Id ratio closely. It is 1.074 (30 samples) and 1.070 (300 samples) for the NMOS against a gm/Id ratio of 1.072, and 1.359 and 1.359 for the PMOS against 1.367.
