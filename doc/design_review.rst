@@ -18,7 +18,7 @@ First review
      - Fix
      - Test or run that covers it
    * - 1
-     - An rpm enclosure cut from 0.2 to 0.19 um passes both decks that signoff runs. sky130A_mr.drc checks rpm width, space and grid only, and Magic regrows rpm from its own resistor layers. In every CI run the [[fault]] ``rpm_enclosure_cut_drc`` plants that cut in all seven resistor bodies of the library, and drc stays clean.
+     - An rpm enclosure cut from 0.2 to 0.19 um passes both decks that signoff runs. sky130A_mr.drc checks rpm width, space and grid only, and Magic regrows rpm from its own resistor layers. In every CI run the [[fault]] ``rpm_enclosure_cut_drc`` plants that cut in all seven resistor cells of the library, and drc stays clean.
      - A
      - The poly_resistor layout check measures rpm.3 around all the poly, and rpm.4, rpm.5 and rpm.1a. The rpm fault is a command fault against that check, cut where rpm sits exactly 0.2 um from the poly. Its drc entry stays open as a 'tool:' row.
      - ``test_rpm_enclosure`` (0.200 um passes, 0.195 um fails at the bottom, the top and a side), ``test_missing_gds``, ``test_gds_without_cell``, ``test_garbage_file``. The [[fault]] ``rpm_enclosure_cut`` in ``signoff/cusplib.toml`` is caught. ``rpm_enclosure_cut_drc`` is not caught by drc and stays open as ``cusplib:faults:rpm_enclosure_cut_drc``.
@@ -92,3 +92,53 @@ Two more cases came from a second reading of the plan and the specification, in 
      - A
      - The PMOS stack stays on the pull-down gate in every design, since it needs no reference. A PTAT current may only be added to it.
      - ``studies/output_hold`` (VDDA held at 1.2 V, output stage alone). At ff, 125 C with no pull-up, the off release NMOS takes the gate through 0.6 V in 0.51 ms, and the stack keeps it at 1.197 V. In that deck rst_n stayed at 0.59 mV, held only by the off pull-down's leakage against an off output PMOS, so the floating half of the case was not shown. In the block, not built yet: ``unbuilt:block:schematic:hold_pullup``.
+
+Findings on the landed primitives
+---------------------------------
+
+After the string, ring and array primitives had landed, they were read again, their cells were run through sign-off outside the project, and cases built outside the project from the library were run through drc, lvs and the layout checks. Those outside runs were not kept. Where a finding rests on a run, the run that now makes it again is named below. Each finding was mended in the primitive, its test or its document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - The string document said that lvs matches the dummies, 8 devices for the six-segment string. netgen's report compares 6: two resistors (segments 1 to 4 and 5 to 6, merged) and four ports. Shorted dummies are dropped in the strings as in the arrays.
+     - Both documents say what lvs compares, with netgen's device count for each library string and array, and name the layout check as the dummies' only guard.
+     - ``test_dummy_missing``, ``test_dummy_not_strapped`` (strings) and ``test_dummy_removed`` (arrays). The netgen reports of ``signoff run signoff/cusplib.toml``.
+   * - P2
+     - Tests that could not fail for the reason they named: two ring content tests took any message, the array's missing-ring test removed every psdm, and the string's refusal test took any ``LayoutError`` and asserted an empty folder that nothing could have written. With the ring's tap deleted and the tie row left, the array check reported the tie row as a ring open nowhere.
+     - Each test asserts the exact message. The ring check takes a tap piece that closes in nothing for no ring. A refused string is tested through the build, which makes every cell before it writes one.
+     - ``test_content_across_ring``, ``test_content_into_band``, ``test_content_outside_ring``, ``test_bar_is_no_ring``, ``test_missing_ring_fails``, ``test_refused``, ``test_build_writes_nothing_for_a_refused_string``.
+   * - P3
+     - Check branches no test reached: the string check's L, pitch, line-up and count branches, the array check's choice of the greater centroid offset, and four array messages.
+     - Tests only. One-device rows, which the generator drew and its own check then refused, are refused by the generator.
+     - ``test_stripe_of_another_length``, ``test_stripe_of_another_pitch``, ``test_stripe_out_of_line``, ``test_too_few_resistors``, ``test_centroid_within_one_grid_step`` (x alone, y alone, 10 and 5 nm in both orders, 5 nm passing), ``test_netlist_of_dummies_only``, ``test_netlist_without_one_source_rail``, ``test_no_gate_drawn``, ``test_gate_on_no_named_net``, ``test_refused_sizes_and_orders``.
+   * - P4
+     - Figures from runs outside the repository (the 0.51 um resistor length, the 0.56 um string pitch, the W = 20.5 um lvs failure) and figures in this document named no run.
+     - The runs are kept as probes with their patches and one command. The rows above say which figures came from the plan's reading and were not kept.
+     - ``studies/limit_probes``: probes resistor_length, string_pitch, pair_control and pair_width.
+   * - P5
+     - The mirror bench measured at 1 uA, where the supervisor's branches run near 100 nA and the ratio's mismatch is larger.
+     - The bench runs again at 100 nA. Four stretch rows print the ratios and their 30-sample sigmas, and the array document gives the hand estimate beside each.
+     - ``mirror_ratio_nmos_100n``, ``mirror_ratio_pmos_100n`` and their ``_sigma`` rows in ``signoff run signoff/cusplib.toml``. At tt_27 the 30-sample sigmas are 1.99 % and 3.20 %, a 300-sample run gives 2.69 % and 3.28 %, and the estimate from the bench's gm/Id is 2.61 % and 3.47 %.
+   * - P6
+     - Wording: the string's resistance was said to be exactly six stripes, and figures and ports were run together in sentences and cells.
+     - The strings read within 0.003 % of their stripe count times the single cell, in a table with the other string figures. Port cells hold one statement each.
+     - Document only.
+   * - P7
+     - An n-well ring around a box under 0.51 um a side fails nwell.2a in both decks, and the ring check passed it.
+     - The generator refuses a box under 0.51 um (thin-oxide) or 1.24 um (thick-oxide, nwell.8 in Magic) with a message that names the rule and the smallest box. The library has an n-well ring of each form at its smallest box.
+     - ``test_nwell_box_at_its_limit`` (0.505 and 1.235 um refused, 0.51 and 1.24 um built, each side), ``test_small_box_refused_in_another_cell``, ``test_refused_ring_writes_nothing``. ``cusp_ring_nwell_w0p51_h0p51`` and ``cusp_ring_nwell_hv_w1p24_h1p24`` pass drc in both decks in ``signoff run signoff/cusplib.toml``. Probe ring_box.
+   * - P8
+     - A ring around 5 V devices had no thick-oxide form in the public call. A thin-oxide n-well ring around a pfet_g5v0d10v5 array fails nwell.2a, hvi.5 and nwell.8, and the ring check passed it.
+     - ``guard_ring(..., thick_oxide=True)`` draws the form under hvi and names it ``_hv``. An n-well ring is refused around a cell with n-well of its own (either form fails nwell.2a there) and in the thin form around a cell under hvi (hvi.5). The ring document has a table of which ring goes around what.
+     - ``test_thick_ring_under_hvi``, ``test_ring_around_5v_array``, ``test_ring_alone_passes`` in both forms. ``cusp_ring_nwell_hv_w1p24_h1p24`` passes drc in both decks. Probe ring_around.
+   * - P9
+     - ``guard_ring("ptap", "55")`` was told that the width must be a number, and empty ``rows`` were told to be capital letters.
+     - Both messages say what is wrong.
+     - ``test_bad_box_refused`` and ``test_refused_sizes_and_orders``, each with the exact message.
