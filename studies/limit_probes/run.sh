@@ -21,7 +21,7 @@ fail() {
   exit 1
 }
 
-# Prints one row per deck that failed, or one pass row, and one lvs row for every cell when lvs ran.
+# Prints one row per rule that a deck found broken, or one pass row, and one lvs row for every cell when lvs ran.
 table() {
   "$python" - "$@" << 'EOF'
 import json
@@ -42,8 +42,7 @@ for cell in cells:
         deck, _, text = item["text"].partition(": ")
         if deck not in ("KLayout", "Magic") or " of '" not in text:
             sys.exit(f"{report}: drc of {cell} did not run: {item['text']}")
-        if deck not in [row[0] for row in rows]:
-            rows.append((deck, item["status"], text))
+        rows.append((deck, item["status"], text))
     if not rows:
         rows = [("", drc[0]["status"], drc[0]["text"])]
     for deck, status, text in rows:
