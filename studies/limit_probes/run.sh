@@ -29,7 +29,7 @@ import sys
 
 report, ran, cells = sys.argv[1], sys.argv[2].split(","), sys.argv[3:]
 checks = json.load(open(report))["checks"]
-print(f"{'cell':40} {'check':12} {'result':6} text")
+print(f"{'cell':48} {'check':12} {'result':6} text")
 for cell in cells:
     drc = [item for item in checks["drc"]["items"] if item["name"].split("/")[0] == cell]
     lvs = [item for item in checks["lvs"]["items"] if item["name"] == cell] if "lvs" in ran else [None]
