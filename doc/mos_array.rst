@@ -88,7 +88,7 @@ The check does not compare the drawn W and L of a finger with the netlist. lvs t
 Mirror ratios
 -------------
 
-The ``mirror`` bench (``benches/mirror.sp``) drives a current into each extracted mirror's diode and holds the output at the diode's voltage, so channel-length modulation drops out and the ratio is that of the drawn W/L. By hand from the drawn sizes, the NMOS quad is 4 fingers of 4 x 4 um against 4, a ratio of 1, and the PMOS mirror is 8 fingers against 4, a ratio of 2. The bench runs at 1 uA and then again at 100 nA, which is near the supervisor's branch current. At 100 nA these devices are close to weak inversion, where gm/Id is higher, so the same threshold mismatch gives a larger ratio error. The rows are stretch rows at tt_27, printed only, and each ratio also has a row for its sigma over 30 fixed-seed mismatch samples.
+The ``mirror`` bench (``benches/mirror.sp``) drives a current into each extracted mirror's diode and holds the output at the diode's voltage, so channel-length modulation drops out and the ratio is that of the drawn W/L. By hand from the drawn sizes, the NMOS quad is 4 fingers of 4 x 4 um against 4, a ratio of 1, and the PMOS mirror is 8 fingers against 4, a ratio of 2. The bench runs at 1 uA and then again at 100 nA, which is near the supervisor's branch current. At 100 nA gm/Id is higher, so the same threshold mismatch gives a larger ratio error. The PMOS diode is then at 87 % of its weak-inversion gm/Id and the NMOS diode at 53 % (worked out below), so the NMOS is still in moderate inversion. The rows are stretch rows at tt_27, printed only, and each ratio also has a row for its sigma over 30 fixed-seed mismatch samples.
 
 =======  =============  ========  =========  =========  ==========  ===========  =======
 Current  Mirror         Ratio     Error      gm/Id      Sigma, 30   Sigma, 300   Sigma

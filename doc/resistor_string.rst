@@ -92,7 +92,7 @@ ff_m40_rlow     -0.000122 %          -1.6e-8 %         56496.7           37664.5
 With mismatch, from the 30 fixed-seed samples at tt_27 of the same run:
 
 ======================  ===============  =============
-Tap                     Sigma, 30 runs   Sigma by hand
+Tap                     30 samples       Sigma by hand
 ======================  ===============  =============
 six-segment, tap 4      0.395 %          0.36 %
 folded, tap 1           0.645 %          0.62 %
