@@ -91,11 +91,11 @@ ff_m40_rlow     -0.000122 %          -1.6e-8 %         56496.7           37664.5
 
 With mismatch, from the 30 fixed-seed samples at tt_27 of the same run:
 
-======================  ===============  =============
-Tap                     30 samples       Sigma by hand
-======================  ===============  =============
-six-segment, tap 4      0.395 %          0.36 %
-folded, tap 1           0.645 %          0.62 %
-======================  ===============  =============
+======================  ==================  =============
+Tap                     Sigma, 30 samples   Sigma by hand
+======================  ==================  =============
+six-segment, tap 4      0.395 %             0.36 %
+folded, tap 1           0.645 %             0.62 %
+======================  ==================  =============
 
 Hand check of the mismatch sigma. The kit gives the body a sigma of 2.06 % / sqrt(W L) and the head 6.3 % / sqrt(W), with W and L in um. At W = 0.35 um and L = 10 um the body is 10211 Ω (325 Ω/sq over weff = 0.3262 um and leff = 10.247 um) with a sigma of 1.10 %, or 112.4 Ω, and the head is 717.6 Ω with a sigma of 10.6 %, or 76.4 Ω. One stripe then has a sigma of 135.9 Ω, 1.24 % of 10929 Ω. For tap k of n equal parts, each of sigma s, the ratio's sigma is s sqrt(k (n - k) / n^3) of full scale. The six-segment tap gives 1.24 % x sqrt(8 / 216) = 0.239 % of full scale, or 0.36 % of 4/6. A folded segment is two stripes, so s = 1.24 % / sqrt(2), and tap 1 of 2 gives 0.311 % of full scale, or 0.62 % of 1/2. The bench's 0.395 % and 0.645 % lie within the spread of a 30-sample sigma (about 13 %), and both a factor of 2 and the ratio taken from the wrong end (2/6 in place of 4/6, which would give 0.72 %) fall outside it.
