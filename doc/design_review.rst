@@ -83,7 +83,7 @@ Two more cases came from a second reading of the plan and the specification, in 
      - Fix
      - Test or run that covers it
    * - 11
-     - A long brown-out at ss, -40 C holds VDDA at 1.9 V. The reference amplifier needs about Vbe + |Vgs| + tail headroom, so Vref is unregulated. If it sags to 0.78 V, tap_lo (0.82 V) is above it, the comparator reports a good supply, and the delay still expires on the residual leg current. rst_n rises at 1.9 V. No row sees it, because a 10 ms ramp spends only 0.3 ms per 100 mV and the step bench stops at 2.4 V.
+     - A long brown-out at ss, -40 C holds VDDA at 1.9 V. The reference amplifier needs about Vbe + \|Vgs\| + tail headroom, so Vref is unregulated. If it sags to 0.78 V, tap_lo (0.82 V) is above it, the comparator reports a good supply, and the delay still expires on the residual leg current. rst_n rises at 1.9 V. No row sees it, because a 10 ms ramp spends only 0.3 ms per 100 mV and the step bench stops at 2.4 V.
      - A
      - Release also needs a supply-good detector that does not rely on the reference and shows that VDDA is high enough for the reference to regulate. A hold bench keeps VDDA at levels from 1.0 to 2.5 V for 100 ms at every corner, and rst_n must stay low at each.
      - Not built yet: ``unbuilt:block:schematic:brownout_hold``.
