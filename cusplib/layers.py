@@ -23,6 +23,7 @@ RPM = (86, 20)
 PSDM = (94, 20)
 HVI = (75, 20)
 HVNTM = (125, 20)
+PNP_MARKER = (82, 44)
 
 # Pin shape and text layer for each routing layer
 PIN_OF = {MET1: (MET1_PIN, MET1_LABEL), MET2: (MET2_PIN, MET2_LABEL)}

@@ -2,6 +2,7 @@
 
 from .primitives.guard_ring import guard_ring, least_box
 from .primitives.mos_array import mos_array
+from .primitives.pnp import pnp
 from .primitives.poly_resistor import DEFAULT_LENGTH_UM, poly_resistor
 from .primitives.resistor_string import resistor_string
 from .rules import RESISTOR_MIN_LENGTH, RESISTOR_MIN_WIDTH
@@ -35,4 +36,4 @@ def cells():
     strings = [resistor_string(**SIX_SEGMENT_STRING), resistor_string(**FOLDED_STRING)]
     arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR)]
     rings = [guard_ring("nwell", NWELL_RING_BOX_UM)] + [guard_ring(**ring) for ring in SMALLEST_NWELL_RINGS]
-    return resistors + strings + rings + arrays
+    return resistors + strings + rings + arrays + [pnp()]

@@ -71,3 +71,10 @@ MET1_ENCLOSURE_OF_VIA = 55  # via.4a, 0.085 on two adjacent sides (via.5a)
 MET2_ENCLOSURE_OF_VIA = 55  # m2.4, 0.085 on two adjacent sides (m2.5)
 VIA_ENCLOSURE_ADJACENT = 85  # via.5a, m2.5
 MET2_SPACE = 140  # m2.2
+
+# vertical PNP (pnp_05v5_W3p40L3p40)
+PNP_EMITTER = 3400  # the kit's fixed device; Magic extracts it from an emitter of 11.55 to 11.57 um2
+PNP_MARKER_ENCLOSURE = 400  # Magic grows its pnp layer by 0.4 um into PNPID when it writes GDS
+DIFF_TAP_SPACE = 270  # difftap.3
+NWELL_ENCLOSURE_OF_PDIFF = 180  # difftap.8
+VIA_SPACE = 170  # via.2
