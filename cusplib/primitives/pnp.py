@@ -134,7 +134,7 @@ def _add_unit(cell, emitter):
     for left in _cuts(emitter[0] + VIA_ENCLOSURE_ADJACENT, emitter[2] - VIA_ENCLOSURE_ADJACENT, VIA_SIZE, VIA_SPACE):
         add_box(cell, layers.VIA, (left, y - VIA_SIZE // 2, left + VIA_SIZE, y + VIA_SIZE // 2))
 
-    # add_ring pins its band as vdd; the ring is drawn apart and copied without the pin, because b is pinned once
+    # add_ring pins its band as vdd, so the ring is drawn in a scratch cell and copied without the pin or its well band
     scratch = gdstk.Cell("base_ring")
     guard_ring.add_ring(scratch, "nwell", emitter)
     cell.add(*[polygon for polygon in scratch.polygons if (polygon.layer, polygon.datatype) not in (layers.MET1_PIN, layers.NWELL)])
