@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .library import cells
-from .primitives import guard_ring, mos_array, poly_resistor, resistor_string
+from .primitives import guard_ring, mos_array, mos_capacitor, poly_resistor, resistor_string
 
 CHECKS = {
     "poly_resistor": poly_resistor.check,
@@ -17,6 +17,7 @@ CHECKS = {
     "ptap_ring": guard_ring.checker("ptap"),
     "nwell_ring": guard_ring.checker("nwell"),
     "mos_array": mos_array.check,
+    "mos_capacitor": mos_capacitor.check,
 }
 
 

@@ -2,6 +2,7 @@
 
 from .primitives.guard_ring import guard_ring, least_box
 from .primitives.mos_array import mos_array
+from .primitives.mos_capacitor import mos_capacitor
 from .primitives.poly_resistor import DEFAULT_LENGTH_UM, poly_resistor
 from .primitives.resistor_string import resistor_string
 from .rules import RESISTOR_MIN_LENGTH, RESISTOR_MIN_WIDTH
@@ -28,6 +29,11 @@ INPUT_PAIR = {"width_um": 20.0, "length_um": 6.25, "rows": ("ABBA", "BAAB")}
 NMOS_MIRROR = {"device": "nfet", "width_um": 4.0, "length_um": 4.0, "rows": ("AB", "BA"), "diode": "A"}
 PMOS_MIRROR = {"device": "pfet", "width_um": 4.0, "length_um": 4.0, "rows": ("BABBAB",), "diode": "A"}
 
+# The release delay's 1.5 pF and the output stage's 200 fF coupling capacitor, with areas from the kit's oxide
+# capacitance as the MOS capacitor design note works them out
+NMOS_CAPACITOR = {"device": "nfet", "area_um2": 504.0, "width_um": 20.0, "length_um": 12.6}
+PMOS_CAPACITOR = {"device": "pfet", "area_um2": 68.05, "width_um": 8.25, "length_um": 8.25}
+
 
 def cells():
     resistors = [poly_resistor(width, DEFAULT_LENGTH_UM) for width in RESISTOR_WIDTHS_UM]
@@ -35,4 +41,5 @@ def cells():
     strings = [resistor_string(**SIX_SEGMENT_STRING), resistor_string(**FOLDED_STRING)]
     arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR)]
     rings = [guard_ring("nwell", NWELL_RING_BOX_UM)] + [guard_ring(**ring) for ring in SMALLEST_NWELL_RINGS]
-    return resistors + strings + rings + arrays
+    capacitors = [mos_capacitor(**NMOS_CAPACITOR), mos_capacitor(**PMOS_CAPACITOR)]
+    return resistors + strings + rings + arrays + capacitors
