@@ -299,9 +299,20 @@ def test_refused(arguments, message):
     assert str(error.value) == message
 
 
-@pytest.mark.parametrize("arguments", [{"width_um": 0.42}, {"width_um": 20.0}, {"length_um": 0.79}, {"length_um": 20.2}])
-def test_limits_drawn(arguments):
-    assert mos_capacitor(**arguments).name
+@pytest.mark.parametrize("arguments, name", [
+    ({"width_um": 0.42}, "cusp_ncap_w0p42_l10p00_x24"),
+    ({"width_um": 20.0}, "cusp_ncap_w20p00_l10p00_x1"),
+    ({"length_um": 0.79}, "cusp_ncap_w10p00_l0p79_x13"),
+    ({"length_um": 20.2}, "cusp_ncap_w10p00_l20p20_x1"),
+])
+def test_limits_drawn(arguments, name):
+    assert mos_capacitor(**arguments).name == name
+
+
+def test_own_name():
+    cell = mos_capacitor(**PMOS, name="coupling")
+    assert cell.name == cell.gds.name == "coupling"
+    assert cell.spice.splitlines()[1] == ".subckt coupling g vdd"
 
 
 def test_small_pfet_ring_keeps_nwell_8():
