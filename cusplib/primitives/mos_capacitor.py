@@ -91,7 +91,7 @@ def mos_capacitor(device="nfet", area_um2=100.0, width_um=10.0, length_um=10.0, 
     diff = (0, 0, row_length, width)
     add_box(cell, layers.DIFF, diff)
 
-    # source and drain strips; their m1 runs down to the ring once it is drawn
+    # source and drain strips, tied to the ring once it is drawn
     for index in range(count + 1):
         middle = index * pitch + STRIP // 2
         _column(cell, layers.LICON, middle, 0, width, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
