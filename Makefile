@@ -26,6 +26,7 @@ venv: $(VENV)/installed
 
 gds: venv
 	$(PY) -m cusplib.build build
+	$(PY) -m cusplib.supervisor.netlist build
 
 layout-check: gds
 	$(PY) -m cusplib.check library build

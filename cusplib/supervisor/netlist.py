@@ -1,0 +1,183 @@
+"""Writes the supervisor's subcircuits from design/supervisor_sizes.toml: python -m cusplib.supervisor.netlist [FOLDER]."""
+
+import sys
+import tomllib
+from pathlib import Path
+
+from ..primitives.mos_array import mos_array
+from ..primitives.mos_capacitor import mos_capacitor
+from ..primitives.pnp import pnp
+from ..primitives.resistor_string import resistor_string
+
+SIZES = Path(__file__).resolve().parents[2] / "design" / "supervisor_sizes.toml"
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+PORTS = "vdda vss vref ib_comp ib_delay ib_out supply_ok"
+
+
+class SizesError(ValueError):
+    """A sizes file that can't be read or lacks a size."""
+
+
+def load_sizes(path=SIZES):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: can't read the sizes ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: not TOML ({error})") from None
+
+
+def _get(sizes, dotted):
+    value = sizes
+    for key in dotted.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise SizesError(f"sizes have no {dotted}")
+        value = value[key]
+    return value
+
+
+def _count(sizes, dotted, least=1):
+    value = _get(sizes, dotted)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SizesError(f"{dotted} must be a whole number of {least} or more, not {value!r}")
+    return value
+
+
+def _um(sizes, dotted):
+    value = _get(sizes, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise SizesError(f"{dotted} must be a positive size in um, not {value!r}")
+    return float(value)
+
+
+def _mos(name, drain, gate, source, body, model, width, length):
+    return f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g}"
+
+
+def reference_cells(sizes):
+    """The primitive cells that cusp_reference instantiates, by role."""
+    core = "reference.core."
+    width, length = _um(sizes, core + "resistor_width"), _um(sizes, core + "resistor_length")
+    r1, r2 = _count(sizes, core + "r1_segments"), _count(sizes, core + "r2_segments")
+    tap = _count(sizes, "reference.lockout.r2_tap")
+    if tap >= r2:
+        raise SizesError(f"reference.lockout.r2_tap = {tap} must lie inside R2's {r2} segments")
+    amplifier = "reference.amplifier."
+    pair, load = _get(sizes, amplifier + "pair"), _get(sizes, amplifier + "load")
+    compensation = amplifier + "compensation."
+    kick = "reference.startup.capacitor."
+    return {
+        "pnp": pnp(),
+        "r2a": resistor_string(r2, width_um=width, length_um=length, taps=(0, tap, r2)),
+        "r2b": resistor_string(r2, width_um=width, length_um=length),
+        "r1": resistor_string(r1, width_um=width, length_um=length),
+        "pair": mos_array("pfet", _um(sizes, amplifier + "pair.width"), _um(sizes, amplifier + "pair.length"), tuple(pair.get("rows", ()))),
+        "load": mos_array("nfet", _um(sizes, amplifier + "load.width"), _um(sizes, amplifier + "load.length"), tuple(load.get("rows", ())), diode="A"),
+        "compensation": mos_capacitor("nfet", _um(sizes, compensation + "area"), _um(sizes, compensation + "width"), _um(sizes, compensation + "length")),
+        "kick": mos_capacitor("pfet", _um(sizes, kick + "area"), _um(sizes, kick + "width"), _um(sizes, kick + "length")),
+    }
+
+
+def reference_subckt(sizes, cells, name="cusp_reference", offset=False):
+    """cusp_reference, or with offset=True a copy whose pair input on nb is brought out as nbx, so that a study deck
+    can put an offset source between nb and nbx."""
+    bias, startup, lockout = "reference.bias.", "reference.startup.", "reference.lockout."
+    unit = (_um(sizes, bias + "unit.width"), _um(sizes, bias + "unit.length"))
+    second = (_um(sizes, "reference.amplifier.second_stage.width"), _um(sizes, "reference.amplifier.second_stage.length"))
+    limiter = (_um(sizes, bias + "tail_limiter.width"), _um(sizes, bias + "tail_limiter.length"))
+    ports = PORTS + (" nb nbx" if offset else "")
+    lines = [f".subckt {name} {ports}"]
+
+    lines += ["* core",
+              f"xq qa qb vss vss {cells['pnp'].name}",
+              f"xr2a qa ltap vref vss {cells['r2a'].name}",
+              f"xr2b nb vref vss {cells['r2b'].name}",
+              f"xr1 qb nb vss {cells['r1'].name}"]
+
+    # The pair's well is its tail, so that the gate-to-well capacitance of 1000 um2 per side doesn't couple VDDA
+    # steps into the emitters.
+    gate_b = "nbx" if offset else "nb"
+    lines += ["* amplifier",
+              f"xpair la amp qa {gate_b} tail tail {cells['pair'].name}",
+              f"xload la amp vss vss {cells['load'].name}"]
+    lines += [f"xcomp{index + 1} amp vss {cells['compensation'].name}"
+              for index in range(_count(sizes, "reference.amplifier.compensation.count"))]
+    lines.append(_mos("xmn", "pbias", "amp", "vss", "vss", NFET, *second))
+
+    # Bias bank. The tail limiter caps the tail current, so that a large core current can't push the pair into
+    # triode and hold the loop in a second, high-current state.
+    lines.append("* bias bank")
+    branches = [("diode", "pbias"), ("core", "vref"), ("tail", "tsrc"), ("comparator", "ib_comp"), ("delay", "ib_delay"), ("output", "ib_out")]
+    for branch, drain in branches:
+        least = 0 if branch in ("comparator", "delay", "output") else 1
+        for index in range(_count(sizes, bias + branch, least)):
+            lines.append(_mos(f"xmp{branch}{index + 1}", drain, "pbias", "vdda", "vdda", PFET, *unit))
+    lines.append(_mos("xtlim", "tail", "vss", "tsrc", "vdda", PFET, *limiter))
+
+    # Start-up
+    lines.append("* start-up")
+    stack = _count(sizes, startup + "stack.count")
+    stack_size = (_um(sizes, startup + "stack.width"), _um(sizes, startup + "stack.length"))
+    for index in range(stack):
+        top = "vdda" if index == 0 else f"su{index}"
+        bottom = "st" if index == stack - 1 else f"su{index + 1}"
+        lines.append(_mos(f"xsu{index + 1}", bottom, "vss", top, "vdda", PFET, *stack_size))
+    lines.append(f"xkickcap st vdda {cells['kick'].name}")
+    lines.append(_mos("xsense", "st", "vref", "vss", "vss", NFET, _um(sizes, startup + "sense.width"), _um(sizes, startup + "sense.length")))
+    lines.append(_mos("xkick", "vdda", "st", "amp", "vss", NFET, _um(sizes, startup + "kick.width"), _um(sizes, startup + "kick.length")))
+
+    # Lockout: tail copy, limiter copy in series (one per unit, so each carries the tail's drop), pair copy
+    lines.append("* lockout")
+    tail_units = _count(sizes, lockout + "tail")
+    for index in range(tail_units):
+        lines.append(_mos(f"xlt{index + 1}", "lsrc", "pbias", "vdda", "vdda", PFET, *unit))
+    copies = _count(sizes, bias + "tail") // tail_units
+    for index in range(copies):
+        top = "lsrc" if index == 0 else f"ll{index}"
+        bottom = "ls" if index == copies - 1 else f"ll{index + 1}"
+        lines.append(_mos(f"xllim{index + 1}", bottom, "vss", top, "vdda", PFET, *limiter))
+    pair_size = (_um(sizes, "reference.amplifier.pair.width"), _um(sizes, "reference.amplifier.pair.length"))
+    for index in range(_count(sizes, lockout + "pair_fingers")):
+        lines.append(_mos(f"xlr{index + 1}", "ld", "ltap", "ls", "ls", PFET, *pair_size))
+    lines.append(f"xlsense ld okb vss vss {cells['load'].name}")
+    lines.append(_mos("xlref", "okb", "pbias", "vdda", "vdda", PFET, _um(sizes, lockout + "reference.width"), _um(sizes, lockout + "reference.length")))
+    lines.append(_mos("xinvp", "supply_ok", "okb", "vdda", "vdda", PFET, _um(sizes, lockout + "inverter_p.width"), _um(sizes, lockout + "inverter_p.length")))
+    lines.append(_mos("xinvn", "supply_ok", "okb", "vss", "vss", NFET, _um(sizes, lockout + "inverter_n.width"), _um(sizes, lockout + "inverter_n.length")))
+    lines.append(_mos("xclear", "supply_ok", "st", "vss", "vss", NFET, _um(sizes, lockout + "clear.width"), _um(sizes, lockout + "clear.length")))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def reference_netlist(sizes, offset=False):
+    cells = reference_cells(sizes)
+    name = "cusp_reference_vos" if offset else "cusp_reference"
+    header = [f"* {name}: generated by cusplib.supervisor.netlist from design/supervisor_sizes.toml", ""]
+    used = list(dict.fromkeys(cell.name for cell in cells.values()))
+    bodies = {cell.name: cell.spice for cell in cells.values()}
+    return "\n".join(header) + "".join(bodies[cell] + "\n" for cell in used) + reference_subckt(sizes, cells, name, offset)
+
+
+def main(argv):
+    folder = Path(argv[0] if argv else "build") / "spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        sizes = load_sizes(SIZES)
+        outputs = {"cusp_reference": reference_netlist(sizes), "cusp_reference_vos": reference_netlist(sizes, offset=True)}
+    except SizesError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    for name, text in outputs.items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
+        print(f"{name}: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,11 @@
+#!/usr/bin/env bash
+# Reference study: every bench at the 15 corners, then 40 mismatch samples at tt_27.
+# Run from the project's root after `make gds`; the logs and tables go to build/studies/reference.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+out=build/studies/reference
+config=studies/reference/reference.toml
+
+.venv/bin/python -m cusplib.supervisor.netlist build
+signoff sim "$config" reference startup offset --schematic --samples 0 --out "$out/corners" | tee "$out.corners.txt"
+signoff sim "$config" reference --schematic --corner tt_27 --samples 40 --out "$out/mismatch" | tee "$out.mismatch.txt"

@@ -1,0 +1,150 @@
+import re
+
+import pytest
+
+from cusplib.supervisor import netlist
+from cusplib.supervisor.netlist import SizesError, load_sizes, reference_netlist
+
+KIT = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_high_po",
+       "sky130_fd_pr__pnp_05v5_W3p40L3p40"}
+
+
+def subcircuits(text):
+    """Name to (ports, instance lines) of every subcircuit in a netlist."""
+    found = {}
+    for match in re.finditer(r"^\.subckt (\S+) (.*?)\n(.*?)^\.ends \1$", text, re.M | re.S):
+        lines = [line.split() for line in match.group(3).splitlines() if line.startswith("x")]
+        found[match.group(1)] = (match.group(2).split(), lines)
+    return found
+
+
+def model_of(fields):
+    return next(field for field in reversed(fields) if "=" not in field)
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return load_sizes()
+
+
+@pytest.fixture(scope="module")
+def written(sizes):
+    return reference_netlist(sizes)
+
+
+def test_every_instance_is_defined_or_a_kit_device(written):
+    defined = subcircuits(written)
+    for name, (_, lines) in defined.items():
+        for fields in lines:
+            model = model_of(fields)
+            assert model in KIT or model in defined, f"{name}: {fields[0]} names {model}"
+
+
+def test_instances_match_their_ports(written):
+    defined = subcircuits(written)
+    for name, (_, lines) in defined.items():
+        for fields in lines:
+            model = model_of(fields)
+            if model in defined:
+                nodes = [field for field in fields[1:-1] if "=" not in field]
+                assert len(nodes) == len(defined[model][0]), f"{name}: {fields[0]}"
+
+
+def test_no_multiplier_and_no_ideal_element(written):
+    body = written[written.index(".subckt cusp_reference "):]
+    assert not re.search(r"\bm\s*=", written)
+    assert not [line for line in body.splitlines() if line[:1].lower() in "rclvegfbhi"]
+
+
+def test_reference_ports(written):
+    ports, _ = subcircuits(written)["cusp_reference"]
+    assert ports == "vdda vss vref ib_comp ib_delay ib_out supply_ok".split()
+
+
+def test_sizes_reach_the_netlist(sizes, written):
+    _, lines = subcircuits(written)["cusp_reference"]
+    legs = {fields[0]: model_of(fields) for fields in lines if fields[0] in ("xr1", "xr2a", "xr2b")}
+    r1, r2 = sizes["reference"]["core"]["r1_segments"], sizes["reference"]["core"]["r2_segments"]
+    tap = sizes["reference"]["lockout"]["r2_tap"]
+    assert legs == {"xr1": f"cusp_rstring_w0p35_l20p00_n{r1}_t0_{r1}",
+                    "xr2a": f"cusp_rstring_w0p35_l20p00_n{r2}_t0_{tap}_{r2}",
+                    "xr2b": f"cusp_rstring_w0p35_l20p00_n{r2}_t0_{r2}"}
+    core = [fields for fields in lines if fields[0].startswith("xmpcore")]
+    assert len(core) == sizes["reference"]["bias"]["core"]
+    assert {fields[1] for fields in core} == {"vref"}
+
+
+def test_pair_well_on_its_tail(written):
+    _, lines = subcircuits(written)["cusp_reference"]
+    [pair] = [fields for fields in lines if fields[0] == "xpair"]
+    assert pair[1:7] == ["la", "amp", "qa", "nb", "tail", "tail"]
+
+
+def test_offset_copy_brings_out_the_input(sizes):
+    text = reference_netlist(sizes, offset=True)
+    ports, lines = subcircuits(text)["cusp_reference_vos"]
+    assert ports[-2:] == ["nb", "nbx"]
+    [pair] = [fields for fields in lines if fields[0] == "xpair"]
+    assert pair[4] == "nbx"
+    assert "cusp_reference" not in subcircuits(text)
+
+
+def test_missing_sizes_file(tmp_path):
+    with pytest.raises(SizesError, match=r"nothing\.toml: can't read the sizes \(No such file or directory\)"):
+        load_sizes(tmp_path / "nothing.toml")
+
+
+def test_garbled_sizes_file(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[reference.core\nr1_segments = ")
+    with pytest.raises(SizesError, match=r"sizes\.toml: not TOML"):
+        load_sizes(path)
+
+
+def test_missing_size(sizes):
+    changed = {**sizes, "reference": {**sizes["reference"], "core": {key: value for key, value in sizes["reference"]["core"].items() if key != "r1_segments"}}}
+    with pytest.raises(SizesError, match=r"^sizes have no reference\.core\.r1_segments$"):
+        reference_netlist(changed)
+
+
+@pytest.mark.parametrize("value, message", [
+    (0, "reference.core.r1_segments must be a whole number of 1 or more, not 0"),
+    (2.5, "reference.core.r1_segments must be a whole number of 1 or more, not 2.5"),
+    (True, "reference.core.r1_segments must be a whole number of 1 or more, not True"),
+])
+def test_bad_count(sizes, value, message):
+    changed = {**sizes, "reference": {**sizes["reference"], "core": {**sizes["reference"]["core"], "r1_segments": value}}}
+    with pytest.raises(SizesError) as error:
+        reference_netlist(changed)
+    assert str(error.value) == message
+
+
+@pytest.mark.parametrize("tap, refused", [(86, False), (87, True)])
+def test_lockout_tap_inside_r2(sizes, tap, refused):
+    changed = {**sizes, "reference": {**sizes["reference"], "lockout": {**sizes["reference"]["lockout"], "r2_tap": tap}}}
+    if refused:
+        with pytest.raises(SizesError, match=r"^reference\.lockout\.r2_tap = 87 must lie inside R2's 87 segments$"):
+            reference_netlist(changed)
+    else:
+        assert "_t0_86_87 " in reference_netlist(changed)
+
+
+def test_bad_size(sizes):
+    changed = {**sizes, "reference": {**sizes["reference"], "bias": {**sizes["reference"]["bias"], "unit": {"width": -2.0, "length": 4.0}}}}
+    with pytest.raises(SizesError, match=r"^reference\.bias\.unit\.width must be a positive size in um, not -2\.0$"):
+        reference_netlist(changed)
+
+
+def test_main_writes_both_netlists(tmp_path):
+    assert netlist.main([str(tmp_path)]) == 0
+    assert ".subckt cusp_reference " in (tmp_path / "spice" / "cusp_reference.spice").read_text()
+    assert ".subckt cusp_reference_vos " in (tmp_path / "spice" / "cusp_reference_vos.spice").read_text()
+
+
+def test_main_fails_on_a_garbled_sizes_file(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "sizes.toml"
+    garbled.write_text("reference = [")
+    monkeypatch.setattr(netlist, "SIZES", garbled)
+    assert netlist.main([str(tmp_path / "out")]) == 1
+    assert "not TOML" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "spice" / "cusp_reference.spice").exists()

@@ -35,13 +35,18 @@ The machine must have `signoff`, the project's sign-off command, with Magic, net
 | cusp_ncap_w20p00_l12p60_x2 | mos_capacitor | NMOS capacitor for about 1.5 pF, 2 fingers of 20 x 12.6, in a p-tap ring | g vss |
 | cusp_pcap_w8p25_l8p25_x1 | mos_capacitor | PMOS capacitor for about 200 fF, 1 finger of 8.25 x 8.25, in an n-well ring | g vdd |
 
-A resistor cell's name carries L only when L is not the default 10 um. In a mirror, da is the diode's drain and every gate. The design of each primitive is in `doc/`. `cusp_supervisor` has a sign-off configuration with every row of its specification, and no circuit or layout yet.
+A resistor cell's name carries L only when L is not the default 10 um. In a mirror, da is the diode's drain and every gate. The design of each primitive is in `doc/`.
+
+## Supervisor
+
+`cusp_supervisor` has a sign-off configuration with every row of its specification. Of its circuit, the reference is written so far: `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_reference.spice` from `design/supervisor_sizes.toml`, with the subcircuits of the primitive cells it uses. `doc/reference.rst` describes it, and `studies/reference/` holds its study, run with `signoff sim` outside CI (`studies/reference/run.sh`). The block has no layout yet.
 
 ## Layout
 
 | Path | What it holds |
 |---|---|
-| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build and the layout checks |
+| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build, the layout checks and the supervisor's netlist writer |
+| design/ | the supervisor's sizes, read by the netlist writer |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; `tests/faults/` holds the planted bugs, `tests/cases/` our own inputs, `tests/fixtures/` files taken from elsewhere |
