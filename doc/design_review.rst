@@ -31,12 +31,12 @@ First review
      - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma. These figures come from the reading's runs (40 to 60 tt_mm pairs), which were not kept. From the kit's sw_mm_vth0 of 12.0 mV um for pfet_g5v0d10v5, a 200 um2 device has 0.85 mV, the pair 1.20 mV, and about 24 times that is 29 mV at VDDA.
      - A
      - PMOS input pair of about 1000 um2 per device, reference area budget about 10000 um2.
-     - The PMOS pair cell ``cusp_pmos_pair_w20p00_l6p25_abba_baab`` (8 fingers of 20 x 6.25 um per device, 1000 um2) passes drc and lvs in ``signoff run signoff/cusplib.toml``. The 40-seed run of the reference is not built yet: ``unbuilt:study:reference_mismatch``.
+     - The PMOS pair cell ``cusp_pmos_pair_w20p00_l6p25_abba_baab`` (8 fingers of 20 x 6.25 um per device, 1000 um2) passes drc and lvs in ``signoff run signoff/cusplib.toml``. The 40-seed run of the reference (``studies/reference``) gives 19.8 mV of Vref sigma, 44.6 mV at VDDA. The pair's share of it is 15.6 mV at VDDA, as planned, but the amplifier's load adds 32.4 mV, so the reference misses its 17 mV share. The sizing study must mend the load: ``unbuilt:study:sizing``.
    * - 4
      - The mismatch budget left out the output mirror ratio, the amplifier load and R2/R1, and took the sample sigma of 40 draws as exact.
      - A
      - Vref is taken from the balanced resistor legs, the budget lists every term, and the design targets a true sigma of 21 mV.
-     - Not built yet: ``unbuilt:study:reference_mismatch``, ``unbuilt:study:sizing``, ``supervisor:spec:trip_fall_sigma``, ``supervisor:spec:trip_rise_sigma``.
+     - ``studies/reference`` splits the 40-seed sigma of Vref into its terms with the measured dVref/dVos of -12.9 V/V. The trip rows and the sizing study's constraint are not built yet: ``unbuilt:study:sizing``, ``supervisor:spec:trip_fall_sigma``, ``supervisor:spec:trip_rise_sigma``.
    * - 5
      - A separate npc per string segment leaves gaps under npc.2 (0.27 um) at any pitch below 0.81 um. The npc of one 0.35 um segment is 0.35 + 2 x 0.095 = 0.54 um wide (rpm.5), and 0.54 + 0.27 = 0.81 um, so at the 0.56 um pitch of the plan the gap is 0.02 um.
      - A

@@ -72,3 +72,8 @@ What the lockout does not do
 ----------------------------
 
 supply_ok is a headroom signal. It says that the supply is high enough for the reference to regulate, not that Vref has settled. On a power-up the reference reaches its value some time after supply_ok rises (see the reference study). The supervisor must therefore not release on supply_ok alone, and its release delay must cover the reference's settling.
+
+Results and open points
+-----------------------
+
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, Vref spreads by 10 mV over the corners, the lockout sits between the regulation limit and 2.50 V at every corner, and the reference draws 1.0 to 1.4 uA. Three points are open. The mismatch sigma of Vref is 2.6 times the reference's share, mostly from the amplifier's load. A 1 us supply edge moves Vref by up to 80 mV. On a 10 ms power-up, supply_ok rises before Vref has settled.

@@ -7,5 +7,5 @@ out=build/studies/reference
 config=studies/reference/reference.toml
 
 .venv/bin/python -m cusplib.supervisor.netlist build
-signoff sim "$config" reference startup offset --schematic --samples 0 --out "$out/corners" | tee "$out.corners.txt"
+signoff sim "$config" reference startup offset lockout --schematic --samples 0 --out "$out/corners" | tee "$out.corners.txt"
 signoff sim "$config" reference --schematic --corner tt_27 --samples 40 --out "$out/mismatch" | tee "$out.mismatch.txt"
