@@ -148,3 +148,13 @@ def test_main_fails_on_a_garbled_sizes_file(tmp_path, monkeypatch, capsys):
     assert netlist.main([str(tmp_path / "out")]) == 1
     assert "not TOML" in capsys.readouterr().err
     assert not (tmp_path / "out" / "spice" / "cusp_reference.spice").exists()
+
+
+def test_main_fails_on_a_size_the_primitive_refuses(tmp_path, monkeypatch, capsys, sizes):
+    text = netlist.SIZES.read_text().replace("load = { width = 0.5,", "load = { width = 0.3,")
+    assert "width = 0.3," in text
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    monkeypatch.setattr(netlist, "SIZES", path)
+    assert netlist.main([str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == "netlist: W = 0.3 um is under the 0.42 um of diff/tap.2\n"

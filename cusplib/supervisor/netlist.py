@@ -4,6 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from ..cell import LayoutError
 from ..primitives.mos_array import mos_array
 from ..primitives.mos_capacitor import mos_capacitor
 from ..primitives.pnp import pnp
@@ -69,7 +70,6 @@ def reference_cells(sizes):
     if tap >= r2:
         raise SizesError(f"reference.lockout.r2_tap = {tap} must lie inside R2's {r2} segments")
     amplifier = "reference.amplifier."
-    pair, load = _get(sizes, amplifier + "pair"), _get(sizes, amplifier + "load")
     compensation = amplifier + "compensation."
     kick = "reference.startup.capacitor."
     return {
@@ -77,8 +77,8 @@ def reference_cells(sizes):
         "r2a": resistor_string(r2, width_um=width, length_um=length, taps=(0, tap, r2)),
         "r2b": resistor_string(r2, width_um=width, length_um=length),
         "r1": resistor_string(r1, width_um=width, length_um=length),
-        "pair": mos_array("pfet", _um(sizes, amplifier + "pair.width"), _um(sizes, amplifier + "pair.length"), tuple(pair.get("rows", ()))),
-        "load": mos_array("nfet", _um(sizes, amplifier + "load.width"), _um(sizes, amplifier + "load.length"), tuple(load.get("rows", ())), diode="A"),
+        "pair": mos_array("pfet", _um(sizes, amplifier + "pair.width"), _um(sizes, amplifier + "pair.length"), tuple(_get(sizes, amplifier + "pair.rows"))),
+        "load": mos_array("nfet", _um(sizes, amplifier + "load.width"), _um(sizes, amplifier + "load.length"), tuple(_get(sizes, amplifier + "load.rows")), diode="A"),
         "compensation": mos_capacitor("nfet", _um(sizes, compensation + "area"), _um(sizes, compensation + "width"), _um(sizes, compensation + "length")),
         "kick": mos_capacitor("pfet", _um(sizes, kick + "area"), _um(sizes, kick + "width"), _um(sizes, kick + "length")),
     }
@@ -169,7 +169,7 @@ def main(argv):
     try:
         sizes = load_sizes(SIZES)
         outputs = {"cusp_reference": reference_netlist(sizes), "cusp_reference_vos": reference_netlist(sizes, offset=True)}
-    except SizesError as error:
+    except (SizesError, LayoutError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
     for name, text in outputs.items():
