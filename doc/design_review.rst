@@ -142,3 +142,35 @@ After the string, ring and array primitives had landed, they were read again, th
      - ``guard_ring("ptap", "55")`` was told that the width must be a number, and empty ``rows`` were told to be capital letters.
      - Both messages say what is wrong.
      - ``test_bad_box_refused`` and ``test_refused_sizes_and_orders``, each with the exact message.
+
+Review of the reference
+-----------------------
+
+The reference departs from the plan in five places: a current limiter in the amplifier's tail, the input pair's well on its tail, a lockout that copies one half of the amplifier with its gate on a tap of R2a, a start-up follower on the amplifier's output with a capacitor from VDDA on the start node, and two 1.47 pF NMOS capacitors for compensation (``doc/reference.rst``). A reviewer who had no part in the design was given the statement of work, the plan and the reference's note, sizes and netlist, and worked cases through it with ngspice runs on the kit's models. Those runs were made outside the repository and were not kept. Where a case is now made again by the reference study, the table names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 28 30
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The trip sigma fails on the reference alone. Two sets of 40 seeds at tt_mm, 27 C gave 19.8 and 15.8 mV of Vref sigma, 43 and 34 mV at VDDA, against 25 mV for the whole trip. With the NMOS mismatch set to zero the sigma fell to 8.8 mV, so the amplifier's load (40 um2 per side, gm about half the pair's) gives about 28 mV at VDDA against its 8 mV line. The offset gain is 12.7 rather than the plan's 10.9.
+     - A
+     - None yet. The load needs a lower gm/Id and more area, or the pair more current. Left to the sizing study, with the measured offset gain.
+     - ``studies/reference``: 19.8 mV over seeds 1 to 40, dVref/dVos = -12.88 V/V, and the split of the sigma by term. Open as ``unbuilt:study:sizing`` and the trip sigma rows.
+   * - R2
+     - After a deep brown-out at -40 C (VDDA from 3.3 to 1.0 V in 1 us), supply_ok stays at VDDA for 10 to 90 us at tt, ss, ff and sf, with Vref at 0.12 to 0.36 V. The capacitor pulls the start node below VSS on the edge, so the clear transistor is off, and with no bias nothing drives okb, which keeps its last value.
+     - B
+     - None yet. The lockout needs a default that does not rest on bias. A weak stack on okb like the start-up's would be as slow at 1.0 V, so the hold bench decides what is enough.
+     - Not built yet: the hold bench at 1.0 V at the -40 C corners, ``unbuilt:block:schematic:brownout_hold``.
+   * - R3
+     - A 0.9 V supply edge in 1 us moves Vref by 66 to 80 mV at every corner, against the plan's 10 mV. With a 2.60 V trip, the comparator's overdrive at 2.4 V falls from 95 to 15 mV while it lasts, and on a brown-out to 2.5 V the tap sits 9 to 21 mV above Vref for about 1 us.
+     - B
+     - None yet. A capacitor from pbias to VDDA, so that the bias units follow the edge, was suggested. 0.5 pF on vref alone leaves 49 to 56 mV.
+     - ``studies/reference``: the step rows, -79 to -65 mV and +64 to +80 mV. The step bench with a 2.60 V trip at ff 125 C comes with the schematic: ``supervisor:spec:assert_delay``.
+
+The reviewer checked and found sound the spread of Vref over the corners (10.1 mV), the reference's current (1.23 to 1.83 uA with the bias outputs), the lockout on a slow sweep in both directions (it falls at 1.51 to 2.10 V and rises at 1.52 to 2.12 V), supply_ok at brown-out levels from 1.5 to 2.5 V, start-up on a 10 us ramp at every corner (the high state after the ramp is left at every corner), and the absence of ringing in the step response. A 10 ms ramp at -40 C, an ac check of the loop and anything after extraction were not run in the review. The reference study's 10 ms ramps show supply_ok rising before Vref has settled (``studies/reference``), which the review did not reach.

@@ -3,6 +3,8 @@ Reference and low-supply lockout
 
 ``cusp_reference`` is the bandgap of the supervisor. It gives Vref (about 1.24 V), three PTAT bias currents for the comparator, the release delay and the output stage, and ``supply_ok``, which is high only while VDDA leaves the reference's amplifier enough headroom to regulate. The netlist is written by ``cusplib/supervisor/netlist.py`` from the reference part of ``design/supervisor_sizes.toml`` into ``build/spice/cusp_reference.spice``, together with the subcircuits of the primitive cells it uses.
 
+Figures in this note that name no study come from ngspice runs on the kit's models made while the circuit was designed. Those runs were made outside the repository and were not kept. ``studies/reference`` remakes the figures that matter for the supervisor.
+
 Ports
 -----
 
@@ -42,14 +44,14 @@ The core is the two-leg bandgap of the plan. Q1 is the centre unit of the 3 x 3 
 
     Vref = Vbe1 + (R2 / R1) Vt ln 8,    R2 / R1 = 87 / 8
 
-All three resistors are strings of equal 0.35 x 20 um res_high_po segments (R2 87 segments, R1 8), about 20.9 kOhm each, with their bodies and dummies on vss. A leg carries about 0.32 uA at 27 C. The ratio 87/8 was chosen for the least spread of Vref over the 15 corners (a sweep of R2 from 84 to 92 segments on the kit models gave 19.6, 8.3, 8.1, 9.6 and 12.0 mV spread at 84, 86, 87, 88 and 89 segments). A PMOS mirror feeds vref, so the mirror's ratio does not enter Vref.
+All three resistors are strings of equal 0.35 x 20 um res_high_po segments (R2 87 segments, R1 8), about 20.9 kOhm each, with their bodies and dummies on vss. A leg carries about 0.32 uA at 27 C. The ratio 87/8 was chosen for the least spread of Vref over the 15 corners. On an earlier form of the circuit, R2 of 84, 86, 87, 88 and 89 segments gave 19.6, 8.3, 8.1, 9.6 and 12.0 mV of spread. The reference study gives 10.1 mV on the netlist as it stands. A PMOS mirror feeds vref, so the mirror's ratio does not enter Vref.
 
 Amplifier
 ---------
 
 The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS: the library's ``cusp_pmos_pair_w20p00_l6p25_abba_baab``, 1000 um2 per side. Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 70 mV.
 
-The pair's load is an NMOS mirror of W/L = 0.1 per side (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), which keeps the load's gm low against the pair's. The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner), so that the pair's drains see the same voltage and the systematic offset is small. Two NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole. The loop has 39 to 42 dB of gain and 75 degrees of phase margin at 46 to 53 kHz over the 15 corners (an ac run with the loop broken at the second stage's gate, on the kit models).
+The pair's load is an NMOS mirror of W/L = 0.1 per side (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), which keeps the load's gm low against the pair's. The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner in the design runs), so that the pair's drains see the same voltage and the systematic offset is small. Two NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole. The loop has 39 to 42 dB of gain and 75 degrees of phase margin at 46 to 53 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate.
 
 Bias bank
 ---------
