@@ -158,3 +158,14 @@ def test_main_fails_on_a_size_the_primitive_refuses(tmp_path, monkeypatch, capsy
     monkeypatch.setattr(netlist, "SIZES", path)
     assert netlist.main([str(tmp_path / "out")]) == 1
     assert capsys.readouterr().err == "netlist: W = 0.3 um is under the 0.42 um of diff/tap.2\n"
+
+
+@pytest.mark.parametrize("units, refused", [(1, False), (2, False), (3, True)])
+def test_lockout_tail_divides_the_tail(sizes, units, refused):
+    changed = {**sizes, "reference": {**sizes["reference"], "lockout": {**sizes["reference"]["lockout"], "tail": units}}}
+    if refused:
+        with pytest.raises(SizesError, match=r"^reference\.lockout\.tail = 3 must divide reference\.bias\.tail, so that"):
+            reference_netlist(changed)
+    else:
+        _, lines = subcircuits(reference_netlist(changed))["cusp_reference"]
+        assert len([fields for fields in lines if fields[0].startswith("xllim")]) == 2 // units

@@ -137,7 +137,9 @@ def reference_subckt(sizes, cells, name="cusp_reference", offset=False):
     tail_units = _count(sizes, lockout + "tail")
     for index in range(tail_units):
         lines.append(_mos(f"xlt{index + 1}", "lsrc", "pbias", "vdda", "vdda", PFET, *unit))
-    copies = _count(sizes, bias + "tail") // tail_units
+    copies, left = divmod(_count(sizes, bias + "tail"), tail_units)
+    if copies < 1 or left:
+        raise SizesError(f"{lockout}tail = {tail_units} must divide {bias}tail, so that the limiter copies carry the tail's drop")
     for index in range(copies):
         top = "lsrc" if index == 0 else f"ll{index}"
         bottom = "ls" if index == copies - 1 else f"ll{index + 1}"
