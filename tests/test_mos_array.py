@@ -218,6 +218,7 @@ def test_gate_on_no_named_net(tmp_path, net):
     ({"device": "nokit"}, "no transistor 'nokit'"),
     ({"width_um": 0.415}, "under the 0.42 um of diff/tap.2"),
     ({"length_um": MIN_LENGTH / 1000 - 0.005}, "that a gate pad between the strips needs"),
+    ({"length_um": 20.205}, "L = 20.205 um is over the 20.2 um that the kit's models cover"),
     ({"fingers": 3}, "fingers must be an even whole number"),
     ({"fingers": 0}, "fingers must be an even whole number"),
     ({"rows": ("ABAB",)}, "not common-centroid: A at (1, 0), B at (2, 0)"),
@@ -238,6 +239,11 @@ def test_refused_sizes_and_orders(arguments, message):
 def test_shortest_and_narrowest_draw(tmp_path):
     cell = mos_array("pfet", width_um=0.42, length_um=MIN_LENGTH / 1000, rows=("AB", "BA"))
     assert build(cell, tmp_path) == []
+
+
+def test_longest_draws():
+    cell = mos_array("nfet", width_um=0.5, length_um=20.2, rows=("AB", "BA"), diode="A")
+    assert "l=20.2" in cell.spice
 
 
 def test_names_carry_every_size():

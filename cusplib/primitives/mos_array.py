@@ -78,6 +78,9 @@ POLY_TOP = PAD_TOP + POLY_ENCLOSURE_OF_LICON
 assert PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON + LI_ENCLOSURE_OF_LICON >= NPC_TO_DIFF_LICON
 MIN_LENGTH = max(MOS_MIN_LENGTH, 2 * PAD_LICON_INSET + LICON_SIZE)
 
+# The kit's g5v0d10v5 models bin L up to 20.2 um, and ngspice finds no model past that.
+LONGEST = 20200
+
 # m2 buses, and the m1 spines that join a net's buses across rows
 BUS_WIDTH = VIA_SIZE + 2 * VIA_ENCLOSURE_ADJACENT
 assert VIA_ENCLOSURE_ADJACENT >= max(MET1_ENCLOSURE_OF_VIA, MET2_ENCLOSURE_OF_VIA)
@@ -128,6 +131,18 @@ def _arrangement(rows):
     return rows
 
 
+def finger_size(width_um, length_um):
+    """W and L of one finger in nm, refusing what the rules, the gate pads or the kit's models can't take."""
+    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
+    if width < MOS_MIN_WIDTH:
+        raise LayoutError(f"W = {width_um} um is under the {MOS_MIN_WIDTH / 1000} um of diff/tap.2")
+    if length < MIN_LENGTH:
+        raise LayoutError(f"L = {length_um} um is under the {MIN_LENGTH / 1000} um that a gate pad between the strips needs")
+    if length > LONGEST:
+        raise LayoutError(f"L = {length_um} um is over the {LONGEST / 1000:g} um that the kit's models cover")
+    return width, length
+
+
 def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), fingers=2, diode=None, name=None):
     """Units of `fingers` gates sharing their drains, placed in the order of `rows`, one letter per unit.
 
@@ -137,11 +152,7 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
     if device not in DEVICES:
         raise LayoutError(f"no transistor {device!r}; draw one of {', '.join(DEVICES)}")
     kind = DEVICES[device]
-    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
-    if width < MOS_MIN_WIDTH:
-        raise LayoutError(f"W = {width_um} um is under the {MOS_MIN_WIDTH / 1000} um of diff/tap.2")
-    if length < MIN_LENGTH:
-        raise LayoutError(f"L = {length_um} um is under the {MIN_LENGTH / 1000} um that a gate pad between the strips needs")
+    width, length = finger_size(width_um, length_um)
     rows = _arrangement(rows)
     if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 2 or fingers % 2:
         raise LayoutError(f"fingers must be an even whole number, so that every unit ends on the source, not {fingers!r}")

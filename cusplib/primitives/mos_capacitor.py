@@ -6,7 +6,7 @@ import numbers
 import gdstk
 
 from .. import layers
-from ..cell import Cell, LayoutError, add_box, add_pin, grown, nanometres, size_digits
+from ..cell import Cell, LayoutError, add_box, add_pin, grown, size_digits
 from ..readback import Nets, bounds, load, merged, polygons, uncovered, where
 from ..rules import (
     GRID,
@@ -19,7 +19,6 @@ from ..rules import (
     MCON_SPACE,
     MET1_ENCLOSURE_OF_MCON,
     MET1_ENCLOSURE_OF_MCON_ADJACENT,
-    MOS_MIN_WIDTH,
     NPC_ENCLOSURE_OF_LICON,
     POLY_PAST_DIFF,
 )
@@ -29,7 +28,6 @@ from .mos_array import (
     DEVICES,
     LI_PAD_INSET,
     MET1_PAD_INSET,
-    MIN_LENGTH,
     PAD_BOTTOM,
     PAD_LICON_INSET,
     PAD_MCON_INSET,
@@ -38,6 +36,7 @@ from .mos_array import (
     STRIP,
     _column,
     _row,
+    finger_size,
 )
 
 GATE = "g"
@@ -45,9 +44,6 @@ GATE = "g"
 # The ring is the only tap, so the finger stops at 20 um, where its middle is under 10.9 um from the ring's tap
 # (LU.2 and LU.3 ask under 15 um).
 WIDEST = 20000
-
-# The kit's g5v0d10v5 models bin L up to 20.2 um, and ngspice finds no model past that.
-LONGEST = 20200
 
 GATE_BUS_HEIGHT = max(BUS_WIDTH, PAD_TOP - PAD_BOTTOM + 2 * MET1_ENCLOSURE_OF_MCON)
 
@@ -72,16 +68,10 @@ def mos_capacitor(device="nfet", area_um2=100.0, width_um=10.0, length_um=10.0, 
     if device not in DEVICES:
         raise LayoutError(f"no MOS capacitor of device {device!r}; draw one of {', '.join(DEVICES)}")
     kind = DEVICES[device]
-    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
-    if width < MOS_MIN_WIDTH:
-        raise LayoutError(f"W = {width_um} um is under the {MOS_MIN_WIDTH / 1000} um of diff/tap.2")
+    width, length = finger_size(width_um, length_um)
     if width > WIDEST:
         raise LayoutError(f"W = {width_um} um is over {WIDEST / 1000:g} um, which keeps the middle of a finger near "
                           f"enough to the ring for LU.2 and LU.3")
-    if length < MIN_LENGTH:
-        raise LayoutError(f"L = {length_um} um is under the {MIN_LENGTH / 1000} um that a gate pad between the strips needs")
-    if length > LONGEST:
-        raise LayoutError(f"L = {length_um} um is over the {LONGEST / 1000:g} um that the kit's models cover")
     count = finger_count(area_um2, width, length)
     name = name or capacitor_name(device, width, length, count)
 
