@@ -5,7 +5,7 @@ Transistor arrays
 
 Every row starts and ends with a dummy gate whose gate and both sides are on the source, so the outer fingers see the same neighbours as the inner ones. A dummy is an off transistor with all three terminals shorted. lvs drops it (signoff drops shorted dummies before netgen compares), so the layout check is the dummies' only guard, through ``test_dummy_removed`` in ``tests/test_mos_array.py``.
 
-Each source or drain strip is 0.29 um wide, a column of 0.17 um licons 0.06 um from either gate (licon.11 asks 0.055), with li and an mcon column over them. Its m1 runs down past the diffusion to an m2 bus of its net below the row, with a via at the crossing. Each gate runs up past the diffusion to a pad of poly licons under one npc bar for the whole row, and its m1 runs up to the gate bus of its device above the row. The pads are inset 0.23 um (li) and 0.20 um (m1) from the gate edges, so the source m1 that straps a dummy gate can rise beside them. This sets the shortest gate the generator draws at 0.79 um, where one poly licon still fits with its li enclosure. Every net has one m1 spine left of the rows that joins its buses from row to row, and its pin is on its lowest bus, in m2.
+Each source or drain strip is 0.29 um wide, a column of 0.17 um licons 0.06 um from either gate (licon.11 asks 0.055), with li and an mcon column over them. Its m1 runs down past the diffusion to an m2 bus of its net below the row, with a via at the crossing. Each gate runs up past the diffusion to a pad of poly licons under one npc bar for the whole row, and its m1 runs up to the gate bus of its device above the row. The pads are inset 0.23 um (li) and 0.20 um (m1) from the gate edges, so the source m1 that straps a dummy gate can rise beside them. This sets the shortest gate the generator draws at 0.79 um, where one poly licon still fits with its li enclosure. The longest is 20.2 um, where the last L bin of the kit's g5v0d10v5 models ends. Every net has one m1 spine left of the rows that joins its buses from row to row, and its pin is on its lowest bus, in m2.
 
 The gate licons sit 0.235 um above the diffusion, which is licon.9 and psd.5a as Magic holds them towards p diffusion, so a pad is never closer than 0.11 um to psdm. The implant (nsdm or psdm) encloses each row's diffusion by 0.125 um. An NMOS row also gets hvntm 0.185 um around it (hvntm.3), as Magic draws it for its own devices. A tie row of tap under the other implant, with licons, li and m1, lies across the array between each two rows and is joined to the ring on the right. Magic's LU.2 and LU.3 ask for every diffusion to lie within 15 um of a tap, which 20 um fingers in two rows miss without it.
 
@@ -19,7 +19,7 @@ Parameter   Unit  Range                                             Default
 ==========  ====  ================================================  =============
 device            ``nfet`` or ``pfet``                              ``nfet``
 width_um    um    W of each finger, 0.42 or more, on the 5 nm grid  4
-length_um   um    L, 0.79 or more, on the 5 nm grid                 4
+length_um   um    L, 0.79 to 20.2, on the 5 nm grid               4 4
 rows              strings of capital letters of one length          ``("ABBA",)``
 fingers           gates per unit, even                              2
 diode             a letter whose drain all gates are tied to        none
