@@ -19,7 +19,7 @@ Parameter   Unit  Range                                             Default
 ==========  ====  ================================================  =============
 device            ``nfet`` or ``pfet``                              ``nfet``
 width_um    um    W of each finger, 0.42 or more, on the 5 nm grid  4
-length_um   um    L, 0.79 to 20.2, on the 5 nm grid               4 4
+length_um   um    L, 0.79 to 20.2, on the 5 nm grid                 4
 rows              strings of capital letters of one length          ``("ABBA",)``
 fingers           gates per unit, even                              2
 diode             a letter whose drain all gates are tied to        none
