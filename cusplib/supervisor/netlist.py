@@ -16,6 +16,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 PORTS = "vdda vss vref ib_comp ib_delay ib_out supply_ok"
+SUPERVISOR_PORTS = "VDDA VSS rst_n"
 
 
 class SizesError(ValueError):
@@ -165,12 +166,142 @@ def reference_netlist(sizes, offset=False):
     return "\n".join(header) + "".join(bodies[cell] + "\n" for cell in used) + reference_subckt(sizes, cells, name, offset)
 
 
+def _size(sizes, dotted):
+    return _um(sizes, dotted + ".width"), _um(sizes, dotted + ".length")
+
+
+def supervisor_cells(sizes):
+    """The primitive cells that cusp_supervisor instantiates besides the reference's, by role."""
+    divider = "divider."
+    width, length = _um(sizes, divider + "resistor_width"), _um(sizes, divider + "resistor_length")
+    segments = _count(sizes, divider + "bottom_segments")
+    if segments > 6:
+        raise SizesError(f"divider.bottom_segments = {segments}: the lower part holds at most six segments")
+    comparator, delay, output = "comparator.", "delay.", "output."
+    return {
+        "bottom": resistor_string(segments, _count(sizes, divider + "bottom_stripes"), width_um=width, length_um=length),
+        "hysteresis": resistor_string(1, _count(sizes, divider + "hysteresis_stripes"), width_um=width, length_um=length),
+        "upper": resistor_string(_count(sizes, divider + "upper_stripes"), width_um=width, length_um=length),
+        "cpair": mos_array("nfet", _um(sizes, comparator + "pair.width"), _um(sizes, comparator + "pair.length"), tuple(_get(sizes, comparator + "pair.rows"))),
+        "cload": mos_array("pfet", _um(sizes, comparator + "load.width"), _um(sizes, comparator + "load.length"), tuple(_get(sizes, comparator + "load.rows")), diode="A"),
+        "delay": mos_capacitor("nfet", _um(sizes, delay + "capacitor.area"), *_size(sizes, delay + "capacitor")),
+        "hold_coupling": mos_capacitor("pfet", _um(sizes, output + "hold_coupling.area"), *_size(sizes, output + "hold_coupling")),
+        "pullup_coupling": mos_capacitor("pfet", _um(sizes, output + "pullup_coupling.area"), *_size(sizes, output + "pullup_coupling")),
+        "reservoir": mos_capacitor("nfet", _um(sizes, "dump.reservoir.area"), *_size(sizes, "dump.reservoir")),
+    }
+
+
+def _units(prefix, count, drain, gate, source, body, model, size):
+    return [_mos(f"{prefix}{index + 1}", drain, gate, source, body, model, *size) for index in range(count)]
+
+
+def _inverter(name, out, inp, pfet, nfet):
+    return [_mos(f"x{name}p", out, inp, "VDDA", "VDDA", PFET, *pfet), _mos(f"x{name}n", out, inp, "VSS", "VSS", NFET, *nfet)]
+
+
+def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
+    """cusp_supervisor: divider, tap switches, comparator, release delay and output stage around the reference."""
+    comparator, delay, output = "comparator.", "delay.", "output."
+    logic_p, logic_n = _size(sizes, "logic.pfet"), _size(sizes, "logic.nfet")
+    lines = [f".subckt cusp_supervisor {SUPERVISOR_PORTS}"]
+
+    lines += ["* reference: vref, PTAT currents into ibc, dly and ibo, and the lockout's supply_ok",
+              f"xref VDDA VSS vref ibc dly ibo sok {reference_name}"]
+
+    lines += ["* divider",
+              f"xdivlo VSS tap_lo VSS {cells['bottom'].name}",
+              f"xdivhy tap_lo tap_hi VSS {cells['hysteresis'].name}",
+              f"xdivup tap_hi VDDA VSS {cells['upper'].name}"]
+
+    # tap_lo while hold is high (reset), tap_hi once the release path has pulled hold down
+    switch = _size(sizes, "taps.switch")
+    lines += ["* tap selection",
+              _mos("xswlo", "sel", "hold", "tap_lo", "VSS", NFET, *switch),
+              _mos("xswhi", "sel", "relx", "tap_hi", "VSS", NFET, *switch)]
+    lines += _inverter("irelx", "relx", "hold", logic_p, logic_n)
+
+    # Comparator: sel above vref pulls c1 up, turns the second stage off and lets the sink pull bad low
+    unit = _size(sizes, comparator + "bias_unit")
+    lines += ["* comparator",
+              f"xcpair c1a c1 sel vref ctail VSS {cells['cpair'].name}",
+              f"xcload c1a c1 VDDA VDDA {cells['cload'].name}"]
+    lines += _units("xcdio", _count(sizes, comparator + "diode"), "ibc", "ibc", "VSS", "VSS", NFET, unit)
+    lines += _units("xctail", _count(sizes, comparator + "tail"), "ctail", "ibc", "VSS", "VSS", NFET, unit)
+    lines += _units("xcsink", _count(sizes, comparator + "sink"), "bad", "ibc", "VSS", "VSS", NFET, unit)
+    second = (_um(sizes, comparator + "second_stage.width"), _um(sizes, comparator + "second_stage.length"))
+    lines += _units("xcsec", _count(sizes, comparator + "second_stage.count"), "bad", "c1", "VDDA", "VDDA", PFET, second)
+    lines += _inverter("igood", "good", "bad", logic_p, logic_n)
+
+    # Release delay: cleared while the comparator reports a brown-out or supply_ok is low
+    lines.append("* release delay")
+    lines += [f"xdcap{index + 1} dly VSS {cells['delay'].name}" for index in range(_count(sizes, delay + "capacitor.count"))]
+    lines += [_mos("xclrp1", "clr", "good", "VDDA", "VDDA", PFET, *logic_p),
+              _mos("xclrp2", "clr", "sok", "VDDA", "VDDA", PFET, *logic_p),
+              _mos("xclrn1", "clr", "good", "clrn", "VSS", NFET, *logic_n),
+              _mos("xclrn2", "clrn", "sok", "VSS", "VSS", NFET, *logic_n),
+              _mos("xclear", "dly", "clr", "VSS", "VSS", NFET, *_size(sizes, delay + "clear"))]
+    # Detector: a follower takes one NMOS gate voltage off dly, and a long NMOS against a reference current takes
+    # another, so that done needs dly at about two gate voltages whatever VDDA is.
+    nunit = _size(sizes, output + "nbias_unit")
+    lines.append(_mos("xfol", "VDDA", "dly", "dsh", "VSS", NFET, *_size(sizes, delay + "follower")))
+    lines += _units("xfsink", 1, "dsh", "ibo", "VSS", "VSS", NFET, nunit)
+    lines.append(_mos("xdetn", "done_n", "dsh", "VSS", "VSS", NFET, *_size(sizes, delay + "detector_n")))
+    lines += _units("xdetp", _count(sizes, delay + "detector_load"), "done_n", "pbo", "VDDA", "VDDA", PFET, _size(sizes, output + "pullup_unit"))
+    lines += _inverter("idone", "done", "done_n", logic_p, logic_n)
+
+    # Output stage. The stack holds hold at VDDA with no bias at all; a PMOS switch for each release condition
+    # adds to it. The release path pulls hold down only through good, done, supply_ok and a mirror of ib_out.
+    lines.append("* output stage")
+    lines += _units("xodio", 1, "ibo", "ibo", "VSS", "VSS", NFET, nunit)
+    lines += _units("xobias", 1, "pbo", "ibo", "VSS", "VSS", NFET, nunit)
+    punit = _size(sizes, output + "pullup_unit")
+    lines += _units("xopdio", 1, "pbo", "pbo", "VDDA", "VDDA", PFET, punit)
+    lines += _units("xopu", _count(sizes, output + "pullup"), "rst_n", "pbo", "VDDA", "VDDA", PFET, punit)
+    lines.append(_mos("xopd", "rst_n", "hold", "VSS", "VSS", NFET, *_size(sizes, output + "pulldown")))
+    stack = _count(sizes, output + "stack.count")
+    stack_size = _size(sizes, output + "stack")
+    for index in range(stack):
+        top = "VDDA" if index == 0 else f"hs{index}"
+        bottom = "hold" if index == stack - 1 else f"hs{index + 1}"
+        lines.append(_mos(f"xhs{index + 1}", bottom, "VSS", top, "VDDA", PFET, *stack_size))
+    switch_p, switch_n = _size(sizes, output + "switch_p"), _size(sizes, output + "switch_n")
+    lines += [_mos(f"xhp{index + 1}", "hold", gate, "VDDA", "VDDA", PFET, *switch_p) for index, gate in enumerate(("good", "done", "sok"))]
+    lines += [_mos("xrel1", "hold", "good", "rl1", "VSS", NFET, *switch_n),
+              _mos("xrel2", "rl1", "done", "rl2", "VSS", NFET, *switch_n),
+              _mos("xrel3", "rl2", "sok", "rl3", "VSS", NFET, *switch_n)]
+    lines += _units("xrsink", _count(sizes, output + "release_sink"), "rl3", "ibo", "VSS", "VSS", NFET, nunit)
+    # Brown-out dump. The diode's and the switches' wells are on the reservoir, the highest node once VDDA falls.
+    dump = _size(sizes, "dump.switch")
+    lines += ["* brown-out dump",
+              f"xres res VSS {cells['reservoir'].name}",
+              _mos("xresd", "res", "res", "VDDA", "res", PFET, *_size(sizes, "dump.diode")),
+              _mos("xdump1", "hold", "VDDA", "res", "res", PFET, *dump),
+              _mos("xdump2", "clr", "VDDA", "res", "res", PFET, *dump)]
+    lines += ["* power-up coupling (design review row 13)",
+              f"xchold hold VDDA {cells['hold_coupling'].name}",
+              f"xcpbo pbo VDDA {cells['pullup_coupling'].name}"]
+    lines.append(".ends cusp_supervisor")
+    return "\n".join(lines) + "\n"
+
+
+def supervisor_netlist(sizes):
+    reference = reference_cells(sizes)
+    own = supervisor_cells(sizes)
+    header = ["* cusp_supervisor: generated by cusplib.supervisor.netlist from design/supervisor_sizes.toml", ""]
+    cells = list(reference.values()) + list(own.values())
+    used = list(dict.fromkeys(cell.name for cell in cells))
+    bodies = {cell.name: cell.spice for cell in cells}
+    return ("\n".join(header) + "".join(bodies[cell] + "\n" for cell in used)
+            + reference_subckt(sizes, reference) + "\n" + supervisor_subckt(sizes, own))
+
+
 def main(argv):
     folder = Path(argv[0] if argv else "build") / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     try:
         sizes = load_sizes(SIZES)
-        outputs = {"cusp_reference": reference_netlist(sizes), "cusp_reference_vos": reference_netlist(sizes, offset=True)}
+        outputs = {"cusp_reference": reference_netlist(sizes), "cusp_reference_vos": reference_netlist(sizes, offset=True),
+                   "cusp_supervisor": supervisor_netlist(sizes)}
     except (SizesError, LayoutError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1
