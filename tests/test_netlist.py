@@ -3,7 +3,7 @@ import re
 import pytest
 
 from cusplib.supervisor import netlist
-from cusplib.supervisor.netlist import SizesError, load_sizes, reference_netlist
+from cusplib.supervisor.netlist import SizesError, load_sizes, reference_netlist, supervisor_netlist
 
 KIT = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_high_po",
        "sky130_fd_pr__pnp_05v5_W3p40L3p40"}
@@ -139,6 +139,7 @@ def test_main_writes_both_netlists(tmp_path):
     assert netlist.main([str(tmp_path)]) == 0
     assert ".subckt cusp_reference " in (tmp_path / "spice" / "cusp_reference.spice").read_text()
     assert ".subckt cusp_reference_vos " in (tmp_path / "spice" / "cusp_reference_vos.spice").read_text()
+    assert ".subckt cusp_supervisor " in (tmp_path / "spice" / "cusp_supervisor.spice").read_text()
 
 
 def test_main_fails_on_a_garbled_sizes_file(tmp_path, monkeypatch, capsys):
@@ -169,3 +170,96 @@ def test_lockout_tail_divides_the_tail(sizes, units, refused):
     else:
         _, lines = subcircuits(reference_netlist(changed))["cusp_reference"]
         assert len([fields for fields in lines if fields[0].startswith("xllim")]) == 2 // units
+
+
+# Supervisor
+
+@pytest.fixture(scope="module")
+def supervisor(sizes):
+    return supervisor_netlist(sizes)
+
+
+def instances(text, name="cusp_supervisor"):
+    """Instance name to its fields, in one subcircuit."""
+    return {fields[0]: fields for fields in subcircuits(text)[name][1]}
+
+
+def test_supervisor_defines_every_instance(supervisor):
+    defined = subcircuits(supervisor)
+    for name, (_, lines) in defined.items():
+        for fields in lines:
+            model = model_of(fields)
+            assert model in KIT or model in defined, f"{name}: {fields[0]} names {model}"
+            if model in defined:
+                nodes = [field for field in fields[1:-1] if "=" not in field]
+                assert len(nodes) == len(defined[model][0]), f"{name}: {fields[0]}"
+
+
+def test_supervisor_ports_and_no_ideal_element(supervisor):
+    assert subcircuits(supervisor)["cusp_supervisor"][0] == ["VDDA", "VSS", "rst_n"]
+    body = supervisor[supervisor.index(".subckt cusp_supervisor "):]
+    assert not re.search(r"\bm\s*=", supervisor)
+    assert not [line for line in body.splitlines() if line[:1].lower() in "rclvegfbhi"]
+
+
+def stripes(text, instance):
+    """Series stripes between the ends of a divider string."""
+    model = model_of(instances(text)[instance])
+    return len([fields for fields in subcircuits(text)[model][1] if fields[0].startswith("xr")])
+
+
+def test_divider_ratios_follow_the_sizes(supervisor):
+    lower, hysteresis, upper = (stripes(supervisor, name) for name in ("xdivlo", "xdivhy", "xdivup"))
+    assert (lower, hysteresis, upper) == (48, 2, 59)
+    parts = instances(supervisor)
+    assert parts["xdivlo"][1:3] == ["VSS", "tap_lo"]
+    assert parts["xdivhy"][1:3] == ["tap_lo", "tap_hi"]
+    assert parts["xdivup"][1:3] == ["tap_hi", "VDDA"]
+
+
+@pytest.mark.parametrize("segments, refused", [(6, False), (7, True)])
+def test_lower_divider_at_most_six_segments(sizes, segments, refused):
+    changed = {**sizes, "divider": {**sizes["divider"], "bottom_segments": segments}}
+    if refused:
+        with pytest.raises(SizesError, match=r"^divider\.bottom_segments = 7: the lower part holds at most six segments$"):
+            supervisor_netlist(changed)
+    else:
+        assert stripes(supervisor_netlist(changed), "xdivlo") == 6 * sizes["divider"]["bottom_stripes"]
+
+
+def test_tap_switches_follow_the_reset(supervisor):
+    parts = instances(supervisor)
+    assert parts["xswlo"][1:4] == ["sel", "hold", "tap_lo"]
+    assert parts["xswhi"][1:4] == ["sel", "relx", "tap_hi"]
+    assert parts["xirelxp"][1:3] == ["relx", "hold"]
+
+
+def test_stack_holds_the_pulldown_gate(supervisor):
+    parts = instances(supervisor)
+    stack = [parts[f"xhs{index}"] for index in range(1, 12)]
+    assert "xhs12" not in parts
+    assert all(fields[2] == "VSS" and "l=20" in fields for fields in stack)
+    assert stack[0][3] == "VDDA" and stack[-1][1] == "hold"
+    assert all(upper[1] == lower[3] for upper, lower in zip(stack, stack[1:]))
+    assert parts["xopd"][1:4] == ["rst_n", "hold", "VSS"]
+
+
+def test_release_needs_every_condition(supervisor):
+    parts = instances(supervisor)
+    chain = [parts[name] for name in ("xrel1", "xrel2", "xrel3")]
+    assert [fields[2] for fields in chain] == ["good", "done", "sok"]
+    assert chain[0][1] == "hold" and chain[0][3] == chain[1][1] and chain[1][3] == chain[2][1]
+    sinks = [fields for name, fields in parts.items() if name.startswith("xrsink")]
+    assert sinks and all(fields[1:4] == [chain[2][3], "ibo", "VSS"] for fields in sinks)
+
+
+def test_power_up_coupling(supervisor):
+    parts = instances(supervisor)
+    assert parts["xchold"][1:3] == ["hold", "VDDA"] and parts["xcpbo"][1:3] == ["pbo", "VDDA"]
+    assert parts["xcpbo"][3].startswith("cusp_pcap") and parts["xchold"][3].startswith("cusp_pcap")
+
+
+def test_missing_supervisor_size(sizes):
+    changed = {**sizes, "divider": {key: value for key, value in sizes["divider"].items() if key != "upper_stripes"}}
+    with pytest.raises(SizesError, match=r"^sizes have no divider\.upper_stripes$"):
+        supervisor_netlist(changed)

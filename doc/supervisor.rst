@@ -1,0 +1,174 @@
+Supply supervisor
+=================
+
+``cusp_supervisor`` holds ``rst_n`` low while VDDA is below its trip and releases it once VDDA has stayed above the rising trip for the release delay. A res_high_po divider gives two taps of VDDA, a comparator compares the selected tap with the bandgap reference of ``cusp_reference``, and an output stage drives rst_n. The netlist is written by ``cusplib/supervisor/netlist.py`` from ``design/supervisor_sizes.toml`` into ``build/spice/cusp_supervisor.spice``, with the reference and every primitive subcircuit it uses. Every device is a kit device, either inside a primitive cell or named directly, and the netlist has no ideal element and no m=.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - 3.3 V analog supply, also the monitored voltage
+   * - VSS
+     - ground
+     - ground and substrate
+   * - rst_n
+     - output
+     - low while VDDA is below the trip; VDDA-domain push-pull, for 20 fF to 1 pF
+
+Divider and tap selection
+-------------------------
+
+The divider is three strings of the resistor-string primitive, all of 0.35 x 24 um res_high_po stripes with end dummies and bodies on VSS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Part
+     - Stripes
+     - Nodes
+   * - lower
+     - 6 segments of 8 in series, 48 in all
+     - VSS to tap_lo
+   * - hysteresis
+     - 2
+     - tap_lo to tap_hi
+   * - upper
+     - 59
+     - tap_hi to VDDA
+
+Every stripe is the same resistor, so the trips are ratios of stripe counts and the sheet resistance and its temperature coefficient drop out::
+
+    falling trip = Vref x 109 / 50 = 2.18 Vref
+    rising trip  = Vref x 109 / 48 = 2.27 Vref
+
+With Vref = 1.242 V this is 2.708 and 2.820 V, 113 mV of hysteresis. The divider draws about 1.2 uA at 3.3 V.
+
+While the reset holds, the pull-down's gate (hold) is high and turns on the 5 V NMOS pass gate from tap_lo to the comparator's input (sel). Once released, hold is low, its inverter (relx) turns on the pass gate from tap_hi instead. The pass gates' sources sit at about 1.2 V and their gates at VDDA, so they need no PMOS half. Switching to the lower tap on reset is positive feedback, so the output never chatters at the trip.
+
+Comparator
+----------
+
+The input pair is the library's NMOS pair (``cusp_nmos_pair_w5p00_l5p00_abba_baab``, 200 um2 per side) with sel on one side and vref on the other, into a PMOS mirror (``cusp_pmos_mirror_w2p00_l10p00_ab_ba``). The second stage is eight 2/10 PMOS, twice the mirror's output device, into an NMOS sink, so that its current at balance matches the sink and the systematic offset is small. ib_comp of the reference (two units, about 160 nA) feeds an NMOS diode whose mirrors give the tail and the sink the same current. The second stage's output (bad) is high while sel is below vref, and an inverter gives good.
+
+Release
+-------
+
+rst_n is released only when four conditions hold together:
+
+* good, the comparator's decision;
+* done, the expired release delay;
+* supply_ok from the reference's lockout, which shows that VDDA leaves the reference enough headroom to regulate;
+* the reference's current, because the path that releases hold is a mirror of ib_out.
+
+The release path is three 5 V NMOS in series (gates good, done and supply_ok) above eight units of the ib_out mirror. Pulling hold down needs only the stack's current, so the mirror's capacity sets no supply current once released.
+
+Release delay
+-------------
+
+ib_delay (one unit, 81 nA at 27 C) charges a 1.47 pF NMOS capacitor (dly). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.26 V at tt 27 C). The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
+
+Assertion bypasses the delay. good, done and supply_ok each drive a PMOS from VDDA to hold besides the release path, so hold rises as soon as any of them falls.
+
+Output stage
+------------
+
+A 2/1 NMOS pulls rst_n down while hold is high. hold is pulled to VDDA in every design by a series stack of eleven 0.42/20 PMOS with their gates on VSS, which needs no bias, and the three PMOS switches above add to it. The pull-up is two 2/4 PMOS units on pbo, a PMOS diode fed from the ib_out mirror, so rst_n can only rise while the reference gives current (about 160 nA, or 10 us to half of VDDA into 1 pF).
+
+On a fast power-up the stack is far too slow, and the output PMOS, whose gate would start at VSS, could lift rst_n. A PMOS capacitor from VDDA to hold (50 fF) turns the pull-down on with the ramp, and one from VDDA to pbo (195 fF) keeps the pull-up off until the bias is real (design review row 13).
+
+Brown-out dump
+--------------
+
+After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall. In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
+
+Start-up and low supply
+-----------------------
+
+Below about 1 V no transistor conducts. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state. done can't rise, because VDDA can't bring dly to its two gate drops. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 36 us (tt 27 C) before the release.
+
+Benches
+-------
+
+The benches under ``benches/`` feed VDDA from a PWL source and load rst_n with 20 fF, except the step and hold benches, which use 1 pF (the load that is slowest to discharge). Released means rst_n rising through half of VDDA, and low means rst_n at or below 0.3 V. Every bench that needs the block released before its stimulus measures that release, and a missing release voids the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - trip
+     - VDDA up to 3.3 V in 20 us, down to 2.85 V, then 2.85 to 2.55 V and back up to 2.95 V at 20 mV/ms
+     - vfall_v, vrise_v, hyst_mv
+   * - supply
+     - VDDA up to 3.3 V in 20 us, current averaged from 1.5 to 2 ms
+     - iq_ua
+   * - step
+     - VDDA up to 3.3 V, released, then down to 2.4 V in 1 us at 400 us
+     - delay_us (edge start to low), delay_half_us (edge start to half of VDDA)
+   * - ramp
+     - VDDA from 0 to 3.3 V in {ramp}, held 500 us, dipped to 2.55 V, then 2.65 to 2.95 V at 20 mV/ms
+     - peak_below_rise_v, release_margin_mv, both from the power-up ramp alone, against the rising trip of the same run
+   * - hold
+     - for each level (1.0, 1.5, 1.9, 2.2 and 2.5 V), 0 V to the level in 1 ms, held 100 ms, up to 3.3 V in 100 us, and 900 us later down to the level in 1 us, held 100 ms
+     - peak_v over each hold (from 10 us after the edge for the second), recover_us
+
+The hold bench runs its five levels in one deck, with alterparam and reset, so that each corner loads the models once. Its brown-out edge comes at a fixed time, and the release must fall between VDDA's return and that edge or the measure fails. A block that never recovers therefore voids the run instead of passing on a low rst_n (design review row 14).
+
+Run time
+--------
+
+One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 20
+
+   * - Bench
+     - Seconds per run
+     - Runs in CI
+     - CPU seconds in CI
+   * - trip
+     - 7.5
+     - 15 + 40 samples
+     - 410
+   * - supply
+     - 2.8
+     - 15
+     - 42
+   * - step
+     - 2.9
+     - 15
+     - 44
+   * - ramp 10 us
+     - 4.9
+     - 15
+     - 73
+   * - ramp 100 us
+     - 4.7
+     - 15
+     - 70
+   * - ramp 1 ms
+     - 3.0
+     - 15
+     - 45
+   * - ramp 10 ms
+     - 5.4
+     - 15
+     - 81
+   * - hold (five levels)
+     - 31.1
+     - 15
+     - 467
+
+The total is about 1230 CPU seconds, so the supervisor's sign-off takes about 10 minutes on two cores, model loads included. The hold runs are the largest share. In the all-corner run they took 33 to 50 s each when the machine was not shared.

@@ -1,0 +1,25 @@
+hand: the trip bench's triangle with Vref read at each trip, for the hand check of the trips
+
+vsupply vdda 0 pwl(0 0 20u {vdd} 300u {vdd} 400u 2.85 1m 2.85 16m 2.55 36m 2.95)
+xdut vdda 0 rst_n cusp_supervisor
+cload rst_n 0 20f
+bhalf half 0 v=v(rst_n)-0.5*v(vdda)
+
+.control
+tran 10u 36m 0 10u
+meas tran t_fall when v(rst_n)=0.3 fall=1 from=400u
+meas tran t_rise when v(half)=0 rise=1 from=16m
+meas tran vfall find v(vdda) at=t_fall
+meas tran vrise find v(vdda) at=t_rise
+meas tran vref_fall find v(xdut.vref) at=t_fall
+meas tran vref_rise find v(xdut.vref) at=t_rise
+let vfall_v = vfall
+let vrise_v = vrise
+let vref_fall_v = vref_fall
+let vref_rise_v = vref_rise
+echo "vfall_v = $&vfall_v"
+echo "vrise_v = $&vrise_v"
+echo "vref_fall_v = $&vref_fall_v"
+echo "vref_rise_v = $&vref_rise_v"
+.endc
+.end
