@@ -95,6 +95,101 @@ Start-up and low supply
 
 Below about 1 V no transistor conducts. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state. done can't rise, because VDDA can't bring dly to its two gate drops. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 36 us (tt 27 C) before the release.
 
+Results on the schematic
+------------------------
+
+From ``signoff run signoff/supervisor.toml`` on the netlist of bda245a, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels and two holds each):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 20 22 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range
+   * - trip_fall
+     - 2.60 to 2.80 V
+     - 2.6879 V
+     - sf -40 C
+     - 2.6879 to 2.7099 V
+   * - hysteresis
+     - 50 to 150 mV
+     - 116.7 mV
+     - ss 27 C
+     - 115.5 to 116.7 mV
+   * - trip_fall_sigma
+     - at most 25 mV
+     - 42.9 mV (missed)
+     - tt 27 C, 40 samples
+     -
+   * - trip_rise_sigma
+     - at most 25 mV
+     - 44.5 mV (missed)
+     - tt 27 C, 40 samples
+     -
+   * - iq
+     - at most 8 uA
+     - 3.56 uA
+     - ss 125 C
+     - 2.90 to 3.56 uA
+   * - assert_delay
+     - at most 10 us
+     - 4.07 us
+     - sf -40 C
+     - 2.03 to 4.07 us
+   * - ramp_low
+     - at most 0.3 V
+     - 0.077 V
+     - fs -40 C, 10 ms
+     - 0.002 to 0.077 V
+   * - ramp_release
+     - at least 0 mV
+     - 20.4 mV
+     - sf 125 C, 10 ms
+     - 20.4 to 496.4 mV
+   * - brownout_hold
+     - at most 0.3 V
+     - 0.031 V
+     - sf 125 C
+     - 0.0001 to 0.031 V
+
+The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 113 to 117 mV above the falling one at every corner, and the release on a 10 ms ramp comes 20 to 33 mV above the rising trip, which is the delay times the ramp's slope plus the rise of rst_n into its load.
+
+Cross-checks
+------------
+
+``studies/supervisor`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the same netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Figure
+     - By hand or second measure
+     - Bench
+   * - falling trip
+     - Vref at the trip (1.2421 V) x 109/50 = 2.7078 V
+     - 2.7063 V (-0.06 %)
+   * - rising trip
+     - 1.2437 V x 109/48 = 2.8242 V
+     - 2.8227 V (-0.05 %)
+   * - release delay
+     - C dV / I = 1.47 pF x 2.26 V / 81.0 nA = 41.0 us
+     - 35.8 us, from clr falling to done rising
+   * - assertion delay
+     - rst_n through half of VDDA: 3.14 us after the edge starts
+     - 3.39 us to 0.3 V, later as it must be
+   * - ramp figures
+     - power-up alone, stopped before the triangle: 0.0390, 0.0295, 0.0219, 0.0133 V and 477.3, 477.3, 167.0, 26.0 mV
+     - the same to 0.03 mV, at 10 us, 100 us, 1 ms and 10 ms
+   * - hysteresis
+     - 2.7078 x 2/48 = 113 mV
+     - 116.4 mV
+
+Both trips come 1.5 mV under the hand figure, which is the comparator's systematic offset at the tap scale, well inside 1 %. C is the capacitor's value at 3.3 V (``doc/mos_capacitor.rst``), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 15 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run as a parameter. The hysteresis reads 3.6 mV above the hand figure because Vref is 1.6 mV higher at the rising trip than at the falling one.
+
 Benches
 -------
 
@@ -171,4 +266,4 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - 15
      - 467
 
-The total is about 1230 CPU seconds, so the supervisor's sign-off takes about 10 minutes on two cores, model loads included. The hold runs are the largest share. In the all-corner run they took 33 to 50 s each when the machine was not shared.
+The total is about 1230 CPU seconds, so the supervisor's sign-off takes about 10 minutes on two cores, model loads included. The hold runs are the largest share. In one all-corner run, eight runs at a time on an eight-core machine, they took 33 to 50 s each, except sf 125 C at 226 s. The same sf 125 C deck took 35 s when run alone.

@@ -39,7 +39,7 @@ A resistor cell's name carries L only when L is not the default 10 um. In a mirr
 
 ## Supervisor
 
-`cusp_supervisor` has a sign-off configuration with every row of its specification. Of its circuit, the reference is written so far: `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_reference.spice` from `design/supervisor_sizes.toml`, with the subcircuits of the primitive cells it uses. `doc/reference.rst` describes it, and `studies/reference/` holds its study, run with `signoff sim` outside CI (`studies/reference/run.sh`). The block has no layout yet.
+`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp and hold, and keeps the rows themselves open. `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/` and `studies/supervisor/` hold studies run with `signoff sim` outside CI.
 
 ## Layout
 
@@ -47,7 +47,7 @@ A resistor cell's name carries L only when L is not the default 10 um. In a mirr
 |---|---|
 | cusplib/ | the package: layer map, rules, `Cell`, primitives, the build, the layout checks and the supervisor's netlist writer |
 | design/ | the supervisor's sizes, read by the netlist writer |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
+| benches/ | ngspice decks that signoff runs on the extracted cells, and on the supervisor's schematic until it has a layout |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; `tests/faults/` holds the planted bugs, `tests/cases/` our own inputs, `tests/fixtures/` files taken from elsewhere |
 | doc/ | design notes and the design review table |
