@@ -271,12 +271,17 @@ def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
               _mos("xrel3", "rl2", "sok", "rl3", "VSS", NFET, *switch_n)]
     lines += _units("xrsink", _count(sizes, output + "release_sink"), "rl3", "ibo", "VSS", "VSS", NFET, nunit)
     # Brown-out dump. The diode's and the switches' wells are on the reservoir, the highest node once VDDA falls.
+    # hold can't rise much above VDDA (the drains of its pull-ups sit in wells on VDDA), so with VDDA near 0 V a
+    # second pull-down on rst_n takes the dump through kill, which has no junction to VDDA and is bled while VDDA is up.
     dump = _size(sizes, "dump.switch")
     lines += ["* brown-out dump",
               f"xres res VSS {cells['reservoir'].name}",
               _mos("xresd", "res", "res", "VDDA", "res", PFET, *_size(sizes, "dump.diode")),
               _mos("xdump1", "hold", "VDDA", "res", "res", PFET, *dump),
-              _mos("xdump2", "clr", "VDDA", "res", "res", PFET, *dump)]
+              _mos("xdump2", "clr", "VDDA", "res", "res", PFET, *dump),
+              _mos("xdump3", "kill", "VDDA", "res", "res", PFET, *dump),
+              _mos("xkill", "rst_n", "kill", "VSS", "VSS", NFET, *_size(sizes, "dump.pulldown")),
+              _mos("xbleed", "kill", "VDDA", "VSS", "VSS", NFET, *_size(sizes, "dump.bleed"))]
     lines += ["* power-up coupling (design review row 13)",
               f"xchold hold VDDA {cells['hold_coupling'].name}",
               f"xcpbo pbo VDDA {cells['pullup_coupling'].name}"]

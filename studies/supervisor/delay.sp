@@ -13,13 +13,16 @@ vout ibo2 0 1
 .control
 tran 0.1u 300u 0 0.5u
 meas tran t_clear when v(xdut.clr)=1.65 fall=1
+meas tran t_ok when v(xdut.sok)=1.65 rise=1
 meas tran t_done when v(xdut.done)=1.65 rise=1
 meas tran v_detect find v(xdut.dly) at=t_done
 meas tran i_delay find i(vdelay) at=250u
 let release_delay_us = 1e6 * (t_done - t_clear)
+let from_ok_us = 1e6 * (t_done - t_ok)
 let detect_v = v_detect
 let delay_current_na = 1e9 * i_delay
 echo "release_delay_us = $&release_delay_us"
+echo "from_ok_us = $&from_ok_us"
 echo "detect_v = $&detect_v"
 echo "delay_current_na = $&delay_current_na"
 .endc
