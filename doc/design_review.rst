@@ -26,7 +26,7 @@ First review
      - ``ramp_low`` read over the whole run includes the triangle after the ramp, where rst_n is correctly high between the trips, so it reads about 2.8 V at every corner.
      - A
      - Both ramp figures come from the power-up ramp alone, up to the first time VDDA reaches the rising trip and at the first release.
-     - The ramp bench takes both figures before the triangle, against the rising trip of the same run. In ``signoff run signoff/supervisor.toml`` on the netlist of bda245a ``ramp_low/schematic`` is at most 0.077 V and ``ramp_release/schematic`` at least +20 mV at the 15 corners and four ramps. ``studies/supervisor`` runs the power-up alone, stopped before the triangle, at tt 27 C and gives the same peaks and margins to 0.03 mV (``doc/supervisor.rst``, cross-checks). The rows stay open as ``supervisor:spec:ramp_low`` and ``supervisor:spec:ramp_release`` until the layout exists.
+     - The ramp bench takes both figures before the triangle, against the rising trip of the same run. In ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd ``ramp_low/schematic`` is at most 0.073 V and ``ramp_release/schematic`` at least +19.9 mV at the 15 corners and four ramps. ``studies/supervisor`` runs the power-up alone, stopped before the triangle, at tt 27 C and gives the same peaks and margins to 0.1 mV (``doc/supervisor.rst``, cross-checks). The rows stay open as ``supervisor:spec:ramp_low`` and ``supervisor:spec:ramp_release`` until the layout exists.
    * - 3
      - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma. These figures come from the reading's runs (40 to 60 tt_mm pairs), which were not kept. From the kit's sw_mm_vth0 of 12.0 mV um for pfet_g5v0d10v5, a 200 um2 device has 0.85 mV, the pair 1.20 mV, and about 24 times that is 29 mV at VDDA.
      - A
@@ -61,7 +61,7 @@ First review
      - The weak always-on PMOS of the output stage draws 1.6 to 2.2 uA at L = 20 um, against a 0.4 uA budget line. These figures come from the reading's runs, which were not kept. The supply bench will measure the stack that replaced it.
      - B
      - A series stack of eleven 0.42/20 PMOS, and a 0.5 uA budget line. See also row 12.
-     - The supply bench at every corner, with the stack in the block: ``iq/schematic`` is 2.90 to 3.56 uA in ``signoff run signoff/supervisor.toml`` on the netlist of bda245a. The row stays open as ``supervisor:spec:iq`` until the layout exists.
+     - The supply bench at every corner, with the stack in the block: ``iq/schematic`` is 2.90 to 3.56 uA in ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd. The row stays open as ``supervisor:spec:iq`` until the layout exists.
    * - 10
      - The CI estimate left out the fault re-runs.
      - B
@@ -86,12 +86,12 @@ Two more cases came from a second reading of the plan and the specification, in 
      - A long brown-out at ss, -40 C holds VDDA at 1.9 V. The reference amplifier needs about Vbe + \|Vgs\| + tail headroom, so Vref is unregulated. If it sags to 0.78 V, tap_lo (0.82 V) is above it, the comparator reports a good supply, and the delay still expires on the residual leg current. rst_n rises at 1.9 V. No row sees it, because a 10 ms ramp spends only 0.3 ms per 100 mV and the step bench stops at 2.4 V.
      - A
      - Release also needs a supply-good detector that does not rely on the reference and shows that VDDA is high enough for the reference to regulate. A hold bench keeps VDDA at levels from 1.0 to 2.5 V for 100 ms at every corner, and rst_n must stay low at each.
-     - The hold bench and its row ``brownout_hold``: in ``signoff run signoff/supervisor.toml`` on the netlist of bda245a ``brownout_hold/schematic`` is met at the 15 corners, with rst_n at most 0.031 V over the 150 holds. The row stays open as ``supervisor:spec:brownout_hold`` until the layout exists. The first schematic missed it twice, at 1.0 and 1.5 V at 125 C (rst_n rose to 0.44 V while the reference was starting) and after the fall to 1.0 V at -40 C (rst_n stayed at VDDA). ``doc/supervisor.rst`` gives both cases and the release delay's detector and the brown-out dump that mended them.
+     - The hold bench and its row ``brownout_hold``: in ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd ``brownout_hold/schematic`` is met at the 15 corners, with rst_n at most 0.034 V over the 150 holds. The row stays open as ``supervisor:spec:brownout_hold`` until the layout exists. The first schematic missed it twice, at 1.0 and 1.5 V at 125 C (rst_n rose to 0.44 V while the reference was starting) and after the fall to 1.0 V at -40 C (rst_n stayed at VDDA). ``doc/supervisor.rst`` gives both cases and the release delay's detector and the brown-out dump that mended them.
    * - 12
      - With the PTAT-derived pull-up on the gate of the rst_n pull-down, a brown-out to 1.2 V at ff, 125 C leaves that gate without drive. Leakage of the release path can discharge it, the pull-down turns off and rst_n floats up on the output PMOS's leakage.
      - A
      - The PMOS stack stays on the pull-down gate in every design, since it needs no reference. A PTAT current may only be added to it.
-     - ``studies/output_hold`` (VDDA held at 1.2 V, output stage alone). At ff, 125 C with no pull-up, the off release NMOS takes the gate through 0.6 V in 0.51 ms, and the stack keeps it at 1.197 V. In that deck rst_n stayed at 0.59 mV, held only by the off pull-down's leakage against an off output PMOS, so the floating half of the case was not shown. In the block, the stack is on the pull-down's gate (``test_stack_holds_the_pulldown_gate``), and the hold bench holds VDDA at 1.0 to 2.5 V for 100 ms at every corner in ``signoff run signoff/supervisor.toml`` on the netlist of bda245a.
+     - ``studies/output_hold`` (VDDA held at 1.2 V, output stage alone). At ff, 125 C with no pull-up, the off release NMOS takes the gate through 0.6 V in 0.51 ms, and the stack keeps it at 1.197 V. In that deck rst_n stayed at 0.59 mV, held only by the off pull-down's leakage against an off output PMOS, so the floating half of the case was not shown. In the block, the stack is on the pull-down's gate (``test_stack_holds_the_pulldown_gate``), and the hold bench holds VDDA at 1.0 to 2.5 V for 100 ms at every corner in ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd.
 
 Third review, of the changed sections
 -------------------------------------
@@ -111,12 +111,12 @@ One reading of the changed plan (lockout, hold bench, schematic sign-off, resist
      - On a 10 us power-up the stack brings the pull-down's gate to 0.6 V only when VDDA is at about 2.25 V. Meanwhile the output PMOS, whose gate starts at VSS, conducts with no reference current and lifts rst_n (20 fF) to 1.57 to 2.05 V, and to 0.38 to 1.05 V on a 100 us ramp. Drain coupling alone gives 0.10 V.
      - A
      - A capacitor from VDDA to the pull-down's gate and one from VDDA to the output PMOS's gate. The step bench runs again after any change to the first, which pulls the gate below VSS on a falling edge.
-     - The block has 50 fF on hold and 195 fF on pbo (``test_power_up_coupling``). The first runs of the schematic were the 10 and 100 us ramps at ff and fs 125 C (rst_n at most 0.031 V). In ``signoff run signoff/supervisor.toml`` on the netlist of bda245a ``ramp_low/schematic`` is at most 0.077 V (fs -40 C, 10 ms) over the 15 corners and four ramps, and ``assert_delay/schematic`` at most 4.07 us (sf -40 C).
+     - The block has 50 fF on hold and 195 fF on pbo (``test_power_up_coupling``). The first runs of the schematic were the 10 and 100 us ramps at ff and fs 125 C (rst_n at most 0.031 V). In ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd ``ramp_low/schematic`` is at most 0.073 V (fs -40 C, 10 ms) over the 15 corners and four ramps, and ``assert_delay/schematic`` at most 3.82 us (ff -40 C).
    * - 14
      - A block that never recovers after the first hold (say its start-up stays off at sf -40 C) keeps rst_n low for the rest of the hold bench, so both holds read 0 V and ``brownout_hold`` passes a broken block.
      - A
      - The brown-out edge comes only after rst_n has been released, and the bench measures that release. A missing release voids the run.
-     - ``benches/hold.sp`` measures recover_us between VDDA's return and the edge 900 us later, and the measure fails without a release. In ``signoff run signoff/supervisor.toml`` on the netlist of bda245a the release came 78 to 148 us after VDDA left each level, at every corner and level.
+     - ``benches/hold.sp`` measures recover_us between VDDA's return and the edge 900 us later, and the measure fails without a release. In ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd the release came 69 to 149 us after VDDA left each level, at every corner and level.
    * - 15
      - The CI estimate did not close on the plan's own per-run figures: 190 bench runs and 30 fault re-runs at 5.5 to 20 s each, the hold runs, the faults' rebuilds and the smoke study can pass 60 minutes on two cores.
      - B
@@ -196,7 +196,7 @@ The reference departs from the plan in five places: a current limiter in the amp
      - After a deep brown-out at -40 C (VDDA from 3.3 to 1.0 V in 1 us), supply_ok stays at VDDA for 10 to 90 us at tt, ss, ff and sf, with Vref at 0.12 to 0.36 V. The capacitor pulls the start node below VSS on the edge, so the clear transistor is off, and with no bias nothing drives okb, which keeps its last value.
      - B
      - None yet. The lockout needs a default that does not rest on bias. A weak stack on okb like the start-up's would be as slow at 1.0 V, so the hold bench decides what is enough.
-     - The hold bench at 1.0 V at the -40 C corners. In the first supervisor schematic rst_n stayed at VDDA after that fall (1.00 to 1.04 V at tt, ss, ff and sf -40 C). The brown-out dump of ``doc/supervisor.rst`` mends it, and ``signoff run signoff/supervisor.toml`` on the netlist of bda245a meets ``brownout_hold/schematic`` at every corner.
+     - The hold bench at 1.0 V at the -40 C corners. In the first supervisor schematic rst_n stayed at VDDA after that fall (1.00 to 1.04 V at tt, ss, ff and sf -40 C). The brown-out dump of ``doc/supervisor.rst`` mends it, and ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd meets ``brownout_hold/schematic`` at every corner.
    * - R3
      - A 0.9 V supply edge in 1 us moves Vref by 66 to 80 mV at every corner, against the plan's 10 mV. With a 2.60 V trip, the comparator's overdrive at 2.4 V falls from 95 to 15 mV while it lasts, and on a brown-out to 2.5 V the tap sits 9 to 21 mV above Vref for about 1 us.
      - B
@@ -204,3 +204,40 @@ The reference departs from the plan in five places: a current limiter in the amp
      - ``studies/reference``: the step rows, -79 to -65 mV and +64 to +80 mV. The step bench with a 2.60 V trip at ff 125 C comes with the schematic: ``supervisor:spec:assert_delay``.
 
 The reviewer checked and found sound the spread of Vref over the corners (10.1 mV), the reference's current (1.23 to 1.83 uA with the bias outputs), the lockout on a slow sweep in both directions (it falls at 1.51 to 2.10 V and rises at 1.52 to 2.12 V), supply_ok at brown-out levels from 1.5 to 2.5 V, start-up on a 10 us ramp at every corner (the high state after the ramp is left at every corner), and the absence of ringing in the step response. A 10 ms ramp at -40 C, an ac check of the loop and anything after extraction were not run in the review. The reference study's 10 ms ramps show supply_ok rising before Vref has settled (``studies/reference``), which the review did not reach.
+
+Review of the supervisor
+------------------------
+
+The supervisor departs from the plan in four places: the release delay is cleared while supply_ok is low as well as on a brown-out, its detector reads the capacitor at two NMOS gate voltages through a follower, each release condition drives a PMOS onto the pull-down's gate besides the stack, and a brown-out dump asserts the reset after a fast deep fall (``doc/supervisor.rst``). A reviewer who had no part in the design was given the statement of work, the plan, the supervisor's and the reference's notes, the sizes, the netlist and the five benches. The reviewer worked cases through it with ngspice runs on the kit's models, made outside the repository and not kept. The review found no case in which rst_n rose while VDDA was below the trip. The four findings below are all of severity B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 28 30
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - During the step bench's 1 us edge from 3.3 to 2.4 V, Vref dips by 123 to 137 mV at every corner, against the plan's 10 mV and the 80 mV of the reference alone. At 2.4 V the upper tap is 1.101 V, so the comparator has almost no overdrive at the end of the edge. The step row passes only because Vref recovers within a few microseconds.
+     - B
+     - None yet. A stiffer reference or a filter on Vref at the comparator's input was suggested. A capacitor on vref adds a pole near the reference loop's 50 kHz crossover, so it needs the loop checked again.
+     - ``assert_delay/schematic``: at most 3.82 us at the 15 corners in ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd.
+   * - S2
+     - The release delay measured from supply_ok rising was 18.0 to 63.9 us over the corners (59 us at ss -40 C), outside the plan's 20 to 50 us, and the note gave a single 36 us.
+     - B
+     - The delay capacitor was cut by 10 % to 1.32 pF. The note gives the delay from clr falling and from supply_ok rising, with its range over the corners.
+     - ``studies/supervisor``, delay deck at the 15 corners: 23.4 to 44.6 us from clr falling to done rising, 32 to 56 us from supply_ok rising.
+   * - S3
+     - The hold deck takes about 47 s per corner for its five levels, against the plan's estimate of about a second per level, and the full set of supervisor runs comes to about 34 CPU minutes on the reviewer's count. That is before extraction, the fault re-runs and the layout checks.
+     - B
+     - The benches are timed and the table is in ``doc/supervisor.rst``. A 200 us time step in the hold deck saved 31 % of its time at sf 125 C with the same peaks, but moved recover_us by up to 14 us, so the deck keeps 50 us. The extracted netlist must be timed again when the layout exists.
+     - ``studies/supervisor/timing.sh`` and the wall time of ``.ci/run`` in the closing note.
+   * - S4
+     - A power cycle that no bench makes: VDDA from 3.3 to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us. rst_n peaked at 0.256 V (ss -40 C) and 0.250 V (ff -40 C) on the second ramp, against 0.3 V. At 0 V the pull-down's gate sat near 0.3 V, clamped by its pull-ups' drains to their wells on VDDA, while rst_n rested on the pull-up's drain diode.
+     - B
+     - A third dump switch drives kill, the gate of a second pull-down on rst_n, which has no junction to VDDA and is bled to VSS while VDDA is up.
+     - ``studies/supervisor``, cycle deck with a stretch row at 0.3 V: 0.236 V at sf -40 C before the fix, at most 0.021 V at the 15 corners after it.
+
+The reviewer checked and found sound: the trips at the 15 corners against the divider ratios, the supply current and the step delay at the 15 corners, the 10 ms ramp at the 15 corners, fast brown-outs from 3.3 V to 1.0 to 2.5 V with 1 to 100 us falls at five corners (rst_n low from 10 us after the edge), power-up to held levels of 2.0 to 2.7 V (10 and 100 us ramps at seven corners) and 1.55 to 1.85 V (1 ms ramps at 125 C) with no release, short deep dips with 1 to 100 us returns with no early release, and the measurement windows and pass conditions of the five benches. The hold and ramp decks were not run at every corner in the review.

@@ -74,7 +74,7 @@ The release path is three 5 V NMOS in series (gates good, done and supply_ok) ab
 Release delay
 -------------
 
-ib_delay (one unit, 81 nA at 27 C) charges a 1.47 pF NMOS capacitor (dly). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.26 V at tt 27 C). The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
+ib_delay (one unit, 81 nA at 27 C) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.28 V at tt 27 C, 2.00 to 2.52 V over the corners). From clr falling to done rising the delay is 32.5 us at tt 27 C and 23.4 to 44.6 us over the 15 corners. Measured from supply_ok rising, it is 32 to 56 us, since the comparator settles after supply_ok. A first capacitor of 1.47 pF gave 25.3 to 49.7 us, at the plan's upper end of 50 us, and was cut by 10 %. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
 
 Assertion bypasses the delay. good, done and supply_ok each drive a PMOS from VDDA to hold besides the release path, so hold rises as soon as any of them falls.
 
@@ -88,17 +88,19 @@ On a fast power-up the stack is far too slow, and the output PMOS, whose gate wo
 Brown-out dump
 --------------
 
-After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall. In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
+After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall.
+
+hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V, hold is clamped near 0.5 V and the pull-down is off, while rst_n rests on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners (``studies/supervisor``, the cycle deck). In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
 
 Start-up and low supply
 -----------------------
 
-Below about 1 V no transistor conducts. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state. done can't rise, because VDDA can't bring dly to its two gate drops. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 36 us (tt 27 C) before the release.
+Below about 1 V no transistor conducts. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state. done can't rise, because VDDA can't bring dly to its two gate drops. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 33 us (tt 27 C) before the release.
 
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml`` on the netlist of bda245a, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels and two holds each):
+From ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels and two holds each):
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +118,9 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of bda245a, which ju
      - 2.6879 to 2.7099 V
    * - hysteresis
      - 50 to 150 mV
-     - 116.7 mV
+     - 116.5 mV
      - ss 27 C
-     - 115.5 to 116.7 mV
+     - 115.5 to 116.5 mV
    * - trip_fall_sigma
      - at most 25 mV
      - 42.9 mV (missed)
@@ -136,31 +138,33 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of bda245a, which ju
      - 2.90 to 3.56 uA
    * - assert_delay
      - at most 10 us
-     - 4.07 us
-     - sf -40 C
-     - 2.03 to 4.07 us
+     - 3.82 us
+     - ff -40 C
+     - 2.20 to 3.82 us
    * - ramp_low
      - at most 0.3 V
-     - 0.077 V
+     - 0.073 V
      - fs -40 C, 10 ms
-     - 0.002 to 0.077 V
+     - 0.001 to 0.073 V
    * - ramp_release
      - at least 0 mV
-     - 20.4 mV
+     - 19.9 mV
      - sf 125 C, 10 ms
-     - 20.4 to 496.4 mV
+     - 19.9 to 496.5 mV
    * - brownout_hold
      - at most 0.3 V
-     - 0.031 V
-     - sf 125 C
-     - 0.0001 to 0.031 V
+     - 0.034 V
+     - ff 125 C
+     - 0.0001 to 0.034 V
 
-The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 113 to 117 mV above the falling one at every corner, and the release on a 10 ms ramp comes 20 to 33 mV above the rising trip, which is the delay times the ramp's slope plus the rise of rst_n into its load.
+In the same run the block recovered 69 to 149 us after VDDA left each hold level, and rst_n crossed half of VDDA 2.04 to 3.58 us after the step's edge began.
+
+The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 19.9 to 29.7 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
 
 Cross-checks
 ------------
 
-``studies/supervisor`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the same netlist:
+``studies/supervisor`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of 5ec92bd, against the benches of the sign-off run above:
 
 .. list-table::
    :header-rows: 1
@@ -170,25 +174,25 @@ Cross-checks
      - By hand or second measure
      - Bench
    * - falling trip
-     - Vref at the trip (1.2421 V) x 109/50 = 2.7078 V
-     - 2.7063 V (-0.06 %)
+     - Vref before the trip (1.24195 V) x 109/50 = 2.7075 V
+     - 2.7063 V (-0.04 %)
    * - rising trip
-     - 1.2437 V x 109/48 = 2.8242 V
-     - 2.8227 V (-0.05 %)
-   * - release delay
-     - C dV / I = 1.47 pF x 2.26 V / 81.0 nA = 41.0 us
-     - 35.8 us, from clr falling to done rising
-   * - assertion delay
-     - rst_n through half of VDDA: 3.14 us after the edge starts
-     - 3.39 us to 0.3 V, later as it must be
-   * - ramp figures
-     - power-up alone, stopped before the triangle: 0.0390, 0.0295, 0.0219, 0.0133 V and 477.3, 477.3, 167.0, 26.0 mV
-     - the same to 0.03 mV, at 10 us, 100 us, 1 ms and 10 ms
+     - 1.24197 V x 109/48 = 2.8203 V
+     - 2.8227 V (+0.08 %)
    * - hysteresis
-     - 2.7078 x 2/48 = 113 mV
-     - 116.4 mV
+     - Vref x 109 x (1/48 - 1/50) = 112.8 mV
+     - 116.3 mV
+   * - release delay
+     - C dV / I = 1.32 pF x 2.28 V / 81.0 nA = 37.2 us
+     - 32.5 us, from clr falling to done rising
+   * - assertion delay
+     - rst_n through half of VDDA, 3.23 us after the edge starts
+     - 3.50 us to 0.3 V, later as it must be
+   * - ramp figures
+     - power-up alone, stopped 500 us after the ramp: 0.0404, 0.0302, 0.0219 and 0.0121 V, and 477.3, 477.3, 162.3 and 22.9 mV
+     - 0.0404, 0.0302, 0.0219 and 0.0121 V, and 477.3, 477.4, 162.4 and 23.0 mV, at 10 us, 100 us, 1 ms and 10 ms
 
-Both trips come 1.5 mV under the hand figure, which is the comparator's systematic offset at the tap scale, well inside 1 %. C is the capacitor's value at 3.3 V (``doc/mos_capacitor.rst``), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 15 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run as a parameter. The hysteresis reads 3.6 mV above the hand figure because Vref is 1.6 mV higher at the rising trip than at the falling one.
+Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8227 V) as a parameter. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
 
 Benches
 -------

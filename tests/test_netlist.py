@@ -263,3 +263,12 @@ def test_missing_supervisor_size(sizes):
     changed = {**sizes, "divider": {key: value for key, value in sizes["divider"].items() if key != "upper_stripes"}}
     with pytest.raises(SizesError, match=r"^sizes have no divider\.upper_stripes$"):
         supervisor_netlist(changed)
+
+
+def test_dump_wells_on_the_reservoir(supervisor):
+    parts = instances(supervisor)
+    assert parts["xresd"][1:5] == ["res", "res", "VDDA", "res"]
+    assert [parts[f"xdump{index}"][1] for index in (1, 2, 3)] == ["hold", "clr", "kill"]
+    assert all(parts[f"xdump{index}"][2:5] == ["VDDA", "res", "res"] for index in (1, 2, 3))
+    assert parts["xkill"][1:4] == ["rst_n", "kill", "VSS"]
+    assert parts["xbleed"][1:4] == ["kill", "VDDA", "VSS"]

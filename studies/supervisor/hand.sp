@@ -11,8 +11,11 @@ meas tran t_fall when v(rst_n)=0.3 fall=1 from=400u
 meas tran t_rise when v(half)=0 rise=1 from=16m
 meas tran vfall find v(vdda) at=t_fall
 meas tran vrise find v(vdda) at=t_rise
-meas tran vref_fall find v(xdut.vref) at=t_fall
-meas tran vref_rise find v(xdut.vref) at=t_rise
+* Vref 200 us (4 mV of VDDA) before each trip, because the tap switches kick it by a few mV as they flip
+let before_fall = t_fall - 200u
+let before_rise = t_rise - 200u
+meas tran vref_fall find v(xdut.vref) at=before_fall
+meas tran vref_rise find v(xdut.vref) at=before_rise
 let vfall_v = vfall
 let vrise_v = vrise
 let vref_fall_v = vref_fall
