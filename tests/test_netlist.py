@@ -32,19 +32,13 @@ def written(sizes):
     return reference_netlist(sizes)
 
 
-def test_every_instance_is_defined_or_a_kit_device(written):
-    defined = subcircuits(written)
+@pytest.mark.parametrize("writer", [reference_netlist, supervisor_netlist])
+def test_every_instance_is_defined_and_matches_its_ports(sizes, writer):
+    defined = subcircuits(writer(sizes))
     for name, (_, lines) in defined.items():
         for fields in lines:
             model = model_of(fields)
             assert model in KIT or model in defined, f"{name}: {fields[0]} names {model}"
-
-
-def test_instances_match_their_ports(written):
-    defined = subcircuits(written)
-    for name, (_, lines) in defined.items():
-        for fields in lines:
-            model = model_of(fields)
             if model in defined:
                 nodes = [field for field in fields[1:-1] if "=" not in field]
                 assert len(nodes) == len(defined[model][0]), f"{name}: {fields[0]}"
@@ -182,17 +176,6 @@ def supervisor(sizes):
 def instances(text, name="cusp_supervisor"):
     """Instance name to its fields, in one subcircuit."""
     return {fields[0]: fields for fields in subcircuits(text)[name][1]}
-
-
-def test_supervisor_defines_every_instance(supervisor):
-    defined = subcircuits(supervisor)
-    for name, (_, lines) in defined.items():
-        for fields in lines:
-            model = model_of(fields)
-            assert model in KIT or model in defined, f"{name}: {fields[0]} names {model}"
-            if model in defined:
-                nodes = [field for field in fields[1:-1] if "=" not in field]
-                assert len(nodes) == len(defined[model][0]), f"{name}: {fields[0]}"
 
 
 def test_supervisor_ports_and_no_ideal_element(supervisor):
