@@ -161,6 +161,30 @@ In the same run the block recovered 69 to 149 us after VDDA left each hold level
 
 The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 19.9 to 29.7 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
 
+Mismatch
+--------
+
+The trip sigma rows miss: 42.9 and 44.5 mV over 40 samples at tt 27 C against 25 mV. Nearly all of it comes from the reference, and most of that from its amplifier's NMOS load (``studies/reference/README.rst``). Three sizes of the reference were tried on this schematic, each run through the trip sigma rows, every supervisor bench at the 15 corners and the reference study's corners. The runs were made outside the repository and were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Change
+     - Trip sigma (mV)
+     - What broke
+   * - amplifier tail 4 units (from 2)
+     - 35.9 / 37.2
+     - every supervisor row met, but the lockout fell 20 mV below the regulation limit at fs 125 C, where the input pair is nearly in triode
+   * - amplifier tail 8 units
+     - 30.6 / 31.8
+     - at fs 125 C the reference settles in its high-current state (Vref 2.66 V), and rst_n is never released
+   * - load W 12 um (from 0.5), tail 2 units
+     - 22.2 / 22.9
+     - the reference rings at the cold corners, rst_n releases early on a 1 ms ramp at ss -40 C (ramp_release -95 mV) and rises to 2.4 V in a hold at ff -40 C
+
+The load runs at gm/Id of about 12 /V, in moderate inversion, so more tail current lowers its share more slowly than one over the square root of the current. A wider load moves it toward weak inversion at no cost in current, but the amplifier must then be compensated again for the cold corners. From the three points, the terms other than the load give about 22 mV, so the design target of 21 mV also needs a larger input pair. The sizing study takes this up with every corner as a constraint (``unbuilt:study:sizing``).
+
 Cross-checks
 ------------
 
