@@ -228,8 +228,7 @@ def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
     lines += _units("xcdio", _count(sizes, comparator + "diode"), "ibc", "ibc", "VSS", "VSS", NFET, unit)
     lines += _units("xctail", _count(sizes, comparator + "tail"), "ctail", "ibc", "VSS", "VSS", NFET, unit)
     lines += _units("xcsink", _count(sizes, comparator + "sink"), "bad", "ibc", "VSS", "VSS", NFET, unit)
-    second = (_um(sizes, comparator + "second_stage.width"), _um(sizes, comparator + "second_stage.length"))
-    lines += _units("xcsec", _count(sizes, comparator + "second_stage.count"), "bad", "c1", "VDDA", "VDDA", PFET, second)
+    lines += _units("xcsec", _count(sizes, comparator + "second_stage.count"), "bad", "c1", "VDDA", "VDDA", PFET, _size(sizes, comparator + "second_stage"))
     lines += _inverter("igood", "good", "bad", logic_p, logic_n)
 
     # Release delay: cleared while the comparator reports a brown-out or supply_ok is low
@@ -249,7 +248,7 @@ def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
     lines += _units("xdetp", _count(sizes, delay + "detector_load"), "done_n", "pbo", "VDDA", "VDDA", PFET, _size(sizes, output + "pullup_unit"))
     lines += _inverter("idone", "done", "done_n", logic_p, logic_n)
 
-    # Output stage. The stack holds hold at VDDA with no bias at all; a PMOS switch for each release condition
+    # Output stage. The stack holds hold at VDDA with no bias at all, and a PMOS switch for each release condition
     # adds to it. The release path pulls hold down only through good, done, supply_ok and a mirror of ib_out.
     lines.append("* output stage")
     lines += _units("xodio", 1, "ibo", "ibo", "VSS", "VSS", NFET, nunit)
