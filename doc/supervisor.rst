@@ -50,7 +50,7 @@ Every stripe is the same resistor, so the trips are ratios of stripe counts and 
     falling trip = Vref x 109 / 50 = 2.18 Vref
     rising trip  = Vref x 109 / 48 = 2.27 Vref
 
-With Vref = 1.242 V this is 2.708 and 2.820 V, 113 mV of hysteresis. The divider draws about 1.2 uA at 3.3 V.
+With Vref = 1.242 V this is 2.708 and 2.820 V, 113 mV of hysteresis.
 
 While the reset holds, the pull-down's gate (hold) is high and turns on the 5 V NMOS pass gate from tap_lo to the comparator's input (sel). Once released, hold is low, its inverter (relx) turns on the pass gate from tap_hi instead. The pass gates' sources sit at about 1.2 V and their gates at VDDA, so they need no PMOS half. Switching to the lower tap on reset is positive feedback, so the output never chatters at the trip.
 
@@ -88,9 +88,9 @@ On a fast power-up the stack is far too slow, and the output PMOS, whose gate wo
 Brown-out dump
 --------------
 
-After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall.
+After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall. In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
 
-hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V, hold is clamped near 0.5 V and the pull-down is off, while rst_n rests on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners (``studies/supervisor``, the cycle deck). In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
+hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V the review saw hold at about 0.3 V, with the pull-down off, while rst_n rests on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C in the cycle deck of ``studies/supervisor``. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners.
 
 Start-up and low supply
 -----------------------
