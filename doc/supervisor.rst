@@ -90,7 +90,7 @@ Brown-out dump
 
 After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall. In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
 
-hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V the review saw hold at about 0.3 V, with the pull-down off, while rst_n rests on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C in the cycle deck of ``studies/supervisor``. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners.
+hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V the review saw hold at about 0.3 V, with the pull-down off, while rst_n rested on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C in the cycle deck of ``studies/supervisor``. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners.
 
 Start-up and low supply
 -----------------------
