@@ -6,8 +6,7 @@ vsupply vdda 0 pwl(0 0 {ramp} {vdd} {t0} {vdd} {t0 + 100u} 2.55 {t0 + 200u} 2.55
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
 
-* the ramp time and the start of the dip as node voltages, for the control script
-vramp ramptime 0 {ramp}
+* the start of the dip as a node voltage, for the control script
 vdip diptime 0 {t0}
 
 * released: rst_n above half of VDDA
@@ -15,9 +14,7 @@ bhalf half 0 v=v(rst_n)-0.5*v(vdda)
 
 .control
 op
-let ramp_time = v(ramptime)
 let dip = v(diptime)
-set ramp_end = "$&ramp_time"
 set dip_start = "$&dip"
 let rise_start = dip + 400u
 set rise_from = "$&rise_start"

@@ -216,7 +216,7 @@ Cross-checks
      - power-up alone, stopped 500 us after the ramp: 0.0404, 0.0302, 0.0219 and 0.0121 V, and 477.3, 477.3, 162.3 and 22.9 mV
      - 0.0404, 0.0302, 0.0219 and 0.0121 V, and 477.3, 477.4, 162.4 and 23.0 mV, at 10 us, 100 us, 1 ms and 10 ms
 
-Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8227 V) as a parameter. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
+Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8227 V) as a parameter. The ramp bench takes at most 10 us steps, which is 3.3 mV of VDDA on the 10 ms ramp, so release_margin_mv moves by a mV or two when the deck's matrix changes. After an unused source was removed from the ramp deck, the tt 27 C figure at 10 ms read 24.6 mV instead of 23.0. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
 
 Benches
 -------
