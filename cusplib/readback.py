@@ -88,7 +88,8 @@ def inside(box, area):
 
 class Nets:
     """Connected pieces of diffusion less gates, tap, poly, li, m1 and m2, joined through licon, mcon and via1 and
-    named by the text labels on li, m1 and m2. A piece that no label reaches gets no name."""
+    named by the text labels on li, m1 and m2. A piece that no label reaches gets no name. As in Magic, two pieces
+    of one layer that share a stretch of edge are one net, and two that meet only at a corner are not."""
 
     def __init__(self, cell):
         self.pieces = {
@@ -100,6 +101,13 @@ class Nets:
             "m2": _pieces(polygons(cell, layers.MET2)),
         }
         self.parent = {(layer, index): (layer, index) for layer, found in self.pieces.items() for index in range(len(found))}
+
+        # Join pieces that share an edge. The union can return such pieces as separate polygons, for example when
+        # a strap crosses the shared edge beside the join.
+        for layer, found in self.pieces.items():
+            for first, second in touching(found):
+                self._join((layer, first), (layer, second))
+
         for cut, lower, upper in ((layers.LICON, ("sd", "tap", "poly"), ("li",)),
                                   (layers.MCON, ("li",), ("m1",)),
                                   (layers.VIA, ("m1",), ("m2",))):
@@ -151,3 +159,41 @@ class Nets:
 
 def _pieces(shapes):
     return [piece for piece in merged(shapes) if piece.area() > 1e-7]
+
+
+def touching(polygons):
+    """Index pairs (i, j), i < j, of the polygons that share a stretch of edge."""
+    outlines = [_outline(polygon) for polygon in polygons]
+    extents = [(min(x for x, _ in points), min(y for _, y in points), max(x for x, _ in points), max(y for _, y in points))
+               for points in outlines]
+    pairs = []
+    for second in range(len(outlines)):
+        for first in range(second):
+            near = all(extents[first][axis] <= extents[second][axis + 2] and extents[second][axis] <= extents[first][axis + 2]
+                       for axis in (0, 1))
+            if near and shares_edge(outlines[first], outlines[second]):
+                pairs.append((first, second))
+    return pairs
+
+
+def shares_edge(first, second):
+    """Whether two outlines, as lists of points in nm, share a piece of boundary longer than a point."""
+    return any(_runs_along(edge, other) for edge in _edges(first) for other in _edges(second))
+
+
+def _outline(polygon):
+    return [(round(x * 1000), round(y * 1000)) for x, y in polygon.points]
+
+
+def _edges(points):
+    return list(zip(points, points[1:] + points[:1]))
+
+
+def _runs_along(edge, other):
+    """Whether other lies on the line of edge and covers more than a point of it."""
+    (start_x, start_y), (end_x, end_y) = edge
+    run_x, run_y = end_x - start_x, end_y - start_y
+    if any(run_x * (y - start_y) - run_y * (x - start_x) for x, y in other):
+        return False
+    low, high = sorted(run_x * (x - start_x) + run_y * (y - start_y) for x, y in other)
+    return min(high, run_x * run_x + run_y * run_y) > max(low, 0)
