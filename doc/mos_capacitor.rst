@@ -11,7 +11,7 @@ The NMOS form reaches its full value only with the gate well above vss, and the 
 Layout
 ------
 
-The fingers stand in one row, and the strips and gate pads are drawn with the geometry of ``mos_array`` (see Transistor arrays). Each strip is 0.29 um wide and carries columns of licons, li and mcons, and each gate has a row of poly licons 0.235 um above the diffusion, under one npc bar for the row. Nothing here needs matching, so there are no dummy gates. Each strip's m1 runs straight down into the m1 of the ring, which ties it to the rail. A single m1 bus, 0.32 um high, joins the gate pads above the row and carries the g pin. It is high enough for a via1 from the level above.
+The fingers stand in one row, and the strips and gate pads are drawn with the same geometry as in ``mos_array`` (see Transistor arrays), which both primitives take from ``cusplib.primitives.mos_common``. Each strip is 0.29 um wide and carries columns of licons, li and mcons, and each gate has a row of poly licons 0.235 um above the diffusion, under one npc bar for the row. Nothing here needs matching, so there are no dummy gates. Each strip's m1 runs straight down into the m1 of the ring, which ties it to the rail. A single m1 bus, 0.32 um high, joins the gate pads above the row and carries the g pin. It is high enough for a via1 from the level above.
 
 As in ``mos_array``, hvi covers the whole cell. The NMOS diffusion has hvntm 0.185 um around it, and the PMOS n-well is one rectangle out to the outer edge of the ring's well band. A PMOS row with W under 0.585 um is less than 1.24 um high, pads and bus included. Its ring is drawn around a box grown evenly to at least 1.24 um, so that the hole in the ring's n-well keeps the 2.0 um of nwell.8.
 

@@ -4,7 +4,8 @@ import pytest
 from cusplib import layers, library
 from cusplib.cell import LayoutError
 from cusplib.primitives import mos_array as array_module
-from cusplib.primitives.mos_array import MIN_LENGTH, array_name, check, mos_array, read_netlist
+from cusplib.primitives.mos_array import array_name, check, mos_array, read_netlist
+from cusplib.primitives.mos_common import MIN_LENGTH
 from cusplib.readback import Nets
 from gds_helpers import GARBAGE, add, boxes, on, remove
 

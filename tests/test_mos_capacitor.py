@@ -7,7 +7,7 @@ from cusplib import check as check_module
 from cusplib import layers, library
 from cusplib.cell import LayoutError
 from cusplib.primitives import guard_ring
-from cusplib.primitives.mos_array import LONGEST, MIN_LENGTH, STRIP
+from cusplib.primitives.mos_common import LONGEST, MIN_LENGTH, STRIP
 from cusplib.primitives.mos_capacitor import WIDEST, capacitor_name, check, finger_count, mos_capacitor
 from cusplib.rules import HV_NWELL_SPACE
 from gds_helpers import GARBAGE, box_of

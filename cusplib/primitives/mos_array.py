@@ -9,81 +9,52 @@ from pathlib import Path
 import gdstk
 
 from .. import layers
-from ..cell import Cell, LayoutError, add_box, add_pin, grown, nanometres, on_grid, size_digits
+from ..cell import Cell, LayoutError, add_box, add_pin, grown, on_grid, size_digits
 from ..readback import Nets, bounds, load, merged, polygons
 from ..rules import (
-    DIFF_ENCLOSURE_OF_LICON,
-    DIFF_PAST_GATE,
     GRID,
     HVNTM_ENCLOSURE_OF_DIFF,
     IMPLANT_ENCLOSURE_OF_DIFF,
     IMPLANT_ENCLOSURE_OF_TAP,
     LI_ENCLOSURE_OF_LICON,
-    LI_SPACE,
     LICON_SIZE,
     LICON_SPACE,
-    LICON_TO_GATE,
     MCON_SIZE,
     MCON_SPACE,
     MET1_ENCLOSURE_OF_MCON,
     MET1_ENCLOSURE_OF_MCON_ADJACENT,
     MET1_ENCLOSURE_OF_VIA,
-    MET1_SPACE,
-    MET2_ENCLOSURE_OF_VIA,
     MET2_SPACE,
-    MOS_MIN_LENGTH,
-    MOS_MIN_WIDTH,
     NPC_ENCLOSURE_OF_LICON,
-    NPC_TO_DIFF_LICON,
-    POLY_ENCLOSURE_OF_LICON,
-    POLY_LICON_TO_DIFF,
     POLY_PAST_DIFF,
-    VIA_ENCLOSURE_ADJACENT,
     VIA_SIZE,
 )
 from . import guard_ring
+from .mos_common import (
+    BUS_WIDTH,
+    DEVICES,
+    LI_PAD_INSET,
+    MET1_PAD_INSET,
+    PAD_BOTTOM,
+    PAD_LICON_INSET,
+    PAD_MCON_INSET,
+    PAD_TOP,
+    POLY_TOP,
+    STRIP,
+    cut_column,
+    cut_row,
+    finger_size,
+)
 
 
-@dataclasses.dataclass(frozen=True)
-class Device:
-    model: str
-    implant: tuple
-    ring: str
-    body: str
-    short: str
-
-
-DEVICES = {
-    "nfet": Device("sky130_fd_pr__nfet_g5v0d10v5", layers.NSDM, "ptap", "vss", "nmos"),
-    "pfet": Device("sky130_fd_pr__pfet_g5v0d10v5", layers.PSDM, "nwell", "vdd", "pmos"),
-}
 MODELS = {device.model: kind for kind, device in DEVICES.items()}
 
 SOURCE = "s"
 
-# source and drain strips
-STRIP = LICON_SIZE + 2 * DIFF_ENCLOSURE_OF_LICON
-assert STRIP >= LICON_SIZE + 2 * LICON_TO_GATE and STRIP >= DIFF_PAST_GATE
+# a via1 on every strip
 assert (STRIP - VIA_SIZE) // 2 >= MET1_ENCLOSURE_OF_VIA
 
-# gate pads above the diffusion, inset from the gate edges so that the strips' li and m1 can rise past them
-LI_PAD_INSET = (STRIP - LICON_SIZE) // 2 + LI_SPACE
-MET1_PAD_INSET = LI_PAD_INSET - (MET1_ENCLOSURE_OF_MCON_ADJACENT - MET1_ENCLOSURE_OF_MCON)
-assert MET1_PAD_INSET >= MET1_SPACE
-PAD_LICON_INSET = LI_PAD_INSET + LI_ENCLOSURE_OF_LICON
-PAD_MCON_INSET = MET1_PAD_INSET + MET1_ENCLOSURE_OF_MCON_ADJACENT
-PAD_BOTTOM = POLY_LICON_TO_DIFF
-PAD_TOP = PAD_BOTTOM + LICON_SIZE
-POLY_TOP = PAD_TOP + POLY_ENCLOSURE_OF_LICON
-assert PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON + LI_ENCLOSURE_OF_LICON >= NPC_TO_DIFF_LICON
-MIN_LENGTH = max(MOS_MIN_LENGTH, 2 * PAD_LICON_INSET + LICON_SIZE)
-
-# The kit's g5v0d10v5 models bin L up to 20.2 um, and ngspice finds no model past that.
-LONGEST = 20200
-
 # m2 buses, and the m1 spines that join a net's buses across rows
-BUS_WIDTH = VIA_SIZE + 2 * VIA_ENCLOSURE_ADJACENT
-assert VIA_ENCLOSURE_ADJACENT >= max(MET1_ENCLOSURE_OF_VIA, MET2_ENCLOSURE_OF_VIA)
 BUS_PITCH = BUS_WIDTH + 2 * MET2_SPACE
 SOURCE_BUS_GAP = 500
 GATE_BUS_GAP = 800
@@ -129,18 +100,6 @@ def _arrangement(rows):
         places = ", ".join(f"{letter} at ({float(x):g}, {float(y):g})" for letter, (x, y) in found.items())
         raise LayoutError(f"rows {rows} are not common-centroid: {places}")
     return rows
-
-
-def finger_size(width_um, length_um):
-    """W and L of one finger in nm, refusing what the rules, the gate pads or the kit's models can't take."""
-    width, length = nanometres(width_um, "W"), nanometres(length_um, "L")
-    if width < MOS_MIN_WIDTH:
-        raise LayoutError(f"W = {width_um} um is under the {MOS_MIN_WIDTH / 1000} um of diff/tap.2")
-    if length < MIN_LENGTH:
-        raise LayoutError(f"L = {length_um} um is under the {MIN_LENGTH / 1000} um that a gate pad between the strips needs")
-    if length > LONGEST:
-        raise LayoutError(f"L = {length_um} um is over the {LONGEST / 1000:g} um that the kit's models cover")
-    return width, length
 
 
 def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), fingers=2, diode=None, name=None):
@@ -214,9 +173,9 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
         for index, net in enumerate(strips):
             left = index * pitch
             middle = left + STRIP // 2
-            _column(cell, layers.LICON, middle, low, high, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
+            cut_column(cell, layers.LICON, middle, low, high, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
             add_box(cell, layers.LI, (middle - LICON_SIZE // 2, low, middle + LICON_SIZE // 2, high))
-            _column(cell, layers.MCON, middle, low, high, MCON_SIZE, MCON_SPACE, MET1_ENCLOSURE_OF_MCON_ADJACENT)
+            cut_column(cell, layers.MCON, middle, low, high, MCON_SIZE, MCON_SPACE, MET1_ENCLOSURE_OF_MCON_ADJACENT)
             bus = source_bus[net]
             add_box(cell, layers.MET1, (left, bus[0], left + STRIP, high))
             _via(cell, middle, (bus[0] + bus[1]) // 2)
@@ -226,9 +185,9 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
             left = STRIP + index * pitch
             right = left + length
             add_box(cell, layers.POLY, (left, low - POLY_PAST_DIFF, right, high + POLY_TOP))
-            _row(cell, layers.LICON, left + PAD_LICON_INSET, right - PAD_LICON_INSET, high + PAD_BOTTOM, LICON_SIZE, LICON_SPACE)
+            cut_row(cell, layers.LICON, left + PAD_LICON_INSET, right - PAD_LICON_INSET, high + PAD_BOTTOM, LICON_SIZE, LICON_SPACE)
             add_box(cell, layers.LI, (left + LI_PAD_INSET, high + PAD_BOTTOM, right - LI_PAD_INSET, high + PAD_TOP))
-            _row(cell, layers.MCON, left + PAD_MCON_INSET, right - PAD_MCON_INSET, high + PAD_BOTTOM, MCON_SIZE, MCON_SPACE)
+            cut_row(cell, layers.MCON, left + PAD_MCON_INSET, right - PAD_MCON_INSET, high + PAD_BOTTOM, MCON_SIZE, MCON_SPACE)
             pad_bottom = high + PAD_BOTTOM - MET1_ENCLOSURE_OF_MCON
             pad_top = high + PAD_TOP + MET1_ENCLOSURE_OF_MCON
             if letter is None:
@@ -290,29 +249,9 @@ def _add_tie(cell, kind, cursor, row_length, ties):
     add_box(cell, layers.MET1, tie)
     middle = low + guard_ring.BAND // 2
     for layer, size, space in ((layers.LICON, LICON_SIZE, LICON_SPACE), (layers.MCON, MCON_SIZE, MCON_SPACE)):
-        _row(cell, layer, LI_ENCLOSURE_OF_LICON, row_length - LI_ENCLOSURE_OF_LICON, middle - size // 2, size, space)
+        cut_row(cell, layer, LI_ENCLOSURE_OF_LICON, row_length - LI_ENCLOSURE_OF_LICON, middle - size // 2, size, space)
     ties.append(tie)
     return tie[3] + TIE_GAP
-
-
-def _centred(low, high, size, space):
-    """Lower edges of as many cuts as fit between low and high, centred on the grid."""
-    count = (high - low - size) // (size + space) + 1
-    if count < 1:
-        raise LayoutError(f"no room for a {size / 1000} um cut in {(high - low) / 1000} um")
-    span = count * size + (count - 1) * space
-    start = low + on_grid((high - low - span) // 2)
-    return [start + step * (size + space) for step in range(count)]
-
-
-def _column(cell, layer, middle, low, high, size, space, margin):
-    for bottom in _centred(low + margin, high - margin, size, space):
-        add_box(cell, layer, (middle - size // 2, bottom, middle + size // 2, bottom + size))
-
-
-def _row(cell, layer, low, high, bottom, size, space):
-    for left in _centred(low, high, size, space):
-        add_box(cell, layer, (left, bottom, left + size, bottom + size))
 
 
 def _via(cell, x, y):

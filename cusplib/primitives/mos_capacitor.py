@@ -23,7 +23,7 @@ from ..rules import (
     POLY_PAST_DIFF,
 )
 from . import guard_ring
-from .mos_array import (
+from .mos_common import (
     BUS_WIDTH,
     DEVICES,
     LI_PAD_INSET,
@@ -34,8 +34,8 @@ from .mos_array import (
     PAD_TOP,
     POLY_TOP,
     STRIP,
-    _column,
-    _row,
+    cut_column,
+    cut_row,
     finger_size,
 )
 
@@ -84,18 +84,18 @@ def mos_capacitor(device="nfet", area_um2=100.0, width_um=10.0, length_um=10.0, 
     # source and drain strips, tied to the ring once it is drawn
     for index in range(count + 1):
         middle = index * pitch + STRIP // 2
-        _column(cell, layers.LICON, middle, 0, width, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
+        cut_column(cell, layers.LICON, middle, 0, width, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
         add_box(cell, layers.LI, (middle - LICON_SIZE // 2, 0, middle + LICON_SIZE // 2, width))
-        _column(cell, layers.MCON, middle, 0, width, MCON_SIZE, MCON_SPACE, MET1_ENCLOSURE_OF_MCON_ADJACENT)
+        cut_column(cell, layers.MCON, middle, 0, width, MCON_SIZE, MCON_SPACE, MET1_ENCLOSURE_OF_MCON_ADJACENT)
 
     # gates and their pads
     for index in range(count):
         left = STRIP + index * pitch
         right = left + length
         add_box(cell, layers.POLY, (left, -POLY_PAST_DIFF, right, width + POLY_TOP))
-        _row(cell, layers.LICON, left + PAD_LICON_INSET, right - PAD_LICON_INSET, width + PAD_BOTTOM, LICON_SIZE, LICON_SPACE)
+        cut_row(cell, layers.LICON, left + PAD_LICON_INSET, right - PAD_LICON_INSET, width + PAD_BOTTOM, LICON_SIZE, LICON_SPACE)
         add_box(cell, layers.LI, (left + LI_PAD_INSET, width + PAD_BOTTOM, right - LI_PAD_INSET, width + PAD_TOP))
-        _row(cell, layers.MCON, left + PAD_MCON_INSET, right - PAD_MCON_INSET, width + PAD_BOTTOM, MCON_SIZE, MCON_SPACE)
+        cut_row(cell, layers.MCON, left + PAD_MCON_INSET, right - PAD_MCON_INSET, width + PAD_BOTTOM, MCON_SIZE, MCON_SPACE)
     add_box(cell, layers.NPC, (STRIP + PAD_LICON_INSET - NPC_ENCLOSURE_OF_LICON, width + PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON,
                                row_length - STRIP - PAD_LICON_INSET + NPC_ENCLOSURE_OF_LICON,
                                width + PAD_TOP + NPC_ENCLOSURE_OF_LICON))
