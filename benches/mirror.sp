@@ -15,6 +15,14 @@ xpmos pin pout vdd vdd cusp_pmos_mirror_w4p00_l4p00_babbab
 eoutp pout 0 pin 0 1
 
 .control
+* The diode voltages of the first op at each current are kept in the const plot, which every later plot sees, so the
+* gm/Id steps subtract them without naming a plot by its number.
+setplot const
+let nmos_vgs = 0
+let pmos_vsg = 0
+let nmos_vgs_100n = 0
+let pmos_vsg_100n = 0
+
 op
 let nmos_ratio = -i(eoutn) / 1u
 let nmos_error_pct = 100 * (nmos_ratio - 1)
@@ -33,8 +41,8 @@ echo "pmos_vsg = $&pmos_vsg"
 alter iinn dc = 1.01u
 alter iinp dc = 1.01u
 op
-let nmos_gm_per_id = ln(1.01) / (v(nin) - op1.v(nin))
-let pmos_gm_per_id = ln(1.01) / (op1.v(pin) - v(pin))
+let nmos_gm_per_id = ln(1.01) / (v(nin) - nmos_vgs)
+let pmos_gm_per_id = ln(1.01) / (v(vdd) - v(pin) - pmos_vsg)
 echo "nmos_gm_per_id = $&nmos_gm_per_id"
 echo "pmos_gm_per_id = $&pmos_gm_per_id"
 
@@ -59,8 +67,8 @@ echo "pmos_vsg_100n = $&pmos_vsg_100n"
 alter iinn dc = 101n
 alter iinp dc = 101n
 op
-let nmos_gm_per_id_100n = ln(1.01) / (v(nin) - op3.v(nin))
-let pmos_gm_per_id_100n = ln(1.01) / (op3.v(pin) - v(pin))
+let nmos_gm_per_id_100n = ln(1.01) / (v(nin) - nmos_vgs_100n)
+let pmos_gm_per_id_100n = ln(1.01) / (v(vdd) - v(pin) - pmos_vsg_100n)
 echo "nmos_gm_per_id_100n = $&nmos_gm_per_id_100n"
 echo "pmos_gm_per_id_100n = $&pmos_gm_per_id_100n"
 .endc
