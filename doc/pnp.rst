@@ -62,10 +62,13 @@ Layout check
 * no n-tap ring (tap under nsdm, in n-well) has bounds that hold an emitter, or the smallest one that does is open around it;
 * a base ring is not on the net labelled b;
 * no emitter holds the middle of the emitters' bounding box;
+* the centroid of the eight outer emitters' centres is more than 0.625 nm from the centre emitter's centre in x or y;
 * the centre emitter shares its net with an outer emitter, or is not on the net labelled e1, or an outer emitter is not on the net labelled e8;
 * the collector ring is missing, open, short of contacts or unlabelled, or poly, diffusion, tap or n-well reaches out of it, as in ``doc/guard_ring.rst``;
 * the GDS is missing or unreadable, or has no such cell.
 
+The 0.625 nm is what one outer emitter drawn one 5 nm grid step out of place gives. No smaller offset other than zero can be drawn with emitters of the right size, and one this small is negligible next to the 7.11 um pitch, so we count it as equal to the grid. Two grid steps of one outer emitter fail, and so does one step of the centre emitter, which moves the centroid eight times as far. The check sums the outer centres' offsets instead of averaging them, so it compares whole nanometres and rounds nothing.
+
 Nets are traced through diffusion, tap, li, m1 and m2 and their contacts, as in the transistor arrays. The check does not compare the wiring with the subcircuit, which lvs does.
 
-``tests/test_pnp.py`` damages a freshly built cell and asserts each message. It removes an emitter at a corner, at the centre and at an edge, resizes an emitter to 5 nm under and over 3.40 um in either direction, notches one by 5 nm, joins the centre emitter to e8 on m2 and on m1, swaps the e1 and e8 labels, removes the e1 label, cuts off an outer emitter's vias, removes an emitter's psdm and a unit's marker, opens and removes the collector ring and a base ring, and removes two base straps. The middle of the array is tested on a spread-out cell of nine units whose middle column ends 5 nm past the middle (passes) and 5 nm short of it (fails). A nested pair of n-tap rings, with either one of them cut, shows that the inner ring is the one judged. A missing GDS, a garbled one and one without the cell each fail with their own message.
+``tests/test_pnp.py`` damages a freshly built cell and asserts each message. It removes an emitter at a corner, at the centre and at an edge, resizes an emitter to 5 nm under and over 3.40 um in either direction, notches one by 5 nm, joins the centre emitter to e8 on m2 and on m1, swaps the e1 and e8 labels, removes the e1 label, cuts off an outer emitter's vias, removes an emitter's psdm and a unit's marker, opens and removes the collector ring and a base ring, and removes two base straps. The middle of the array is tested on a spread-out cell of nine units whose middle column ends 5 nm past the middle (the centre emitter is found, and the uneven columns then fail the centroid) and 5 nm short of it (no emitter at the middle). An outer emitter at a corner and one at an edge are moved by 5 nm in x, in y and in both, which passes, and by 10 nm in x, in y, and by 10 and 5 nm in both orders, which fails. The centre emitter moved by 5 nm fails, and all nine emitters moved together by 10 nm pass. A resized centre emitter also fails the centroid, because its centre moves by half the change. A nested pair of n-tap rings, with either one of them cut, shows that the inner ring is the one judged. A missing GDS, a garbled one and one without the cell each fail with their own message.

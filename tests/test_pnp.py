@@ -35,6 +35,17 @@ def cut(cell, box, low, high):
     return add(cell, layers.TAP, (box[0], box[1], box[2], low), (box[0], high, box[2], box[3]))
 
 
+def move(cell, unit, dx, dy):
+    emitter = emitter_box(*unit)
+    remove(cell, layers.DIFF, emitter)
+    return add(cell, layers.DIFF, (emitter[0] + dx, emitter[1] + dy, emitter[2] + dx, emitter[3] + dy))
+
+
+def off_centre(name, dx, dy):
+    return (f"{name}: the outer emitters' centroid is {dx:.3f} nm and {dy:.3f} nm from the centre emitter's centre in x and y, "
+            f"where 0.625 nm (one emitter one grid step off) is allowed")
+
+
 def resize(cell, unit, width, height):
     emitter = emitter_box(*unit)
     remove(cell, layers.DIFF, emitter)
@@ -94,9 +105,11 @@ def test_emitter_without_implant(tmp_path):
 @pytest.mark.parametrize("width, height", [(3395, 3400), (3405, 3400), (3400, 3395), (3400, 3405), (3395, 3405), (3405, 3395)])
 @pytest.mark.parametrize("unit", [CORNER, CENTRE])
 def test_emitter_wrong_size(unit, width, height, tmp_path):
+    # the resized centre emitter's own centre moves by half the change, which the centroid check also reports
     cell = resize(pnp(), unit, width, height)
+    shifted = [off_centre(NAME, (3400 - width) / 2, (3400 - height) / 2)] if unit == CENTRE else []
     assert problems_of(cell, tmp_path) == [f"{NAME}: the emitter at {at(unit)} is {width / 1000:.3f} x {height / 1000:.3f} um, "
-                                           f"where the device's is 3.400 x 3.400 um"]
+                                           f"where the device's is 3.400 x 3.400 um"] + shifted
 
 
 def test_emitter_not_a_rectangle(tmp_path):
@@ -127,10 +140,39 @@ def spread(middle_column):
     return cell
 
 
-@pytest.mark.parametrize("middle_column, problems", [(12525, []), (12515, ["spread: no emitter at the middle of the array"])])
+@pytest.mark.parametrize("middle_column, problems", [(12525, [off_centre("spread", 1271.25, 0)]),
+                                                     (12515, ["spread: no emitter at the middle of the array"])])
 def test_emitter_at_the_middle(middle_column, problems):
-    # the middle column's emitters end 5 nm past the middle of the array, or 5 nm short of it
+    # the middle column's emitters end 5 nm past the middle of the array, or 5 nm short of it; the uneven columns
+    # put the outer emitters' centroid off the centre once the centre emitter is found
     assert check_units(spread(middle_column), "spread") == problems
+
+
+# Centroid
+
+@pytest.mark.parametrize("dx, dy", [(5, 0), (-5, 0), (0, 5), (0, -5), (5, 5), (5, -5)])
+@pytest.mark.parametrize("unit", [CORNER, EDGE])
+def test_outer_emitter_one_grid_step_off(unit, dx, dy, tmp_path):
+    assert problems_of(move(pnp(), unit, dx, dy), tmp_path) == []
+
+
+@pytest.mark.parametrize("dx, dy", [(10, 0), (-10, 0), (0, 10), (0, -10), (10, 5), (5, 10), (-5, -10)])
+@pytest.mark.parametrize("unit", [CORNER, EDGE])
+def test_outer_emitter_two_grid_steps_off(unit, dx, dy, tmp_path):
+    assert problems_of(move(pnp(), unit, dx, dy), tmp_path) == [off_centre(NAME, dx / 8, dy / 8)]
+
+
+@pytest.mark.parametrize("dx, dy", [(5, 0), (0, -5)])
+def test_centre_emitter_one_grid_step_off(dx, dy, tmp_path):
+    assert problems_of(move(pnp(), CENTRE, dx, dy), tmp_path) == [off_centre(NAME, -dx, -dy)]
+
+
+def test_all_emitters_moved_together(tmp_path):
+    cell = pnp()
+    for column in range(3):
+        for row in range(3):
+            move(cell, (column, row), 10, -10)
+    assert problems_of(cell, tmp_path) == []
 
 
 # Emitter nets

@@ -229,7 +229,7 @@ def _base_ring(name, emitter, rings, nets):
 
 
 def _emitter_nets(name, emitters, nets):
-    """The emitter at the middle of the array alone on e1, every other on e8."""
+    """The emitter at the middle of the array alone on e1, every other on e8, and the others' centroid on its centre."""
     left, bottom = min(box[0] for box in emitters), min(box[1] for box in emitters)
     right, top = max(box[2] for box in emitters), max(box[3] for box in emitters)
     middle = ((left + right) / 2000, (bottom + top) / 2000)
@@ -239,7 +239,7 @@ def _emitter_nets(name, emitters, nets):
     [centre] = centres
     net = {box: nets.name(nets.piece_at("sd", tuple(value / 1000 for value in _middle(box)))) for box in emitters}
     outer = [box for box in emitters if box != centre]
-    problems = []
+    problems = _centroid(name, centre, outer)
     if net[centre] is not None and any(net[box] == net[centre] for box in outer):
         problems.append(f"{name}: the centre emitter at {_at(centre)} is joined to the outer emitters (net {net[centre]})")
     elif net[centre] != CENTRE_NET:
@@ -248,6 +248,19 @@ def _emitter_nets(name, emitters, nets):
         if net[box] != OUTER_NET and (net[box] is None or net[box] != net[centre]):
             problems.append(f"{name}: the emitter at {_at(box)} is on {_describe(net[box])}, not {OUTER_NET}")
     return problems
+
+
+def _centroid(name, centre, outer):
+    """The outer emitters' centroid on the centre emitter's centre, give or take one outer emitter one grid step off.
+
+    Twice the summed offsets of the outer centres from the centre's are integers in nm, so no fraction is rounded.
+    """
+    doubled = [sum(box[axis] + box[axis + 2] for box in outer) - len(outer) * (centre[axis] + centre[axis + 2]) for axis in (0, 1)]
+    if max(abs(value) for value in doubled) <= 2 * GRID:
+        return []
+    dx, dy = (value / (2 * len(outer)) for value in doubled)
+    return [f"{name}: the outer emitters' centroid is {dx:.3f} nm and {dy:.3f} nm from the centre emitter's centre in x and y, "
+            f"where {GRID / len(outer):.3f} nm (one emitter one grid step off) is allowed"]
 
 
 def _describe(net):
