@@ -164,7 +164,48 @@ The two sigma rows are open in ``signoff/pending``. The reference study puts mos
 Mismatch
 --------
 
-The trip sigma rows miss: 42.9 and 44.5 mV over 40 samples at tt 27 C against 25 mV. Nearly all of it comes from the reference, and most of that from its amplifier's NMOS load (``studies/reference/README.rst``). Three sizes of the reference were tried on this schematic, each run through the trip sigma rows, every supervisor bench at the 15 corners and the reference study's corners. The runs were made outside the repository and were not kept.
+The trip sigma rows miss: 42.9 and 44.5 mV over 40 samples at tt 27 C against 25 mV. ``studies/mismatch_split`` splits this on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2). From ``studies/mismatch_split/run.sh`` on the netlist of 9b264f2, for the falling and the rising trip:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Mismatch removed from
+     - Sigma left (mV)
+     - Share (mV)
+     - Of the variance
+   * - reference amplifier's NMOS load
+     - 16.8 / 17.4
+     - 39.5 / 40.9
+     - 84.7 / 84.7 %
+   * - reference amplifier's PMOS pair
+     - 36.1 / 37.4
+     - 23.2 / 24.1
+     - 29.2 / 29.4 %
+   * - R2 and R1
+     - 42.1 / 43.6
+     - 8.6 / 9.0
+     - 4.0 / 4.1 %
+   * - PNP array
+     - 42.7 / 44.2
+     - 4.8 / 5.2
+     - 1.3 / 1.4 %
+   * - comparator's pair and load
+     - 42.9 / 44.4
+     - 2.9 / 3.5
+     - 0.5 / 0.6 %
+   * - divider
+     - 43.4 / 45.1
+     - -6.1 / -7.4
+     - -2.0 / -2.7 %
+   * - everything else
+     - 43.1 / 44.7
+     - -3.9 / -4.2
+     - -0.8 / -0.9 %
+
+The load gives 85 % of the variance. The shares add to 117 % rather than 100 %, because on these seeds the load's and the pair's draws happen to correlate (0.28), and that cross term alone is 17 % of the variance. A negative share belongs to a group whose draws ran against the others', so that removing it raised the sigma. Counted sample by sample, without the cross terms, the load gives 35.2 mV (67 %) and the pair 15.6 mV (13 %). Either way the load dominates. Without its mismatch the falling trip's sigma is 16.8 mV, inside the design target of 21 mV, so a larger input pair is not needed. The load's share has to come down from 39.5 mV to about 12.6 mV, by a factor of three.
+
+Three sizes of the reference were tried on this schematic before the split was measured, each run through the trip sigma rows, every supervisor bench at the 15 corners and the reference study's corners. The runs were made outside the repository and were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +224,7 @@ The trip sigma rows miss: 42.9 and 44.5 mV over 40 samples at tt 27 C against 25
      - 22.2 / 22.9
      - the reference rings at the cold corners, rst_n releases early on a 1 ms ramp at ss -40 C (ramp_release -95 mV) and rises to 2.4 V in a hold at ff -40 C
 
-The load runs at gm/Id of about 12 /V, in moderate inversion, so more tail current lowers its share more slowly than one over the square root of the current. A wider load moves it toward weak inversion at no cost in current, but the amplifier must then be compensated again for the cold corners. From the three points, the terms other than the load give about 22 mV, so the design target of 21 mV also needs a larger input pair. The sizing study takes this up with every corner as a constraint (``unbuilt:study:sizing``).
+If everything but the load stays at 16.8 mV, the load's share in the three trials works out at about 31.7, 25.6 and 14.5 mV, against 39.5 mV (arithmetic on the figures above, not a run). Twice and four times the tail current cut it to 0.80 and 0.65 of its value. A load in strong inversion against a pair in weak inversion would give 0.71 and 0.50, and ours runs at gm/Id of about 12 /V, in moderate inversion. The W = 12 um load won by its area. 24 times the area divides its threshold mismatch by 4.9, which alone would cut its share to 0.20. A wider load at the same current also moves toward weak inversion and raises its gm/Id, by about 1.8 times on these figures, and that gives part of the gain back. More area at the same W/L keeps the gm/Id and gets the whole gain. Each trial also broke a corner (table above), so the sizing study takes the load up with every corner as a constraint (``unbuilt:study:sizing``).
 
 Cross-checks
 ------------
