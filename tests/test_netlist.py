@@ -236,6 +236,28 @@ def test_release_needs_every_condition(supervisor):
     assert sinks and all(fields[1:4] == [chain[2][3], "ibo", "VSS"] for fields in sinks)
 
 
+def test_good_and_done_default_low(supervisor):
+    parts = instances(supervisor)
+    nfet, pfet = netlist.NFET, netlist.PFET
+
+    # good = NOR(bad, not supply_ok), done = NOR(done_n, clr)
+    assert parts["xisokn"][1:3] == ["sokb", "sok"] and parts["xisokp"][1:3] == ["sokb", "sok"]
+    for nor, output, inputs in (("ngood", "good", ["bad", "sokb"]), ("ndone", "done", ["clr", "done_n"])):
+        pulldowns = sorted(parts[f"x{nor}n{index}"][2] for index in (1, 2))
+        assert pulldowns == inputs
+        assert all(parts[f"x{nor}n{index}"][1] == output and parts[f"x{nor}n{index}"][3] == "VSS" for index in (1, 2))
+        upper, lower = parts[f"x{nor}p1"], parts[f"x{nor}p2"]
+        assert upper[3] == "VDDA" and upper[1] == lower[3] and lower[1] == output
+        assert sorted((upper[2], lower[2])) == inputs
+        assert nfet in parts[f"x{nor}n1"] and pfet in upper
+
+    # no other driver on either node
+    for output in ("good", "done"):
+        drivers = [name for name, fields in parts.items() if fields[1] == output and fields[0].startswith("x")
+                   and model_of(fields) in KIT]
+        assert sorted(drivers) == sorted(f"x{'ngood' if output == 'good' else 'ndone'}{end}" for end in ("p2", "n1", "n2"))
+
+
 def test_power_up_coupling(supervisor):
     parts = instances(supervisor)
     assert parts["xchold"][1:3] == ["hold", "VDDA"] and parts["xcpbo"][1:3] == ["pbo", "VDDA"]

@@ -199,6 +199,13 @@ def _inverter(name, out, inp, pfet, nfet):
     return [_mos(f"x{name}p", out, inp, "VDDA", "VDDA", PFET, *pfet), _mos(f"x{name}n", out, inp, "VSS", "VSS", NFET, *nfet)]
 
 
+def _nor(name, out, first, second, pfet, nfet):
+    return [_mos(f"x{name}p1", f"{name}_p", second, "VDDA", "VDDA", PFET, *pfet),
+            _mos(f"x{name}p2", out, first, f"{name}_p", "VDDA", PFET, *pfet),
+            _mos(f"x{name}n1", out, first, "VSS", "VSS", NFET, *nfet),
+            _mos(f"x{name}n2", out, second, "VSS", "VSS", NFET, *nfet)]
+
+
 def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
     """cusp_supervisor: divider, tap switches, comparator, release delay and output stage around the reference."""
     comparator, delay, output = "comparator.", "delay.", "output."
@@ -229,7 +236,11 @@ def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
     lines += _units("xctail", _count(sizes, comparator + "tail"), "ctail", "ibc", "VSS", "VSS", NFET, unit)
     lines += _units("xcsink", _count(sizes, comparator + "sink"), "bad", "ibc", "VSS", "VSS", NFET, unit)
     lines += _units("xcsec", _count(sizes, comparator + "second_stage.count"), "bad", "c1", "VDDA", "VDDA", PFET, _size(sizes, comparator + "second_stage"))
-    lines += _inverter("igood", "good", "bad", logic_p, logic_n)
+
+    # Without bias neither the sink nor the second stage sets bad, so good is also gated by supply_ok, whose low
+    # state needs no bias (the reference's start-up clears it until Vref is up).
+    lines += _inverter("isok", "sokb", "sok", logic_p, logic_n)
+    lines += _nor("ngood", "good", "bad", "sokb", logic_p, logic_n)
 
     # Release delay: cleared while the comparator reports a brown-out or supply_ok is low
     lines.append("* release delay")
@@ -246,7 +257,8 @@ def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
     lines += _units("xfsink", 1, "dsh", "ibo", "VSS", "VSS", NFET, nunit)
     lines.append(_mos("xdetn", "done_n", "dsh", "VSS", "VSS", NFET, *_size(sizes, delay + "detector_n")))
     lines += _units("xdetp", _count(sizes, delay + "detector_load"), "done_n", "pbo", "VDDA", "VDDA", PFET, _size(sizes, output + "pullup_unit"))
-    lines += _inverter("idone", "done", "done_n", logic_p, logic_n)
+    # The detector has no bias-free state either, so done is also held low while clr is high.
+    lines += _nor("ndone", "done", "done_n", "clr", logic_p, logic_n)
 
     # Output stage. The stack holds hold at VDDA with no bias at all, and a PMOS switch for each release condition
     # adds to it. The release path pulls hold down only through good, done, supply_ok and a mirror of ib_out.
