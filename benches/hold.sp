@@ -1,16 +1,21 @@
-hold: for each level, VDDA from 0 V to the level in 1 ms and held 100 ms, up to {vdd}, and after the release down to the level in 1 us and held 100 ms
+hold: VDDA held 100 ms at levels from 1.0 to 2.5 V after a 1 ms power-up and after a brown-out from {vdd}; and a 0.33 V/ms power-up stalled below the rising trip
 
-* Each level is one transient of the same deck (alterparam and reset, one model load). The brown-out edge comes
-* 900 us after VDDA leaves the first hold; the release must come between the two, or the measure fails and the
-* run is void, so a block that never recovers can't pass on a low rst_n.
+* Each case is one transient of the same deck (alterparam and reset, one model load). After the first hold VDDA
+* returns to {vdd}, and the release must come within 900 us, or the measure fails and the run is void, so a block
+* that never recovers can't pass on a low rst_n. The brown-out edge and the second hold follow in the level cases.
 .param level = 1.0
-vsupply vdda 0 pwl(0 0 1m {level} 101m {level} 101.1m {vdd} 102m {vdd} 102.001m {level} 202m {level})
+.param stall = 0
+.param trise = {stall > 0 ? level / 330 : 1m}
+vsupply vdda 0 pwl(0 0 {trise} {level} {trise + 100m} {level} {trise + 100.1m} {vdd} {trise + 101m} {vdd}
++ {trise + 101.001m} {level} {trise + 201m} {level})
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 1p
 
 bhalf half 0 v=v(rst_n)-0.5*v(vdda)
+bok okhalf 0 v=v(xdut.sok)-0.5*v(vdda)
 
 .control
+* levels
 foreach lev 1.0 1.5 1.9 2.2 2.5
   alterparam level = $lev
   reset
@@ -25,6 +30,39 @@ foreach lev 1.0 1.5 1.9 2.2 2.5
   echo "recover_us = $&recover_us"
   echo "peak_v = $&first_v"
   echo "peak_v = $&second_v"
+end
+
+* The stalls start from the VDDA at which supply_ok first rises on the same ramp, which spans about 1.0 to 2.1 V
+* over the corners. Below 1.0 V no transistor conducts and supply_ok only follows VDDA through leakage, so that
+* rise is not counted.
+alterparam stall = 1
+alterparam level = 3.3
+reset
+tran 10u 10m 0 10u
+meas tran t_one when v(vdda)=1.0 rise=1
+meas tran t_ok when v(okhalf)=0 rise=1 from=t_one
+meas tran v_ok find v(vdda) at=t_ok
+let ok_rise_v = v_ok
+echo "ok_rise_v = $&ok_rise_v"
+let stall_low = v_ok + 0.02
+let stall_high = v_ok + 0.1
+set stalls = ( $&stall_low $&stall_high 1.9 2.0 2.1 )
+
+foreach lev $stalls
+  alterparam level = $lev
+  reset
+  let hold_end = $lev / 330 + 100m
+  let stop = hold_end + 1m
+  set hold_end = "$&hold_end"
+  set stop = "$&stop"
+  tran 10u $stop 0 10u
+  meas tran peak_stall max v(rst_n) from=0 to=$hold_end
+  meas tran t_rel when v(half)=0 rise=1 from=$hold_end to=$stop
+  let recover_us = 1e6 * (t_rel - $hold_end)
+  let stall_v = peak_stall
+  echo "stall_level_v = $lev"
+  echo "recover_us = $&recover_us"
+  echo "peak_v = $&stall_v"
 end
 .endc
 .end
