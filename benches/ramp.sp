@@ -6,7 +6,8 @@ vsupply vdda 0 pwl(0 0 {ramp} {vdd} {t0} {vdd} {t0 + 100u} 2.55 {t0 + 200u} 2.55
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
 
-* the start of the dip as a node voltage, for the control script
+* the ramp time and the start of the dip as node voltages, for the control script
+vramp ramptime 0 {ramp}
 vdip diptime 0 {t0}
 
 * released: rst_n above half of VDDA
@@ -15,27 +16,45 @@ bhalf half 0 v=v(rst_n)-0.5*v(vdda)
 .control
 op
 let dip = v(diptime)
+let ramp_end = v(ramptime)
+let fine = ramp_end / 1000
 set dip_start = "$&dip"
+set fine_step = "$&fine"
+set ramp_time = "$&ramp_end"
 let rise_start = dip + 400u
 set rise_from = "$&rise_start"
 let stop = dip + 15.4m
-tran 1u $&stop 0 10u
-* low through the dip, then the rising trip on the slow rise
+set stop = "$&stop"
+
+* whole run: low through the dip, the rising trip on the slow rise, and a first look at the release
+tran 1u $stop 0 10u
 meas tran t_low when v(rst_n)=0.3 fall=1 from=$dip_start
 meas tran t_rise when v(half)=0 rise=1 from=$rise_from
 meas tran vrise find v(vdda) at=t_rise
-* the power-up ramp alone: the first time VDDA reaches the rising trip, and the first release
-meas tran t_cross when v(vdda)=vrise rise=1
 meas tran t_v05 when v(vdda)=0.5 rise=1
-meas tran t_rel when v(half)=0 rise=1 from=t_v05 to=$dip_start
-meas tran peak max v(rst_n) from=0 to=t_cross
-meas tran vrel find v(vdda) at=t_rel
+meas tran t_first when v(half)=0 rise=1 from=t_v05 to=$dip_start
 let dip_low_us = 1e6 * (t_low - $dip_start)
-let peak_below_rise_v = peak
-let release_margin_mv = 1000 * (vrel - vrise)
 let vrise_v = vrise
+set vrise = "$&vrise"
 echo "dip_low_us = $&dip_low_us"
 echo "vrise_v = $&vrise_v"
+
+* The power-up again, with a step of at most ramp/1000, because a coarser step under-reads the peak on the fast
+* ramps and moves the release by tens of microseconds. It runs 100 us past the later of the ramp's end and the
+* first run's release.
+let fine_stop = t_first + 100u
+if fine_stop < $ramp_time + 100u
+  let fine_stop = $ramp_time + 100u
+end
+set fine_stop = "$&fine_stop"
+tran $fine_step $fine_stop 0 $fine_step
+meas tran t_cross when v(vdda)=$vrise rise=1
+meas tran t_v05 when v(vdda)=0.5 rise=1
+meas tran t_rel when v(half)=0 rise=1 from=t_v05
+meas tran peak max v(rst_n) from=0 to=t_cross
+meas tran vrel find v(vdda) at=t_rel
+let peak_below_rise_v = peak
+let release_margin_mv = 1000 * (vrel - $vrise)
 echo "peak_below_rise_v = $&peak_below_rise_v"
 echo "release_margin_mv = $&release_margin_mv"
 .endc
