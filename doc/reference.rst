@@ -51,7 +51,7 @@ Amplifier
 
 The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS: the library's ``cusp_pmos_pair_w20p00_l6p25_abba_baab``, 1000 um2 per side. Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 70 mV.
 
-The pair's load is an NMOS mirror of W/L = 0.1 per side (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), which keeps the load's gm low against the pair's. The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner in the design runs), so that the pair's drains see the same voltage and the systematic offset is small. Two NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole. The loop has 39 to 42 dB of gain and 75 degrees of phase margin at 46 to 53 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate.
+The pair's load is an NMOS mirror of W/L = 0.1 per side (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), drawn to keep the load's gm low against the pair's. At 80 nA per side it still runs at gm/Id of about 12 /V, so its gm is 0.61 of the pair's at the reference study's operating point, and its mismatch gives most of the trip sigma (see below). The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner in the design runs), so that the pair's drains see the same voltage and the systematic offset is small. Two NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole. The loop has 39 to 42 dB of gain and 75 degrees of phase margin at 46 to 53 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate.
 
 Bias bank
 ---------
@@ -70,12 +70,16 @@ The lockout is a copy of the amplifier's headroom. One unit of the bias bank fee
 
 The copy's current is mirrored into okb against half a unit from pbias. While VDDA is high enough, the copy's current wins and okb is low. When VDDA falls, the copy's tail leaves saturation first, its current drops below half a unit, okb goes high and supply_ok goes low. A strong NMOS on st also holds supply_ok low while the start-up is active.
 
+On slow ramps of 0.01 V/ms in the reference study, the threshold lies at 1.51 V (fs_125) to 2.11 V (sf_m40). It is the same within 0.7 mV with VDDA falling and rising, so the lockout has no hysteresis. It sits 125 to 405 mV above the regulation limit, the least at fs_125, and 390 to 986 mV below 2.50 V, the least at sf_m40.
+
 What the lockout does not do
 ----------------------------
 
 supply_ok is a headroom signal. It says that the supply is high enough for the reference to regulate, not that Vref has settled. On a power-up the reference reaches its value some time after supply_ok rises (see the reference study). The supervisor must therefore not release on supply_ok alone, and its release delay must cover the reference's settling.
 
+Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 V/ms it first goes high for 12 to 195 us during the start-up at 13 of the 15 corners, while Vref is still 0.36 to 0.98 V low. On a slow rise from a rest at 0.8 V, at ff_m40, sf_27, sf_m40 and sf_125, it goes high one to three times, first at 0.82 to 0.96 V, while okb is still low and the start node has not yet turned the clear transistor on.
+
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, Vref spreads by 10 mV over the corners, the lockout sits between the regulation limit and 2.50 V at every corner, and the reference draws 1.0 to 1.4 uA. Three points are open. The mismatch sigma of Vref is 2.6 times the reference's share, mostly from the amplifier's load. A 1 us supply edge moves Vref by up to 80 mV. On a 10 ms power-up, supply_ok rises before Vref has settled.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, Vref spreads by 10 mV over the corners, the lockout sits at least 125 mV above the regulation limit and 390 mV below 2.50 V at every corner, and the reference draws 1.0 to 1.4 uA. Three points are open. The mismatch sigma of Vref is 2.6 times the reference's share. On the supervisor's trip bench with the same 40 seeds, removing the amplifier load's mismatch alone takes the falling trip's sigma from 42.9 to 16.8 mV. The load therefore gives 85 % of the variance, and every other term together fits inside the design target of 21 mV (``studies/mismatch_split``). A 1 us supply edge moves Vref by up to 80 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

@@ -1,6 +1,6 @@
-reference: Vref, supply current, regulation limit, lockout threshold and a 0.9 V supply step
+reference: Vref, supply current and a 0.9 V supply step
 
-* Supply in two parts: vstep is 0 V for op and dc, and drops VDDA to 2.4 V in 1 us during tran
+* Supply in two parts: vstep is 0 V for op, and drops VDDA to 2.4 V in 1 us during tran
 vsupply vin 0 {vdd}
 vstep vdda vin pwl(0 0 200u 0 201u {2.4 - vdd} 400u {2.4 - vdd} 401u 0)
 xref vdda 0 vref ibc ibd ibo sok cusp_reference
@@ -41,43 +41,6 @@ echo "vbe_v = $&vbe_v"
 echo "dvbe_mv = $&dvbe_mv"
 echo "hand_vref_v = $&hand_vref_v"
 echo "hand_error_pct = $&hand_error_pct"
-
-* falling VDDA: the lowest supply with Vref within 10 mV of its value at the top, and with supply_ok still high
-let top = op1.v(vin)
-dc vsupply $&top 0.8 -0.005
-let supply = v(vdda)
-let error = v(vref) - op1.vref_v
-let count = length(supply)
-let k = 0
-while k < count
-  if abs(error[k]) > 0.01
-    break
-  end
-  let k = k + 1
-end
-if k > 0
-  if k < count
-    let reg_v = supply[k - 1]
-    echo "reg_v = $&reg_v"
-  end
-end
-let k = 0
-while k < count
-  if v(sok)[k] < 0.5 * supply[k]
-    break
-  end
-  let k = k + 1
-end
-if k > 0
-  if k < count
-    let lockout_v = supply[k - 1]
-    echo "lockout_v = $&lockout_v"
-    let margin_low_mv = 1000 * (lockout_v - reg_v)
-    let margin_high_mv = 1000 * (2.5 - lockout_v)
-    echo "margin_low_mv = $&margin_low_mv"
-    echo "margin_high_mv = $&margin_high_mv"
-  end
-end
 
 * VDDA from {vdd} to 2.4 V in 1 us and back
 tran 0.05u 600u
