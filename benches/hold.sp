@@ -11,15 +11,14 @@ vsupply vdda 0 pwl(0 0 {trise} {level} {trise + 100m} {level} {trise + 100.1m} {
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 1p
 
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
-bok okhalf 0 v=v(xdut.sok)-0.5*v(vdda)
-
 .control
 * levels
 foreach lev 1.0 1.5 1.9 2.2 2.5
   alterparam level = $lev
   reset
   tran 10u 202m 0 50u
+  * released: rst_n above half of VDDA
+  let half = v(rst_n) - 0.5 * v(vdda)
   meas tran peak_first max v(rst_n) from=0 to=101m
   meas tran t_rel when v(half)=0 rise=1 from=101m to=102m
   meas tran peak_second max v(rst_n) from=102.011m to=202m
@@ -39,6 +38,8 @@ alterparam stall = 1
 alterparam level = 3.3
 reset
 tran 10u 10m 0 10u
+let half = v(rst_n) - 0.5 * v(vdda)
+let okhalf = v(xdut.sok) - 0.5 * v(vdda)
 meas tran t_one when v(vdda)=1.0 rise=1
 meas tran t_ok when v(okhalf)=0 rise=1 from=t_one
 meas tran v_ok find v(vdda) at=t_ok
@@ -56,6 +57,7 @@ foreach lev $stalls
   set hold_end = "$&hold_end"
   set stop = "$&stop"
   tran 10u $stop 0 10u
+  let half = v(rst_n) - 0.5 * v(vdda)
   meas tran peak_stall max v(rst_n) from=0 to=$hold_end
   meas tran t_rel when v(half)=0 rise=1 from=$hold_end to=$stop
   let recover_us = 1e6 * (t_rel - $hold_end)

@@ -10,9 +10,6 @@ cload rst_n 0 20f
 vramp ramptime 0 {ramp}
 vdip diptime 0 {t0}
 
-* released: rst_n above half of VDDA
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
-
 .control
 op
 let dip = v(diptime)
@@ -28,6 +25,8 @@ set stop = "$&stop"
 
 * whole run: low through the dip, the rising trip on the slow rise, and a first look at the release
 tran 1u $stop 0 10u
+* released: rst_n above half of VDDA
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_low when v(rst_n)=0.3 fall=1 from=$dip_start
 meas tran t_rise when v(half)=0 rise=1 from=$rise_from
 meas tran vrise find v(vdda) at=t_rise
@@ -48,6 +47,7 @@ if fine_stop < $ramp_time + 100u
 end
 set fine_stop = "$&fine_stop"
 tran $fine_step $fine_stop 0 $fine_step
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_cross when v(vdda)=$vrise rise=1
 meas tran t_v05 when v(vdda)=0.5 rise=1
 meas tran t_rel when v(half)=0 rise=1 from=t_v05

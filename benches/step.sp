@@ -4,11 +4,10 @@ vsupply vdda 0 pwl(0 0 20u {vdd} 400u {vdd} 401u 2.4 600u 2.4)
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 1p
 
-* released: rst_n above half of VDDA; low: rst_n at or below 0.3 V
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
-
 .control
 tran 0.1u 600u 0 1u
+* released: rst_n above half of VDDA
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_v05 when v(vdda)=0.5 rise=1
 meas tran t_up when v(half)=0 rise=1 from=t_v05 to=400u
 meas tran t_low when v(rst_n)=0.3 fall=1 from=400u

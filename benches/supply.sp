@@ -4,10 +4,10 @@ vsupply vdda 0 pwl(0 0 20u {vdd})
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
 
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
-
 .control
 tran 1u 2m 0 5u
+* released: rst_n above half of VDDA
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_v05 when v(vdda)=0.5 rise=1
 meas tran t_up when v(half)=0 rise=1 from=t_v05 to=1m
 meas tran isup avg i(vsupply) from=1.5m to=2m

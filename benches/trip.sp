@@ -4,11 +4,10 @@ vsupply vdda 0 pwl(0 0 20u {vdd} 300u {vdd} 400u 2.85 1m 2.85 16m 2.55 36m 2.95)
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
 
-* released: rst_n above half of VDDA; low: rst_n at or below 0.3 V
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
-
 .control
 tran 10u 36m 0 10u
+* released: rst_n above half of VDDA
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_v05 when v(vdda)=0.5 rise=1
 meas tran t_up when v(half)=0 rise=1 from=t_v05 to=300u
 meas tran t_fall when v(rst_n)=0.3 fall=1 from=400u
