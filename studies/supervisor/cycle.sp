@@ -3,10 +3,10 @@ cycle: a power cycle; VDDA up to {vdd} and released, down to 0 V in 1 us, off 10
 vsupply vdda 0 pwl(0 0 20u {vdd} 300u {vdd} 301u 0 311u 0 321u 2.75 600u 2.75)
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
 
 .control
 tran 0.1u 600u 0 0.5u
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_v05 when v(vdda)=0.5 rise=1
 meas tran t_up when v(half)=0 rise=1 from=t_v05 to=300u
 meas tran off_peak max v(rst_n) from=310u to=311u

@@ -3,10 +3,10 @@ hand: the trip bench's triangle with Vref read at each trip, for the hand check 
 vsupply vdda 0 pwl(0 0 20u {vdd} 300u {vdd} 400u 2.85 1m 2.85 16m 2.55 36m 2.95)
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
 
 .control
 tran 10u 36m 0 10u
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_fall when v(rst_n)=0.3 fall=1 from=400u
 meas tran t_rise when v(half)=0 rise=1 from=16m
 meas tran vfall find v(vdda) at=t_fall

@@ -1,13 +1,12 @@
-ramp_cut: the ramp bench's power-up alone, stopped before the triangle, against a rising trip given as a parameter
+ramp_cut: the ramp bench's power-up alone at a step of ramp/1000 for 500 us, against a rising trip given as a parameter
 
 .param ramp = 10u
-.param vrise = 2.8227
+.param vrise = 2.8226
 vsupply vdda 0 pwl(0 0 {ramp} {vdd} {ramp + 500u} {vdd})
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f
 vramp ramptime 0 {ramp}
 vtrip trip 0 {vrise}
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
 
 .control
 op
@@ -15,7 +14,9 @@ let ramp_time = v(ramptime)
 let rise_trip = v(trip)
 set trip_v = "$&rise_trip"
 let stop = ramp_time + 500u
-tran 1u $&stop 0 10u
+let fine = ramp_time / 1000
+tran $&fine $&stop 0 $&fine
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_cross when v(vdda)=$trip_v rise=1
 meas tran t_v05 when v(vdda)=0.5 rise=1
 meas tran t_rel when v(half)=0 rise=1 from=t_v05

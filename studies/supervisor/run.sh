@@ -8,3 +8,4 @@ config=studies/supervisor/supervisor.toml
 
 .venv/bin/python -m cusplib.supervisor.netlist build
 signoff sim "$config" hand delay ramp_cut --schematic --corner tt_27 --samples 0 --out "$out/checks" | tee "$out.checks.txt"
+signoff sim "$config" defaults --schematic --samples 0 --out "$out/defaults" | tee "$out.defaults.txt"

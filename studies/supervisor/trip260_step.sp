@@ -3,10 +3,10 @@ step_vref: the step bench's brown-out edge, 3.3 to 2.4 V in 1 us, with Vref and 
 vsupply vdda 0 pwl(0 0 20u {vdd} 400u {vdd} 401u 2.4 600u 2.4)
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 1p
-bhalf half 0 v=v(rst_n)-0.5*v(vdda)
 
 .control
 tran 0.1u 600u 0 1u
+let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_low when v(rst_n)=0.3 fall=1 from=400u
 meas tran t_half when v(half)=0 fall=1 from=400u
 
