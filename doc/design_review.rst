@@ -123,6 +123,51 @@ One reading of the changed plan (lockout, hold bench, schematic sign-off, resist
      - Each bench is timed on the schematic when written, the hold levels of a corner share one deck, the trip triangle spans only its window, and ramps share decks where signoff allows.
      - The timing table of ``doc/supervisor.rst`` (``studies/supervisor/timing.sh``): about 1230 CPU seconds for the supervisor's schematic runs, the hold runs 38 % of it. The trip triangle spans 2.55 to 2.95 V. signoff runs each ramp of ``at`` as its own run, so the ramps don't share a deck. The wall time of ``.ci/run`` is in each issue's closing note.
 
+Reading of the landed supervisor schematic
+------------------------------------------
+
+A reading of the landed schematic, its benches, studies and notes, with short runs on the schematic and a sweep of cases outside the benches, gave six cases. Its own runs were not kept. Each case below is made again by a run or a test in the repository, named in the last column. The sign-off figures come from ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the benches of 37cee83 (8.7 minutes of wall time on eight cores shared with other runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 28 30
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The supervisor note gave the terms other than the reference amplifier's load about 22 mV of trip sigma, asked for a larger input pair, and put the W = 12 um load trial down to weak inversion. Removing the load's mismatch alone on the same 40 seeds leaves 16.8 mV, so the load is about 85 % of the variance, no larger pair is needed, and a wider load raises its gm/Id.
+     - A
+     - The split is measured by removal, one group at a time, and the supervisor and reference notes give it. The W = 12 um trial won by its 24 times larger area.
+     - ``studies/mismatch_split/run.sh`` on the netlist of 9b264f2, whose trip circuit is that of a92338d: load 39.5 mV, pair 23.2, R2 and R1 8.6, PNP 4.8, comparator 2.9 mV of the falling trip's 42.9 mV. The offset gain by hand, 12.89, against dVref/dVos = -12.88 from the offset deck.
+   * - L2
+     - good and done had no state without bias. On a 0.33 V/ms power-up, good was at VDDA at every corner while supply_ok was still low, and done reached 1.49 V at fs 27 C. The reading saw both high with dly at 0 V at fs -40 C on a ramp stalled at 2.0 V, and good and supply_ok high together 0.15 ms later.
+     - B
+     - good is the NOR of bad and the inverse of supply_ok, and done the NOR of done_n and clr, so both are low while supply_ok is low, with or without bias (``doc/supervisor.rst``, Release). A weak pull on bad or done_n was not used, because one strong enough to hold the node would fight the comparator's sink or the detector.
+     - The defaults deck of ``studies/supervisor`` at the 15 corners: good at most 2.05 V and done at most 1.49 V while supply_ok is low on the netlist of 9b264f2, and both at most 3 uV on that of a92338d. ``test_good_and_done_default_low``. The hold bench stalls a 0.33 V/ms power-up 20 and 100 mV above each corner's supply_ok rise (1.06 V at sf 125 C to 2.05 V at fs -40 C) and at 1.9, 2.0 and 2.1 V, for 100 ms each: rst_n at most 5.5 mV. The trips moved by less than 0.1 mV at tt 27 C. ``iq/schematic``, ``assert_delay/schematic``, ``hysteresis/schematic`` and ``ramp_low/schematic`` at 10 and 100 us stay met at every corner.
+   * - L3
+     - The ramp bench stepped at most 10 us, so the 10 us ramp's peak was read from about a dozen points: 0.065 V at fs -40 C against 0.090 V at a step of ramp/2000. The supervisor note named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low.
+     - B
+     - The bench runs the power-up a second time with a step of at most ramp/1000, to 100 us past the later of the ramp's end and the first run's release, and takes both ramp figures from it. In a probe at fs 125 C, not kept, the finer step moved the release on the 100 us ramp by 25 us.
+     - ``ramp_low/schematic``: at most 0.0896 V at fs -40 C on the 10 us ramp. ``ramp_release/schematic``: at least +21.0 mV at ss 27 C on the 10 ms ramp. The ramp_cut deck of ``studies/supervisor`` runs the power-up alone at ramp/1000 for 500 us as a second measure.
+   * - L4
+     - Row R3 said that the step bench with a 2.60 V trip at ff 125 C comes with the schematic, but the step bench runs only the design's own trip of 2.69 to 2.71 V.
+     - C
+     - The case is run on a study copy with a shorter upper string, and row R3 cites it.
+     - ``studies/supervisor/trip260.sh``: 55 upper stripes, falling trip 2.589 to 2.611 V over the corners, rst_n low 2.15 to 4.72 us after the edge begins at the 15 corners on the netlist of a92338d (2.07 to 4.72 us on that of 9b264f2), Vref dipping 120 to 136 mV.
+   * - L5
+     - The reference study found the regulation limit and the lockout threshold with a DC sweep through signoff. At sf 125 C the sweep jumped at 1.675 V, which gave the 5 mV lockout margin of the reference note, and on other sizes it gave regulation limits of 3.21 and 2.905 V with hundreds of gmin-stepping notes, while the same deck run directly in ngspice swept smoothly.
+     - B
+     - Both are measured on slow transient ramps of VDDA (0.01 V/ms down from 3.3 V and up again, and up from a rest at 0.8 V), which follow the state the reference is in. The DC sweep is gone. At sf 125 C its log held 322 gmin-stepping starts, and the solutions it landed on below 1.68 V returned to the working point within 2 ms in a transient at fixed VDDA (a probe outside the repository, not kept).
+     - The regulation deck of ``studies/reference`` at the 15 corners on the netlist of c1833f7 (its reference is that of 6207f1c): regulation limit 1.309 to 1.758 V, lockout 1.514 to 2.110 V falling and the same within 0.7 mV rising, lockout 125 mV (fs 125 C) to 405 mV above the regulation limit, 345 mV at sf 125 C, and 390 mV (sf -40 C) to 986 mV below 2.50 V. At half and double the rate the limits move by at most 3.7 mV.
+   * - L6
+     - Four finds in files their finders could not change. ``readback.Nets`` did not join pieces of one layer that only touch along an edge, where Magic does. ``mos_capacitor`` imported two private helpers of ``mos_array``. The mirror bench read ``op1`` and ``op3``, so it depended on ngspice's plot numbering. The PNP check found the centre emitter by position and did not check that the outer emitters' centroid lies on it.
+     - C
+     - Nets joins pieces that share a stretch of edge and keeps pieces that meet at a corner apart, as Magic does (two boxes extracted in Magic 8.3). The shared geometry of the MOS primitives is in ``mos_common``. The mirror bench keeps the first op's voltages in named vectors. The PNP check holds the outer emitters' centroid to the centre emitter's centre, within one emitter one grid step off.
+     - ``tests/test_readback.py`` (a strap beside the join in all six orders, a shared edge and part of an edge in both orders, a 5 nm gap and a corner apart, missing and garbled files). Every GDS and SPICE file of the library was the same before and after the refactor. The mirror bench's values were the same before and after. ``test_pnp.py``: an outer emitter 5 nm off passes and 10 nm off fails, in x and in y, and the centre emitter 5 nm off fails.
+
 Findings on the landed primitives
 ---------------------------------
 
@@ -201,7 +246,7 @@ The reference departs from the plan in five places: a current limiter in the amp
      - A 0.9 V supply edge in 1 us moves Vref by 66 to 80 mV at every corner, against the plan's 10 mV. With a 2.60 V trip, the comparator's overdrive at 2.4 V falls from 95 to 15 mV while it lasts, and on a brown-out to 2.5 V the tap sits 9 to 21 mV above Vref for about 1 us.
      - B
      - None yet. A capacitor from pbias to VDDA, so that the bias units follow the edge, was suggested. 0.5 pF on vref alone leaves 49 to 56 mV.
-     - ``studies/reference``: the step rows, -79 to -65 mV and +64 to +80 mV. The step bench with a 2.60 V trip at ff 125 C comes with the schematic: ``supervisor:spec:assert_delay``.
+     - ``studies/reference``: the step rows, -79 to -65 mV and +64 to +80 mV on the reference alone. In the block Vref dips further, 120 to 136 mV, so at 2.4 V the comparator's input stays above Vref until 1.28 to 1.37 us after the edge begins. The step bench on a study copy whose falling trip is 2.59 to 2.61 V over the corners (``studies/supervisor/trip260.sh``, row L4) gives 2.15 to 4.72 us to rst_n low on the netlist of a92338d, 3.48 us at ff 125 C. Whole divider stripes can't put the trip at exactly 2.60 V at every corner, and the copy trips at 2.5955 V at ff 125 C.
 
 The reviewer checked and found sound the spread of Vref over the corners (10.1 mV), the reference's current (1.23 to 1.83 uA with the bias outputs), the lockout on a slow sweep in both directions (it falls at 1.51 to 2.10 V and rises at 1.52 to 2.12 V), supply_ok at brown-out levels from 1.5 to 2.5 V, start-up on a 10 us ramp at every corner (the high state after the ramp is left at every corner), and the absence of ringing in the step response. A 10 ms ramp at -40 C, an ac check of the loop and anything after extraction were not run in the review. The reference study's 10 ms ramps show supply_ok rising before Vref has settled (``studies/reference``), which the review did not reach.
 

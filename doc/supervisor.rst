@@ -57,7 +57,7 @@ While the reset holds, the pull-down's gate (hold) is high and turns on the 5 V 
 Comparator
 ----------
 
-The input pair is the library's NMOS pair (``cusp_nmos_pair_w5p00_l5p00_abba_baab``, 200 um2 per side) with sel on one side and vref on the other, into a PMOS mirror (``cusp_pmos_mirror_w2p00_l10p00_ab_ba``). The second stage is eight 2/10 PMOS, twice the mirror's output device, into an NMOS sink, so that its current at balance matches the sink and the systematic offset is small. ib_comp of the reference (two units, about 160 nA) feeds an NMOS diode whose mirrors give the tail and the sink the same current. The second stage's output (bad) is high while sel is below vref, and an inverter gives good.
+The input pair is the library's NMOS pair (``cusp_nmos_pair_w5p00_l5p00_abba_baab``, 200 um2 per side) with sel on one side and vref on the other, into a PMOS mirror (``cusp_pmos_mirror_w2p00_l10p00_ab_ba``). The second stage is eight 2/10 PMOS, twice the mirror's output device, into an NMOS sink, so that its current at balance matches the sink and the systematic offset is small. ib_comp of the reference (two units, about 160 nA) feeds an NMOS diode whose mirrors give the tail and the sink the same current. The second stage's output (bad) is high while sel is below vref. good is the NOR of bad and the inverse of supply_ok (see below).
 
 Release
 -------
@@ -71,10 +71,16 @@ rst_n is released only when four conditions hold together:
 
 The release path is three 5 V NMOS in series (gates good, done and supply_ok) above eight units of the ib_out mirror. Pulling hold down needs only the stack's current, so the mirror's capacity sets no supply current once released.
 
+The conditions only guard each other if each of them sits in its not-released state while nothing has bias. supply_ok does. While Vref is low, the reference's start node is high and its clear transistor holds supply_ok at VSS. The comparator and the delay's detector have no such state. Without ib_comp neither the sink nor the second stage drives bad, and without ib_out the detector leaves done_n near the threshold of the gate that reads it. A reading of the first schematic found good and done both high while dly was still at 0 V, at fs -40 C on a 0.33 V/ms ramp that stalled at 2.0 V (its runs were not kept). So good is the NOR of bad and sokb, an inverter's output from supply_ok, and done is the NOR of done_n and clr. Both are low whenever supply_ok is low, with or without bias, and done is also low while good is low, through clr. The gates add no static current, and they load bad and done_n with one more gate each, so the trips at tt 27 C moved by less than 0.1 mV (trip bench before and after the change).
+
+A weak pull on bad or on done_n was the other way to give them a default. To hold its node without bias the pull must be about as strong as the hold stack, and once biased it then fights the comparator's sink or the detector and moves the trip or the delay. The logic gates need no such sizing.
+
+This gives no default against a comparator that has bias but reads a low Vref as a good supply. That case is the lockout's and the delay's, and the hold bench stalls a slow power-up just above the VDDA at which supply_ok first rises at each corner to test it.
+
 Release delay
 -------------
 
-ib_delay (one unit, 81 nA at 27 C) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.28 V at tt 27 C, 2.00 to 2.52 V over the corners). From clr falling to done rising the delay is 32.5 us at tt 27 C and 23.4 to 44.6 us over the 15 corners. Measured from supply_ok rising, it is 32 to 56 us, since the comparator settles after supply_ok. A first capacitor of 1.47 pF gave 25.3 to 49.7 us, at the plan's upper end of 50 us, and was cut by 10 %. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
+ib_delay (one unit, 81 nA at 27 C) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.28 V at tt 27 C, 2.00 to 2.52 V over the corners). From clr falling to done rising the delay is 32.5 us at tt 27 C and 23.4 to 44.6 us over the 15 corners. Measured from supply_ok rising, it is 32 to 56 us, since the comparator settles after supply_ok. A first capacitor of 1.47 pF gave 25.3 to 49.7 us, at the plan's upper end of 50 us, and was cut by 10 %. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
 
 Assertion bypasses the delay. good, done and supply_ok each drive a PMOS from VDDA to hold besides the release path, so hold rises as soon as any of them falls.
 
@@ -95,12 +101,12 @@ hold can't rise much above VDDA, because the drains of its pull-ups sit in wells
 Start-up and low supply
 -----------------------
 
-Below about 1 V no transistor conducts. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state. done can't rise, because VDDA can't bring dly to its two gate drops. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 33 us (tt 27 C) before the release.
+Below about 1 V the block has no bias. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state, so good and done are low too. supply_ok can still pulse high for 12 to 195 us while the reference starts, and after a rest at 0.8 V at four corners it goes high at 0.82 to 0.96 V (``studies/reference``). done can't rise in either case, because VDDA can't bring dly to its two gate drops, and the delay restarts when supply_ok falls again. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 33 us (tt 27 C) before the release.
 
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels and two holds each):
+From ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps):
 
 .. list-table::
    :header-rows: 1
@@ -138,28 +144,62 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd, which ju
      - 2.90 to 3.56 uA
    * - assert_delay
      - at most 10 us
-     - 3.82 us
+     - 4.01 us
      - ff -40 C
-     - 2.20 to 3.82 us
+     - 2.07 to 4.01 us
    * - ramp_low
      - at most 0.3 V
-     - 0.073 V
-     - fs -40 C, 10 ms
-     - 0.001 to 0.073 V
+     - 0.090 V
+     - fs -40 C, 10 us
+     - 0.001 to 0.090 V
    * - ramp_release
      - at least 0 mV
-     - 19.9 mV
-     - sf 125 C, 10 ms
-     - 19.9 to 496.5 mV
+     - 21.0 mV
+     - ss 27 C, 10 ms
+     - 21.0 to 496.4 mV
    * - brownout_hold
      - at most 0.3 V
-     - 0.034 V
-     - ff 125 C
-     - 0.0001 to 0.034 V
+     - 0.033 V
+     - tt 125 C
+     - 0.0001 to 0.033 V
 
-In the same run the block recovered 69 to 149 us after VDDA left each hold level, and rst_n crossed half of VDDA 2.04 to 3.58 us after the step's edge began.
+In the same run the block recovered 69 to 145 us after VDDA left each hold level or stall, and rst_n crossed half of VDDA 1.93 to 3.69 us after the step's edge began. The earlier run on the netlist of 5ec92bd, with a ramp bench that stepped at most 10 us, named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low. With the step at ramp/1000 the 10 us ramp is the worst, at 0.090 V, and the 10 ms ramp reads 0.074 V at the same corner.
 
-The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 19.9 to 29.7 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
+The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at which supply_ok first rises on the same ramp at that corner, and at 1.9, 2.0 and 2.1 V, for 100 ms each. supply_ok first rose at these levels:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - supply_ok rises at (V)
+     - Stalls (V)
+     - Highest rst_n in the stalls (mV)
+     - Release after the stall (us)
+   * - fs -40 C
+     - 2.049
+     - 2.069, 2.149, 1.9, 2.0, 2.1
+     - 2.3
+     - 124 to 137
+   * - sf -40 C
+     - 1.860
+     - 1.880, 1.960, 1.9, 2.0, 2.1
+     - 1.9
+     - 122 to 125
+   * - sf 125 C (lowest)
+     - 1.060
+     - 1.080, 1.160, 1.9, 2.0, 2.1
+     - 3.8
+     - 96 to 118
+   * - tt 125 C (highest peak)
+     - 1.205
+     - 1.225, 1.305, 1.9, 2.0, 2.1
+     - 5.5
+     - 102 to 119
+
+Over the 15 corners supply_ok first rose at 1.06 to 2.05 V, and rst_n stayed at or below 5.5 mV in every stall.
+
+The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 21.0 to 29.1 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
 
 Mismatch
 --------
@@ -229,7 +269,7 @@ If everything but the load stays at 16.8 mV, the load's share in the three trial
 Cross-checks
 ------------
 
-``studies/supervisor`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of 5ec92bd, against the benches of the sign-off run above:
+``studies/supervisor/run.sh`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of a92338d, against the benches of the sign-off run above:
 
 .. list-table::
    :header-rows: 1
@@ -243,21 +283,21 @@ Cross-checks
      - 2.7063 V (-0.04 %)
    * - rising trip
      - 1.24197 V x 109/48 = 2.8203 V
-     - 2.8227 V (+0.08 %)
+     - 2.8226 V (+0.08 %)
    * - hysteresis
      - Vref x 109 x (1/48 - 1/50) = 112.8 mV
      - 116.3 mV
    * - release delay
-     - C dV / I = 1.32 pF x 2.28 V / 81.0 nA = 37.2 us
-     - 32.5 us, from clr falling to done rising
+     - C dV / I = 1.32 pF x 2.25 V / 81.0 nA = 36.7 us
+     - 32.1 us, from clr falling to done rising
    * - assertion delay
      - rst_n through half of VDDA, 3.23 us after the edge starts
      - 3.50 us to 0.3 V, later as it must be
    * - ramp figures
-     - power-up alone, stopped 500 us after the ramp: 0.0404, 0.0302, 0.0219 and 0.0121 V, and 477.3, 477.3, 162.3 and 22.9 mV
-     - 0.0404, 0.0302, 0.0219 and 0.0121 V, and 477.3, 477.4, 162.4 and 23.0 mV, at 10 us, 100 us, 1 ms and 10 ms
+     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0549, 0.0362, 0.0220 and 0.0121 V, and 477.4, 477.4, 172.7 and 28.5 mV
+     - the same to the digits printed, at 10 us, 100 us, 1 ms and 10 ms
 
-Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8227 V) as a parameter. The ramp bench takes at most 10 us steps, which is 3.3 mV of VDDA on the 10 ms ramp, so release_margin_mv moves by a mV or two when the deck's matrix changes. After an unused source was removed from the ramp deck, the tt 27 C figure at 10 ms read 24.6 mV instead of 23.0. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
+Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8226 V) as a parameter and run the whole 500 us at the fine step, so they also check the bench's shorter second run. With the earlier step of at most 10 us the same deck read 0.0404 V on the 10 us ramp on the netlist of 5ec92bd, 26 % under the 0.0549 V it reads now, and 162.3 and 22.9 mV of release margin on the 1 ms and 10 ms ramps. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
 
 Benches
 -------
@@ -281,18 +321,18 @@ The benches under ``benches/`` feed VDDA from a PWL source and load rst_n with 2
      - VDDA up to 3.3 V, released, then down to 2.4 V in 1 us at 400 us
      - delay_us (edge start to low), delay_half_us (edge start to half of VDDA)
    * - ramp
-     - VDDA from 0 to 3.3 V in {ramp}, held 500 us, dipped to 2.55 V, then 2.65 to 2.95 V at 20 mV/ms
-     - peak_below_rise_v, release_margin_mv, both from the power-up ramp alone, against the rising trip of the same run
+     - VDDA from 0 to 3.3 V in {ramp}, held 500 us, dipped to 2.55 V, then 2.65 to 2.95 V at 20 mV/ms; then the power-up again at a step of ramp/1000, to 100 us past the later of the ramp's end and the first run's release
+     - peak_below_rise_v, release_margin_mv, both from the second run's power-up, against the rising trip of the first
    * - hold
-     - for each level (1.0, 1.5, 1.9, 2.2 and 2.5 V), 0 V to the level in 1 ms, held 100 ms, up to 3.3 V in 100 us, and 900 us later down to the level in 1 us, held 100 ms
-     - peak_v over each hold (from 10 us after the edge for the second), recover_us
+     - for each level (1.0, 1.5, 1.9, 2.2 and 2.5 V), 0 V to the level in 1 ms, held 100 ms, up to 3.3 V in 100 us, and 900 us later down to the level in 1 us, held 100 ms; then a 0.33 V/ms power-up that finds where supply_ok first rises, and five power-ups at 0.33 V/ms that stall 20 and 100 mV above it and at 1.9, 2.0 and 2.1 V, held 100 ms and then up to 3.3 V
+     - peak_v over each hold (from 10 us after the edge for the second) and each stall, recover_us, ok_rise_v
 
-The hold bench runs its five levels in one deck, with alterparam and reset, so that each corner loads the models once. Its brown-out edge comes at a fixed time, and the release must fall between VDDA's return and that edge or the measure fails. A block that never recovers therefore voids the run instead of passing on a low rst_n (design review row 14).
+The hold bench runs its five levels and five stalls in one deck, with alterparam and reset, so that each corner loads the models once. Its brown-out edge comes at a fixed time, and the release must fall between VDDA's return and that edge or the measure fails. A block that never recovers therefore voids the run instead of passing on a low rst_n (design review row 14).
 
 Run time
 --------
 
-One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh``:
+One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh`` on the netlist of a92338d with the benches of 37cee83:
 
 .. list-table::
    :header-rows: 1
@@ -303,36 +343,36 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - Runs in CI
      - CPU seconds in CI
    * - trip
-     - 7.5
+     - 4.8
      - 15 + 40 samples
-     - 410
+     - 262
    * - supply
-     - 2.8
+     - 1.6
      - 15
-     - 42
+     - 24
    * - step
-     - 2.9
+     - 1.8
      - 15
-     - 44
+     - 26
    * - ramp 10 us
-     - 4.9
+     - 16.6
      - 15
-     - 73
+     - 249
    * - ramp 100 us
-     - 4.7
+     - 5.9
      - 15
-     - 70
+     - 89
    * - ramp 1 ms
-     - 3.0
+     - 4.3
      - 15
-     - 45
+     - 64
    * - ramp 10 ms
      - 5.4
      - 15
      - 81
-   * - hold (five levels)
-     - 31.1
+   * - hold (five levels, five stalls)
+     - 79.2
      - 15
-     - 467
+     - 1188
 
-The total is about 1230 CPU seconds, so the supervisor's sign-off takes about 10 minutes on two cores, model loads included. The hold runs are the largest share. In one all-corner run, eight runs at a time on an eight-core machine, they took 33 to 50 s each, except sf 125 C at 226 s. The same sf 125 C deck took 35 s when run alone.
+The total is about 1980 CPU seconds at tt 27 C. The whole sign-off run on the same netlist took 46.5 CPU minutes (8.7 minutes of wall time on eight cores shared with other runs), because the other corners are slower, so the supervisor's sign-off takes about 25 minutes on two cores. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept).

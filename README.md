@@ -39,7 +39,7 @@ A resistor cell's name carries L only when L is not the default 10 um. In a mirr
 
 ## Supervisor
 
-`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp and hold, and keeps the rows themselves open. `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/` and `studies/supervisor/` hold studies run with `signoff sim` outside CI.
+`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp and hold, and keeps the rows themselves open. `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/` and `studies/mismatch_split/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
 
 ## Layout
 
