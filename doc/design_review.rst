@@ -151,12 +151,12 @@ A reading of the landed schematic, its benches, studies and notes, with short ru
      - The ramp bench stepped at most 10 us, so the 10 us ramp's peak was read from about a dozen points: 0.065 V at fs -40 C against 0.090 V at a step of ramp/2000. The supervisor note named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low.
      - B
      - The bench runs the power-up a second time with a step of at most ramp/1000, to 100 us past the later of the ramp's end and the first run's release, and takes both ramp figures from it. In a probe at fs 125 C, not kept, the finer step moved the release on the 100 us ramp by 25 us.
-     - ``ramp_low/schematic``: at most 0.0896 V at fs -40 C on the 10 us ramp. ``ramp_release/schematic``: at least +21.0 mV at ss 27 C on the 10 ms ramp. The ramp_cut deck of ``studies/supervisor`` runs the power-up alone at ramp/1000 for 500 us as a second measure.
+     - ``ramp_low/schematic``: at most 0.0896 V at fs -40 C on the 10 us ramp. ``ramp_release/schematic``: at least +21.0 mV at ss 27 C on the 10 ms ramp. The ramp_cut deck of ``studies/supervisor`` runs the power-up alone at ramp/1000 for 500 us as a second measure, and gives the bench's figures to the digits printed at tt 27 C on all four ramps.
    * - L4
      - Row R3 said that the step bench with a 2.60 V trip at ff 125 C comes with the schematic, but the step bench runs only the design's own trip of 2.69 to 2.71 V.
      - C
      - The case is run on a study copy with a shorter upper string, and row R3 cites it.
-     - ``studies/supervisor/trip260.sh``: 55 upper stripes, falling trip 2.589 to 2.611 V over the corners, rst_n low 2.15 to 4.72 us after the edge begins at the 15 corners on the netlist of a92338d (2.07 to 4.72 us on that of 9b264f2), Vref dipping 120 to 136 mV.
+     - ``studies/supervisor/trip260.sh``: 55 upper stripes, falling trip 2.589 to 2.611 V over the corners, rst_n low 2.07 to 4.38 us after the edge begins at the 15 corners on the netlist of a92338d (2.07 to 4.72 us on that of 9b264f2), Vref dipping 120 to 137 mV.
    * - L5
      - The reference study found the regulation limit and the lockout threshold with a DC sweep through signoff. At sf 125 C the sweep jumped at 1.675 V, which gave the 5 mV lockout margin of the reference note, and on other sizes it gave regulation limits of 3.21 and 2.905 V with hundreds of gmin-stepping notes, while the same deck run directly in ngspice swept smoothly.
      - B
@@ -246,7 +246,7 @@ The reference departs from the plan in five places: a current limiter in the amp
      - A 0.9 V supply edge in 1 us moves Vref by 66 to 80 mV at every corner, against the plan's 10 mV. With a 2.60 V trip, the comparator's overdrive at 2.4 V falls from 95 to 15 mV while it lasts, and on a brown-out to 2.5 V the tap sits 9 to 21 mV above Vref for about 1 us.
      - B
      - None yet. A capacitor from pbias to VDDA, so that the bias units follow the edge, was suggested. 0.5 pF on vref alone leaves 49 to 56 mV.
-     - ``studies/reference``: the step rows, -79 to -65 mV and +64 to +80 mV on the reference alone. In the block Vref dips further, 120 to 136 mV, so at 2.4 V the comparator's input stays above Vref until 1.28 to 1.37 us after the edge begins. The step bench on a study copy whose falling trip is 2.59 to 2.61 V over the corners (``studies/supervisor/trip260.sh``, row L4) gives 2.15 to 4.72 us to rst_n low on the netlist of a92338d, 3.48 us at ff 125 C. Whole divider stripes can't put the trip at exactly 2.60 V at every corner, and the copy trips at 2.5955 V at ff 125 C.
+     - ``studies/reference``: the step rows, -79 to -65 mV and +64 to +80 mV on the reference alone. In the block Vref dips further, 120 to 137 mV, so at 2.4 V the comparator's input stays above Vref until 1.28 to 1.37 us after the edge begins. The step bench on a study copy whose falling trip is 2.59 to 2.61 V over the corners (``studies/supervisor/trip260.sh``, row L4) gives 2.07 to 4.38 us to rst_n low on the netlist of a92338d, 3.85 us at ff 125 C. Whole divider stripes can't put the trip at exactly 2.60 V at every corner, and the copy trips at 2.5955 V at ff 125 C.
 
 The reviewer checked and found sound the spread of Vref over the corners (10.1 mV), the reference's current (1.23 to 1.83 uA with the bias outputs), the lockout on a slow sweep in both directions (it falls at 1.51 to 2.10 V and rises at 1.52 to 2.12 V), supply_ok at brown-out levels from 1.5 to 2.5 V, start-up on a 10 us ramp at every corner (the high state after the ramp is left at every corner), and the absence of ringing in the step response. A 10 ms ramp at -40 C, an ac check of the loop and anything after extraction were not run in the review. The reference study's 10 ms ramps show supply_ok rising before Vref has settled (``studies/reference``), which the review did not reach.
 

@@ -294,7 +294,7 @@ Cross-checks
      - rst_n through half of VDDA, 3.23 us after the edge starts
      - 3.50 us to 0.3 V, later as it must be
    * - ramp figures
-     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0549, 0.0362, 0.0220 and 0.0121 V, and 477.4, 477.4, 172.7 and 28.5 mV
+     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0549, 0.0362, 0.0220 and 0.0121 V, and 477.4, 477.4, 172.7 and 21.2 mV
      - the same to the digits printed, at 10 us, 100 us, 1 ms and 10 ms
 
 Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8226 V) as a parameter and run the whole 500 us at the fine step, so they also check the bench's shorter second run. With the earlier step of at most 10 us the same deck read 0.0404 V on the 10 us ramp on the netlist of 5ec92bd, 26 % under the 0.0549 V it reads now, and 162.3 and 22.9 mV of release margin on the 1 ms and 10 ms ramps. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
