@@ -251,6 +251,10 @@ def test_good_and_done_default_low(supervisor):
         assert sorted((upper[2], lower[2])) == inputs
         assert nfet in parts[f"x{nor}n1"] and pfet in upper
 
+    # done_n pulled to VDDA while clr is high
+    assert parts["xiclrn"][1:3] == ["clrb", "clr"] and parts["xiclrp"][1:3] == ["clrb", "clr"]
+    assert parts["xdnset"][1:4] == ["done_n", "clrb", "VDDA"] and pfet in parts["xdnset"]
+
     # no other driver on either node
     for output in ("good", "done"):
         drivers = [name for name, fields in parts.items() if fields[1] == output and fields[0].startswith("x")

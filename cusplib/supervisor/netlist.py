@@ -257,7 +257,10 @@ def supervisor_subckt(sizes, cells, reference_name="cusp_reference"):
     lines += _units("xfsink", 1, "dsh", "ibo", "VSS", "VSS", NFET, nunit)
     lines.append(_mos("xdetn", "done_n", "dsh", "VSS", "VSS", NFET, *_size(sizes, delay + "detector_n")))
     lines += _units("xdetp", _count(sizes, delay + "detector_load"), "done_n", "pbo", "VDDA", "VDDA", PFET, _size(sizes, output + "pullup_unit"))
-    # The detector has no bias-free state either, so done is also held low while clr is high.
+    # The detector has no bias-free state either. done is held low while clr is high, and done_n is pulled to VDDA
+    # then, so that when clr falls before the detector has bias, done_n stays high until dly is really up.
+    lines += _inverter("iclr", "clrb", "clr", logic_p, logic_n)
+    lines.append(_mos("xdnset", "done_n", "clrb", "VDDA", "VDDA", PFET, *logic_p))
     lines += _nor("ndone", "done", "done_n", "clr", logic_p, logic_n)
 
     # Output stage. The stack holds hold at VDDA with no bias at all, and a PMOS switch for each release condition
