@@ -126,7 +126,7 @@ One reading of the changed plan (lockout, hold bench, schematic sign-off, resist
 Reading of the landed supervisor schematic
 ------------------------------------------
 
-A reading of the landed schematic, its benches, studies and notes, with short runs on the schematic and a sweep of cases outside the benches, gave six cases. Its own runs were not kept. Each case below is made again by a run or a test in the repository, named in the last column. The sign-off figures come from ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the benches of 37cee83 (8.7 minutes of wall time on eight cores shared with other runs).
+A reading of the landed schematic, its benches, studies and notes, with short runs on the schematic and a sweep of cases outside the benches, gave six cases (L1 to L6). Its own runs were not kept. After the repairs, a fresh reader probed the release conditions with ngspice runs on the repaired schematic at the five corners where the reference starts slowest, and found L7 and L8. Those runs were not kept either, and each of L7 and L8 is made again by a study deck. Each case below is made again by a run or a test in the repository, named in the last column. The sign-off figures come from ``signoff run signoff/supervisor.toml`` on the netlist of ab21efe with the benches of 37cee83 (9.3 minutes of wall time on eight cores shared with other runs).
 
 .. list-table::
    :header-rows: 1
@@ -141,17 +141,17 @@ A reading of the landed schematic, its benches, studies and notes, with short ru
      - The supervisor note gave the terms other than the reference amplifier's load about 22 mV of trip sigma, asked for a larger input pair, and put the W = 12 um load trial down to weak inversion. Removing the load's mismatch alone on the same 40 seeds leaves 16.8 mV, so the load is about 85 % of the variance, no larger pair is needed, and a wider load raises its gm/Id.
      - A
      - The split is measured by removal, one group at a time, and the supervisor and reference notes give it. The W = 12 um trial won by its 24 times larger area.
-     - ``studies/mismatch_split/run.sh`` on the netlist of 9b264f2, whose trip circuit is that of a92338d: load 39.5 mV, pair 23.2, R2 and R1 8.6, PNP 4.8, comparator 2.9 mV of the falling trip's 42.9 mV. The offset gain by hand, 12.89, against dVref/dVos = -12.88 from the offset deck.
+     - ``studies/mismatch_split/run.sh`` on the netlist of 9b264f2, whose trip circuit is that of ab21efe: load 39.5 mV, pair 23.2, R2 and R1 8.6, PNP 4.8, comparator 2.9 mV of the falling trip's 42.9 mV. The offset gain by hand, 12.89, against dVref/dVos = -12.88 from the offset deck.
    * - L2
      - good and done had no state without bias. On a 0.33 V/ms power-up, good was at VDDA at every corner while supply_ok was still low, and done reached 1.49 V at fs 27 C. The reading saw both high with dly at 0 V at fs -40 C on a ramp stalled at 2.0 V, and good and supply_ok high together 0.15 ms later.
      - B
-     - good is the NOR of bad and the inverse of supply_ok, and done the NOR of done_n and clr, so both are low while supply_ok is low, with or without bias (``doc/supervisor.rst``, Release). A weak pull on bad or done_n was not used, because one strong enough to hold the node would fight the comparator's sink or the detector.
-     - The defaults deck of ``studies/supervisor`` at the 15 corners: good at most 2.05 V and done at most 1.49 V while supply_ok is low on the netlist of 9b264f2, and both at most 3 uV on that of a92338d. ``test_good_and_done_default_low``. The hold bench stalls a 0.33 V/ms power-up 20 and 100 mV above each corner's supply_ok rise (1.06 V at sf 125 C to 2.05 V at fs -40 C) and at 1.9, 2.0 and 2.1 V, for 100 ms each: rst_n at most 5.5 mV. The trips moved by less than 0.1 mV at tt 27 C. ``iq/schematic``, ``assert_delay/schematic``, ``hysteresis/schematic`` and ``ramp_low/schematic`` at 10 and 100 us stay met at every corner.
+     - good is the NOR of bad and the inverse of supply_ok, and done the NOR of done_n and clr, so both are low while supply_ok is low, with or without bias (``doc/supervisor.rst``, Release). done_n is also set high while clr is high (row L7). A weak pull on bad or done_n was not used, because one strong enough to hold the node would fight the comparator's sink or the detector.
+     - The defaults deck of ``studies/supervisor`` at the 15 corners: good at most 2.05 V and done at most 1.49 V while supply_ok is low on the netlist of 9b264f2, and both at most 3 uV on that of ab21efe. ``test_good_and_done_default_low``. The hold bench stalls a 0.33 V/ms power-up 20 and 100 mV above each corner's supply_ok rise (1.06 V at sf 125 C to 2.05 V at fs -40 C) and at 1.9, 2.0 and 2.1 V, for 100 ms each: rst_n at most 5.5 mV. The trips moved by less than 0.1 mV at tt 27 C. ``iq/schematic``, ``assert_delay/schematic``, ``hysteresis/schematic`` and ``ramp_low/schematic`` at 10 and 100 us stay met at every corner.
    * - L3
      - The ramp bench stepped at most 10 us, so the 10 us ramp's peak was read from about a dozen points: 0.065 V at fs -40 C against 0.090 V at a step of ramp/2000. The supervisor note named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low.
      - B
      - The bench runs the power-up a second time with a step of at most ramp/1000, to 100 us past the later of the ramp's end and the first run's release, and takes both ramp figures from it. In a probe at fs 125 C, not kept, the finer step moved the release on the 100 us ramp by 25 us.
-     - ``ramp_low/schematic``: at most 0.0896 V at fs -40 C on the 10 us ramp. ``ramp_release/schematic``: at least +21.0 mV at ss 27 C on the 10 ms ramp. The ramp_cut deck of ``studies/supervisor`` runs the power-up alone at ramp/1000 for 500 us as a second measure, and gives the bench's figures to the digits printed at tt 27 C on all four ramps.
+     - ``ramp_low/schematic``: at most 0.0896 V at fs -40 C on the 10 us ramp. ``ramp_release/schematic``: at least +20.2 mV at ff 125 C on the 10 ms ramp. The ramp_cut deck of ``studies/supervisor`` runs the power-up alone at ramp/1000 for 500 us as a second measure, and gives the bench's figures to the digits printed at tt 27 C on all four ramps.
    * - L4
      - Row R3 said that the step bench with a 2.60 V trip at ff 125 C comes with the schematic, but the step bench runs only the design's own trip of 2.69 to 2.71 V.
      - C
@@ -167,6 +167,16 @@ A reading of the landed schematic, its benches, studies and notes, with short ru
      - C
      - Nets joins pieces that share a stretch of edge and keeps pieces that meet at a corner apart, as Magic does (two boxes extracted in Magic 8.3). The shared geometry of the MOS primitives is in ``mos_common``. The mirror bench keeps the first op's voltages in named vectors. The PNP check holds the outer emitters' centroid to the centre emitter's centre, within one emitter one grid step off.
      - ``tests/test_readback.py`` (a strap beside the join in all six orders, a shared edge and part of an edge in both orders, a 5 nm gap and a corner apart, missing and garbled files). Every GDS and SPICE file of the library was the same before and after the refactor. The mirror bench's values were the same before and after. ``test_pnp.py``: an outer emitter 5 nm off passes and 10 nm off fails, in x and in y, and the centre emitter 5 nm off fails.
+   * - L7
+     - done could rise without the delay. On a re-ramp to 2.75 V after 300 us at 0 V, good and supply_ok rose together at about 1.5 V while Vref was still low and the detector's pull-up had no bias. clr fell with done_n at 0.3 to 0.5 V, and done rose to 1.4 V with dly at 0.01 V. At sf 125 C hold was pulled to 0.02 V for about 2 us, and only the unbiased output pull-up kept rst_n at 0.065 V.
+     - A
+     - A PMOS driven from the inverse of clr pulls done_n to VDDA while clr is high, so every run of the delay starts from a high done_n and done needs the detector to pull it down.
+     - The restart deck of ``studies/supervisor`` at the 15 corners and re-ramps of 100 and 400 us: done up to 1.43 V (sf 27 C) and above 0.3 V in 5 of 30 runs on the netlist of a92338d, at most 0.7 mV on that of ab21efe. ``test_good_and_done_default_low`` checks the pull-up.
+   * - L8
+     - A fall of VDDA into the hysteresis band in the last few microseconds of the release delay is not seen in time. At sf 125 C, after a 20 us power-up to 3.3 V, a 1 us step to 2.75 V at 44 or 47 us let rst_n release at 51 us with VDDA at 2.75 V, below the rising trip, and a step to 2.6 V at 47 us gave a 0.57 V pulse on rst_n for 1.3 us before the assertion, 4.4 us after VDDA passed 2.70 V. The release follows done at once, and the comparator needs 3 to 6 us or more to answer a small overdrive.
+     - C
+     - None. After such a release VDDA is above the falling trip, so the block sits inside its hysteresis, and the fall to 2.6 V is asserted within the 10 us of the assertion row. No row of the specification covers a supply step during the release delay. A release that also waits a few microseconds for the comparator after done would close it.
+     - The late_drop deck of ``studies/supervisor`` at sf 125 C on the netlist of ab21efe: a drop at 35 us is seen, and drops at 44 and 47 us let rst_n rise to 2.78 and 2.77 V. Its stretch row ``late_drop_peak`` stays a listed miss.
 
 Findings on the landed primitives
 ---------------------------------

@@ -71,7 +71,7 @@ rst_n is released only when four conditions hold together:
 
 The release path is three 5 V NMOS in series (gates good, done and supply_ok) above eight units of the ib_out mirror. Pulling hold down needs only the stack's current, so the mirror's capacity sets no supply current once released.
 
-The conditions only guard each other if each of them sits in its not-released state while nothing has bias. supply_ok does. While Vref is low, the reference's start node is high and its clear transistor holds supply_ok at VSS. The comparator and the delay's detector have no such state. Without ib_comp neither the sink nor the second stage drives bad, and without ib_out the detector leaves done_n near the threshold of the gate that reads it. A reading of the first schematic found good and done both high while dly was still at 0 V, at fs -40 C on a 0.33 V/ms ramp that stalled at 2.0 V (its runs were not kept). So good is the NOR of bad and sokb, an inverter's output from supply_ok, and done is the NOR of done_n and clr. Both are low whenever supply_ok is low, with or without bias, and done is also low while good is low, through clr. The gates add no static current, and they load bad and done_n with one more gate each, so the trips at tt 27 C moved by less than 0.1 mV (trip bench before and after the change).
+The conditions only guard each other if each of them sits in its not-released state while nothing has bias. supply_ok does. While Vref is low, the reference's start node is high and its clear transistor holds supply_ok at VSS. The comparator and the delay's detector have no such state. Without ib_comp neither the sink nor the second stage drives bad, and without ib_out the detector leaves done_n near the threshold of the gate that reads it. A reading of the first schematic found good and done both high while dly was still at 0 V, at fs -40 C on a 0.33 V/ms ramp that stalled at 2.0 V (its runs were not kept). So good is the NOR of bad and sokb, an inverter's output from supply_ok, and done is the NOR of done_n and clr. Both are low whenever supply_ok is low, with or without bias, and done is also low while good is low, through clr. While clr is high, a PMOS driven from its inverse also pulls done_n to VDDA. Without it, done_n could still sit low when clr fell. On a re-ramp to 2.75 V after 300 us at 0 V, good and supply_ok rose together at about 1.5 V at sf 125 C, while Vref was still low and the detector's pull-up had no bias yet. done_n was at 0.3 to 0.5 V, below the NOR's threshold, and done rose to 1.4 V with dly at 0.01 V (the restart deck of ``studies/supervisor``). The gates add no static current, and they load bad and done_n with one more gate each, so the trips at tt 27 C moved by less than 0.1 mV (trip bench before and after the gates on good and done).
 
 A weak pull on bad or on done_n was the other way to give them a default. To hold its node without bias the pull must be about as strong as the hold stack, and once biased it then fights the comparator's sink or the detector and moves the trip or the delay. The logic gates need no such sizing.
 
@@ -80,9 +80,11 @@ This gives no default against a comparator that has bias but reads a low Vref as
 Release delay
 -------------
 
-ib_delay (one unit, 81 nA at 27 C) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.28 V at tt 27 C, 2.00 to 2.52 V over the corners). From clr falling to done rising the delay is 32.5 us at tt 27 C and 23.4 to 44.6 us over the 15 corners. Measured from supply_ok rising, it is 32 to 56 us, since the comparator settles after supply_ok. A first capacitor of 1.47 pF gave 25.3 to 49.7 us, at the plan's upper end of 50 us, and was cut by 10 %. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
+ib_delay (one unit, 81 nA at 27 C) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR, and done_n is set high while clr is high, so each run of the delay starts from a high done_n. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.28 V at tt 27 C, 2.00 to 2.52 V over the corners). From clr falling to done rising the delay is 32.5 us at tt 27 C and 23.4 to 44.6 us over the 15 corners. Measured from supply_ok rising, it is 32 to 56 us, since the comparator settles after supply_ok. A first capacitor of 1.47 pF gave 25.3 to 49.7 us, at the plan's upper end of 50 us, and was cut by 10 %. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench. Capacitor voltages of two gate drops can't be reached while VDDA is that low.
 
 Assertion bypasses the delay. good, done and supply_ok each drive a PMOS from VDDA to hold besides the release path, so hold rises as soon as any of them falls.
+
+The release follows done at once, so the comparator must already report a good supply when the delay expires. A fall of VDDA in the last few microseconds of the delay can come too late for it. At sf 125 C a drop from 3.3 to 2.75 V at 44 or 47 us of a 20 us power-up lets rst_n rise with VDDA at 2.75 V, below the rising trip but above the falling one, so the block then sits inside its hysteresis (the late_drop deck of ``studies/supervisor``, design review row L8). No row of the specification covers it, and it is left open.
 
 Output stage
 ------------
@@ -106,7 +108,7 @@ Below about 1 V the block has no bias. hold follows VDDA through its capacitor a
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps):
+From ``signoff run signoff/supervisor.toml`` on the netlist of ab21efe with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps):
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +126,9 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the 
      - 2.6879 to 2.7099 V
    * - hysteresis
      - 50 to 150 mV
-     - 116.5 mV
-     - ss 27 C
-     - 115.5 to 116.5 mV
+     - 116.6 mV
+     - fs 27 C
+     - 115.5 to 116.6 mV
    * - trip_fall_sigma
      - at most 25 mV
      - 42.9 mV (missed)
@@ -144,9 +146,9 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the 
      - 2.90 to 3.56 uA
    * - assert_delay
      - at most 10 us
-     - 4.01 us
-     - ff -40 C
-     - 2.07 to 4.01 us
+     - 3.71 us
+     - sf -40 C
+     - 2.07 to 3.71 us
    * - ramp_low
      - at most 0.3 V
      - 0.090 V
@@ -154,16 +156,16 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of a92338d with the 
      - 0.001 to 0.090 V
    * - ramp_release
      - at least 0 mV
-     - 21.0 mV
-     - ss 27 C, 10 ms
-     - 21.0 to 496.4 mV
+     - 20.2 mV
+     - ff 125 C, 10 ms
+     - 20.2 to 496.4 mV
    * - brownout_hold
      - at most 0.3 V
-     - 0.033 V
-     - tt 125 C
-     - 0.0001 to 0.033 V
+     - 0.034 V
+     - ff 125 C
+     - 0.0001 to 0.034 V
 
-In the same run the block recovered 69 to 145 us after VDDA left each hold level or stall, and rst_n crossed half of VDDA 1.93 to 3.69 us after the step's edge began. The earlier run on the netlist of 5ec92bd, with a ramp bench that stepped at most 10 us, named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low. With the step at ramp/1000 the 10 us ramp is the worst, at 0.090 V, and the 10 ms ramp reads 0.074 V at the same corner.
+In the same run the block recovered 76 to 139 us after VDDA left each hold level or stall, and rst_n crossed half of VDDA 1.93 to 3.58 us after the step's edge began. The earlier run on the netlist of 5ec92bd, with a ramp bench that stepped at most 10 us, named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low. With the step at ramp/1000 the 10 us ramp is the worst, at 0.090 V, and the 10 ms ramp reads 0.074 V at the same corner.
 
 The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at which supply_ok first rises on the same ramp at that corner, and at 1.9, 2.0 and 2.1 V, for 100 ms each. supply_ok first rose at these levels:
 
@@ -187,10 +189,10 @@ The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at whi
      - 1.9
      - 122 to 125
    * - sf 125 C (lowest)
-     - 1.060
-     - 1.080, 1.160, 1.9, 2.0, 2.1
+     - 1.059
+     - 1.079, 1.159, 1.9, 2.0, 2.1
      - 3.8
-     - 96 to 118
+     - 100 to 117
    * - tt 125 C (highest peak)
      - 1.205
      - 1.225, 1.305, 1.9, 2.0, 2.1
@@ -199,7 +201,7 @@ The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at whi
 
 Over the 15 corners supply_ok first rose at 1.06 to 2.05 V, and rst_n stayed at or below 5.5 mV in every stall.
 
-The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 21.0 to 29.1 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
+The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 20.2 to 29.1 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
 
 Mismatch
 --------
@@ -269,7 +271,7 @@ If everything but the load stays at 16.8 mV, the load's share in the three trial
 Cross-checks
 ------------
 
-``studies/supervisor/run.sh`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of a92338d, against the benches of the sign-off run above:
+``studies/supervisor/run.sh`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of ab21efe, against the benches of the sign-off run above:
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +296,7 @@ Cross-checks
      - rst_n through half of VDDA, 3.23 us after the edge starts
      - 3.50 us to 0.3 V, later as it must be
    * - ramp figures
-     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0549, 0.0362, 0.0220 and 0.0121 V, and 477.4, 477.4, 172.7 and 21.2 mV
+     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0549, 0.0362, 0.0220 and 0.0121 V, and 477.4, 477.4, 173.6 and 24.6 mV
      - the same to the digits printed, at 10 us, 100 us, 1 ms and 10 ms
 
 Both trips lie within 2.5 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 3.5 mV above the hand figure, because the offset enters the two trips with opposite signs. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8226 V) as a parameter and run the whole 500 us at the fine step, so they also check the bench's shorter second run. With the earlier step of at most 10 us the same deck read 0.0404 V on the 10 us ramp on the netlist of 5ec92bd, 26 % under the 0.0549 V it reads now, and 162.3 and 22.9 mV of release margin on the 1 ms and 10 ms ramps. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
@@ -375,4 +377,4 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - 15
      - 1188
 
-The total is about 1980 CPU seconds at tt 27 C. The whole sign-off run on the same netlist took 46.5 CPU minutes (8.7 minutes of wall time on eight cores shared with other runs), because the other corners are slower, so the supervisor's sign-off takes about 25 minutes on two cores. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept).
+The total is about 1980 CPU seconds at tt 27 C. The sign-off run on the netlist of a92338d took 46.5 CPU minutes (8.7 minutes of wall time on eight cores shared with other runs), and that on ab21efe 50.1 CPU minutes, because the other corners are slower, so the supervisor's sign-off takes about 25 minutes on two cores. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept).
