@@ -136,6 +136,14 @@ def test_main_writes_both_netlists(tmp_path):
     assert ".subckt cusp_supervisor " in (tmp_path / "spice" / "cusp_supervisor.spice").read_text()
 
 
+@pytest.mark.parametrize("argv", [["--help"], ["-h"], ["one", "two"]])
+def test_main_refuses_an_option(tmp_path, monkeypatch, capsys, argv):
+    monkeypatch.chdir(tmp_path)
+    assert netlist.main(argv) == 2
+    assert "usage:" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
 def test_main_fails_on_a_garbled_sizes_file(tmp_path, monkeypatch, capsys):
     garbled = tmp_path / "sizes.toml"
     garbled.write_text("reference = [")

@@ -315,6 +315,9 @@ def supervisor_netlist(sizes):
 
 
 def main(argv):
+    if len(argv) > 1 or (argv and argv[0].startswith("-")):
+        print("usage: python -m cusplib.supervisor.netlist [FOLDER]", file=sys.stderr)
+        return 2
     folder = Path(argv[0] if argv else "build") / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     try:
