@@ -1,7 +1,7 @@
 """Layout checks of built cells.
 
-python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive (an array also reads
-                                        GDS/../../spice/CELL.spice)
+python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive (a transistor or PNP array
+                                        also reads GDS/../../spice/CELL.spice)
 python -m cusplib.check library FOLDER  every library cell, from FOLDER/gds/CELL.gds
 """
 

@@ -43,4 +43,4 @@ def cells():
     arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR)]
     rings = [guard_ring("nwell", NWELL_RING_BOX_UM)] + [guard_ring(**ring) for ring in SMALLEST_NWELL_RINGS]
     capacitors = [mos_capacitor(**NMOS_CAPACITOR), mos_capacitor(**PMOS_CAPACITOR)]
-    return resistors + strings + rings + arrays + capacitors + [pnp()]
+    return resistors + strings + rings + arrays + capacitors + [pnp(), pnp(side=5)]

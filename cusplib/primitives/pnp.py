@@ -1,9 +1,11 @@
-"""Common-centroid 3 x 3 array of the kit's fixed-size vertical PNP: the centre unit against the eight around it."""
+"""Common-centroid 3 x 3 or 5 x 5 array of the kit's fixed-size vertical PNP: the centre unit against the others."""
+
+from pathlib import Path
 
 import gdstk
 
 from .. import layers
-from ..cell import Cell, add_box, add_pin, grown
+from ..cell import Cell, LayoutError, add_box, add_pin, grown
 from ..readback import Nets, bounds, load, merged, polygons, rectangle, uncovered
 from ..rules import (
     DIFF_TAP_SPACE,
@@ -26,10 +28,10 @@ from ..rules import (
 from . import guard_ring
 
 MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-NAME = "cusp_pnp_w3p40_3x3"
-SIDE = 3
-CENTRE = (1, 1)
-CENTRE_NET, OUTER_NET, BASE_NET = "e1", "e8", "b"
+SIDES = (3, 5)
+NAMES = {side: f"cusp_pnp_w3p40_{side}x{side}" for side in SIDES}
+NAME = NAMES[3]
+CENTRE_NET, BASE_NET = "e1", "b"
 COLLECTOR_NET = guard_ring.KINDS["ptap"].net
 
 # The base ring is the library's n-well ring drawn around the emitter, and the well is filled out to the outer
@@ -61,12 +63,29 @@ def _across(box, axis):
     return (box[0], y - half, box[2], y + half) if axis == 0 else (x - half, box[1], x + half, box[3])
 
 
-def pnp(name=None):
-    """Nine units of sky130_fd_pr__pnp_05v5_W3p40L3p40 in a p-tap collector ring: the centre one on e1, the eight
-    around it on e8, all bases on b."""
-    name = name or NAME
+def outer_net(side):
+    return f"e{side * side - 1}"
+
+
+def device_lines(side):
+    """Kit instances, collector, base and emitter: the centre unit first, then the others row by row."""
+    outer = outer_net(side)
+    lines = [f"xq1 {COLLECTOR_NET} {BASE_NET} {CENTRE_NET} {MODEL}"]
+    lines += [f"xq{number} {COLLECTOR_NET} {BASE_NET} {outer} {MODEL}" for number in range(2, side * side + 1)]
+    return lines
+
+
+def pnp(name=None, side=3):
+    """side x side units of sky130_fd_pr__pnp_05v5_W3p40L3p40 in a p-tap collector ring: the centre one on e1, the
+    others on e8 (3 x 3) or e24 (5 x 5), all bases on b."""
+    if isinstance(side, bool) or not isinstance(side, int) or side not in SIDES:
+        raise LayoutError(f"a PNP array is {' or '.join(f'{n} x {n}' for n in SIDES)}, not {side!r} units a side")
+    name = name or NAMES[side]
+    outer = outer_net(side)
+    middle_index = side // 2
+    centre_unit = (middle_index, middle_index)
     cell = gdstk.Cell(name)
-    units = [(column, row) for row in range(SIDE) for column in range(SIDE)]
+    units = [(column, row) for row in range(side) for column in range(side)]
     for column, row in units:
         _add_unit(cell, emitter_box(column, row))
 
@@ -75,27 +94,32 @@ def pnp(name=None):
     for column, row in units:
         here = emitter_box(column, row)
         x, y = _middle(here)
-        if column + 1 < SIDE:
+        if column + 1 < side:
             straps.append((here[2] + BASE_RING, y - STRAP // 2, here[2] + PITCH - PNP_EMITTER - BASE_RING, y + STRAP // 2))
-        if row + 1 < SIDE:
+        if row + 1 < side:
             straps.append((x - STRAP // 2, here[3] + BASE_RING, x + STRAP // 2, here[3] + PITCH - PNP_EMITTER - BASE_RING))
     for strap in straps:
         add_box(cell, layers.MET1, strap)
 
-    # outer emitters on m2: the top row, both side columns, and the bottom row as far as the middle unit
-    first, last = emitter_box(0, 0), emitter_box(SIDE - 1, SIDE - 1)
+    # outer emitters on m2
+    # The other units of the centre column are joined only to their left neighbours, so the gap on the centre's
+    # right holds no outer metal below the centre row and e1 can run down it.
+    first, last = emitter_box(0, 0), emitter_box(side - 1, side - 1)
     top = _across((first[0], last[1], last[2], last[3]), 0)
-    outer_bars = [
-        top,
-        _across((first[0], first[1], emitter_box(1, 0)[2], first[3]), 0),
-        _across((first[0], first[1], first[2], last[3]), 1),
-        _across((last[0], first[1], last[2], last[3]), 1),
-    ]
+    outer_bars = [top]
+    for row in range(side - 1):
+        if row != middle_index:
+            left, right = emitter_box(middle_index - 1, row), emitter_box(middle_index, row)
+            outer_bars.append(_across((left[0], left[1], right[2], left[3]), 0))
+    for column in range(side):
+        if column != middle_index:
+            here = emitter_box(column, 0)
+            outer_bars.append(_across((here[0], first[1], here[2], last[3]), 1))
     for bar in outer_bars:
         add_box(cell, layers.MET2, bar)
 
-    # centre emitter out through the gap on its right, past the bottom row's open end
-    centre = emitter_box(*CENTRE)
+    # centre emitter out through the gap on its right, past the open ends of the rows below
+    centre = emitter_box(*centre_unit)
     gap = centre[2] + BASE_EDGE + NWELL_SPACE // 2
     _, middle = _middle(centre)
     add_box(cell, layers.MET2, (centre[0], middle - BAR // 2, gap + BAR // 2, middle + BAR // 2))
@@ -104,19 +128,16 @@ def pnp(name=None):
 
     pins = [
         add_pin(cell, CENTRE_NET, layers.MET2, centre_bar),
-        add_pin(cell, OUTER_NET, layers.MET2, top),
+        add_pin(cell, outer, layers.MET2, top),
         add_pin(cell, BASE_NET, layers.MET1, straps[0]),
     ]
     (left, bottom), (right, top_edge) = cell.bounding_box()
     content = tuple(round(value * 1000) for value in (left, bottom, right, top_edge))
     pins.append(guard_ring.add_ring(cell, "ptap", content).pin)
 
-    lines = []
-    for number, unit in enumerate([CENTRE] + [unit for unit in units if unit != CENTRE], 1):
-        emitter = CENTRE_NET if unit == CENTRE else OUTER_NET
-        lines.append(f"xq{number} {COLLECTOR_NET} {BASE_NET} {emitter} {MODEL}")
-    ports = [CENTRE_NET, OUTER_NET, BASE_NET, COLLECTOR_NET]
-    spice = "\n".join([f"* {name}: generated by cusplib.primitives.pnp", f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}", ""])
+    ports = [CENTRE_NET, outer, BASE_NET, COLLECTOR_NET]
+    spice = "\n".join([f"* {name}: generated by cusplib.primitives.pnp", f".subckt {name} {' '.join(ports)}"]
+                      + device_lines(side) + [f".ends {name}", ""])
     return Cell(name, cell, pins, spice, check)
 
 
@@ -160,9 +181,53 @@ def _grid(cell, layer, box, size, space, margin):
 # Layout check
 
 def check(gds_path, name):
-    """Problems of a built PNP array, its collector ring, emitters, bases and emitter nets, or an empty list."""
+    """Problems of a built PNP array, its collector ring, emitters, bases and emitter nets, or an empty list. The
+    array's side is read from the netlist in the spice folder next to the gds folder."""
     cell, problems = load(gds_path, name)
-    return problems or guard_ring.check_layout(cell, name, "ptap") + check_units(cell, name)
+    if problems:
+        return problems
+    side, problems = read_netlist(Path(gds_path).parent.parent / "spice" / f"{name}.spice", name)
+    return problems or guard_ring.check_layout(cell, name, "ptap") + check_units(cell, name, side)
+
+
+def read_netlist(path, name):
+    """The side of the array that the subcircuit describes and an empty list, or None and the problems."""
+    path = Path(path)
+    if not path.is_file():
+        return None, [f"{path}: no such netlist"]
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        return None, [f"{path}: not a readable netlist ({error})"]
+    header, body = None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if header is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+                header = (number, words[2:])
+        elif words[0].lower() == ".ends":
+            return _side(path, name, header, body)
+        else:
+            body.append((number, " ".join(words)))
+    return None, [f"{path}: no complete subcircuit {name}"]
+
+
+def _side(path, name, header, body):
+    """The side that the subcircuit's outer port names, if its units are exactly those of that array."""
+    number, ports = header
+    sides = {outer_net(side): side for side in SIDES}
+    if len(ports) != 4 or ports[0] != CENTRE_NET or ports[1] not in sides or ports[2:] != [BASE_NET, COLLECTOR_NET]:
+        known = " or ".join(f"{CENTRE_NET} {outer} {BASE_NET} {COLLECTOR_NET}" for outer in sides)
+        return None, [f"{path}:{number}: subcircuit {name} has the ports {' '.join(ports)}, where a PNP array has {known}"]
+    side = sides[ports[1]]
+    wanted = device_lines(side)
+    if len(body) != len(wanted):
+        return None, [f"{path}: subcircuit {name} holds {len(body)} lines, where the {side} x {side} array has {len(wanted)} units"]
+    problems = [f"{path}:{number}: {line}, where the {side} x {side} array has {expected}"
+                for (number, line), expected in zip(body, wanted) if line != expected]
+    return (None, problems) if problems else (side, [])
 
 
 def _at(box):
@@ -177,9 +242,9 @@ def _and(first, second):
     return gdstk.boolean(first, second, "and", precision=1e-3)
 
 
-def check_units(cell, name):
-    """Nine emitters of the kit's size, each in a base under the marker and inside a closed n-tap ring on b, the
-    centre one on e1 and the others on e8."""
+def check_units(cell, name, side):
+    """side x side emitters of the kit's size, each in a base under the marker and inside a closed n-tap ring on b,
+    the centre one on e1 and the others on the outer net."""
     problems, emitters = [], []
     for piece in _pieces(_and(polygons(cell, layers.DIFF), polygons(cell, layers.PSDM))):
         box = bounds(piece)
@@ -192,8 +257,8 @@ def check_units(cell, name):
                             f"device's is {PNP_EMITTER / 1000:.3f} x {PNP_EMITTER / 1000:.3f} um")
     if not emitters:
         return problems + [f"{name}: no emitter (diff 65/20 under psdm 94/20)"]
-    if len(emitters) != SIDE * SIDE:
-        problems.append(f"{name}: {len(emitters)} emitters drawn, where the array has {SIDE * SIDE}")
+    if len(emitters) != side * side:
+        problems.append(f"{name}: {len(emitters)} emitters drawn, where the array has {side * side}")
 
     nets = Nets(cell)
     base = _and(polygons(cell, layers.NWELL), polygons(cell, layers.PNP_MARKER))
@@ -204,8 +269,8 @@ def check_units(cell, name):
                             f"({layers.PNP_MARKER[0]}/{layers.PNP_MARKER[1]})")
         problems += _base_ring(name, box, rings, nets)
 
-    if len(emitters) == SIDE * SIDE:
-        problems += _emitter_nets(name, emitters, nets)
+    if len(emitters) == side * side:
+        problems += _emitter_nets(name, emitters, nets, outer_net(side))
     return problems
 
 
@@ -228,8 +293,9 @@ def _base_ring(name, emitter, rings, nets):
     return []
 
 
-def _emitter_nets(name, emitters, nets):
-    """The emitter at the middle of the array alone on e1, every other on e8, and the others' centroid on its centre."""
+def _emitter_nets(name, emitters, nets, outer_name):
+    """The emitter at the middle of the array alone on e1, every other on the outer net, and the others' centroid on
+    its centre."""
     left, bottom = min(box[0] for box in emitters), min(box[1] for box in emitters)
     right, top = max(box[2] for box in emitters), max(box[3] for box in emitters)
     middle = ((left + right) / 2000, (bottom + top) / 2000)
@@ -245,8 +311,8 @@ def _emitter_nets(name, emitters, nets):
     elif net[centre] != CENTRE_NET:
         problems.append(f"{name}: the centre emitter at {_at(centre)} is on {_describe(net[centre])}, not {CENTRE_NET}")
     for box in outer:
-        if net[box] != OUTER_NET and (net[box] is None or net[box] != net[centre]):
-            problems.append(f"{name}: the emitter at {_at(box)} is on {_describe(net[box])}, not {OUTER_NET}")
+        if net[box] != outer_name and (net[box] is None or net[box] != net[centre]):
+            problems.append(f"{name}: the emitter at {_at(box)} is on {_describe(net[box])}, not {outer_name}")
     return problems
 
 

@@ -32,6 +32,7 @@ The machine must have `signoff`, the project's sign-off command, with Magic, net
 | cusp_nmos_mirror_w4p00_l4p00_ab_ba | mos_array | NMOS 1:1 mirror, 4 fingers of 4 x 4 each, 2 x 2 quad, in a p-tap ring | da db s vss |
 | cusp_pmos_mirror_w4p00_l4p00_babbab | mos_array | PMOS 1:2 mirror, 4 and 8 fingers of 4 x 4, one row, in an n-well ring | da db s vdd |
 | cusp_pnp_w3p40_3x3 | pnp | 3 x 3 vertical PNPs with 3.40 x 3.40 emitters, the centre one against the eight around it, in a p-tap ring | e1 e8 b vss |
+| cusp_pnp_w3p40_5x5 | pnp | 5 x 5 vertical PNPs with 3.40 x 3.40 emitters, the centre one against the 24 around it, in a p-tap ring | e1 e24 b vss |
 | cusp_ncap_w20p00_l12p60_x2 | mos_capacitor | NMOS capacitor for about 1.5 pF, 2 fingers of 20 x 12.6, in a p-tap ring | g vss |
 | cusp_pcap_w8p25_l8p25_x1 | mos_capacitor | PMOS capacitor for about 200 fF, 1 finger of 8.25 x 8.25, in an n-well ring | g vdd |
 
