@@ -30,6 +30,10 @@ INPUT_PAIR = {"width_um": 20.0, "length_um": 6.25, "rows": ("ABBA", "BAAB")}
 NMOS_MIRROR = {"device": "nfet", "width_um": 4.0, "length_um": 4.0, "rows": ("AB", "BA"), "diode": "A"}
 PMOS_MIRROR = {"device": "pfet", "width_um": 4.0, "length_um": 4.0, "rows": ("BABBAB",), "diode": "A"}
 
+# The reference amplifier's load: each device is 8 chains of two 0.5 x 20 um gates, W/L = 4/40, because the kit's
+# models end at L = 20.2 um
+SERIES_NMOS_MIRROR = {"device": "nfet", "width_um": 0.5, "length_um": 20.0, "rows": ("ABBA", "BAAB"), "diode": "A", "series": 2}
+
 # The release delay's 1.5 pF and the output stage's 200 fF coupling capacitor, with areas from the kit's oxide
 # capacitance as the MOS capacitor design note works them out
 NMOS_CAPACITOR = {"device": "nfet", "area_um2": 504.0, "width_um": 20.0, "length_um": 12.6}
@@ -40,7 +44,8 @@ def cells():
     resistors = [poly_resistor(width, DEFAULT_LENGTH_UM) for width in RESISTOR_WIDTHS_UM]
     resistors.append(poly_resistor(*SHORTEST_RESISTOR_UM))
     strings = [resistor_string(**SIX_SEGMENT_STRING), resistor_string(**FOLDED_STRING)]
-    arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR)]
+    arrays = [mos_array("nfet", **INPUT_PAIR), mos_array("pfet", **INPUT_PAIR), mos_array(**NMOS_MIRROR), mos_array(**PMOS_MIRROR),
+              mos_array(**SERIES_NMOS_MIRROR)]
     rings = [guard_ring("nwell", NWELL_RING_BOX_UM)] + [guard_ring(**ring) for ring in SMALLEST_NWELL_RINGS]
     capacitors = [mos_capacitor(**NMOS_CAPACITOR), mos_capacitor(**PMOS_CAPACITOR)]
     return resistors + strings + rings + arrays + capacitors + [pnp()]

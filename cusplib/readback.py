@@ -131,6 +131,10 @@ class Nets:
                 return layer, index
         return None
 
+    def net(self, piece):
+        """A key that is equal for every piece of one net, or None for no piece."""
+        return None if piece is None else self._root(piece)
+
     def name(self, piece):
         """The label of the net, several joined by '+', or None when the net has none."""
         if piece is None:

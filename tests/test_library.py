@@ -94,9 +94,15 @@ def test_mirror_bench_ratios_follow_the_drawn_sizes():
         assert len(fields) - 2 == len(subckt_ports(cell))
         devices = [line.split() for line in cell.spice.splitlines() if line.startswith("x") and not line.startswith("xdummy")]
 
+        # W over the summed L of each chain of series gates (xa1_1, xa1_2 ...), or of each plain finger
+        chains = {}
+        for d in devices:
+            width, length = float(d[6][2:]), float(d[7][2:])
+            chains.setdefault(d[0].split("_")[0], [width, 0])[1] += length
+
         def strength(prefix):
-            return sum(float(d[6][2:]) / float(d[7][2:]) for d in devices if d[0].startswith(prefix))
+            return sum(width / length for name, (width, length) in chains.items() if name.startswith(prefix))
 
         ratio = strength("xb") / strength("xa")
-        kind = fields[-1].split("_")[1]
-        assert re.search(rf"let {kind}_error_pct = 100 \* \({kind}_ratio( / {ratio:g})? - 1\)", text), (kind, ratio)
+        kind = ("series_" if re.search(r"_s\d+_", fields[-1]) else "") + fields[-1].split("_")[1]
+        assert re.search(rf"^let {kind}_error_pct(_100n)? = 100 \* \({kind}_ratio\1( / {ratio:g})? - 1\)$", text, re.M), (kind, ratio)

@@ -27,6 +27,7 @@ from ..rules import (
     MET2_SPACE,
     NPC_ENCLOSURE_OF_LICON,
     POLY_PAST_DIFF,
+    POLY_SPACE,
     VIA_SIZE,
 )
 from . import guard_ring
@@ -54,6 +55,9 @@ SOURCE = "s"
 # a via1 on every strip
 assert (STRIP - VIA_SIZE) // 2 >= MET1_ENCLOSURE_OF_VIA
 
+# The diffusion between two gates in series carries no contact, so it only needs the poly space between them.
+SERIES_STRIP = POLY_SPACE
+
 # m2 buses, and the m1 spines that join a net's buses across rows
 BUS_PITCH = BUS_WIDTH + 2 * MET2_SPACE
 SOURCE_BUS_GAP = 500
@@ -63,11 +67,14 @@ TIE_GAP = 500
 DUMMY_STRAP_OVERLAP = 300
 
 
-def array_name(device, width, length, rows, fingers, diode):
-    """cusp_nmos_pair_w25p00_l5p00_abba_baab; fingers per unit and the diode appear only when not the default."""
+def array_name(device, width, length, rows, fingers, diode, series=1):
+    """cusp_nmos_pair_w25p00_l5p00_abba_baab; the series count, fingers per unit and the diode appear only when not
+    the default."""
     letters = sorted(set("".join(rows)))
     kind = "mirror" if diode else ("pair" if len(letters) == 2 else "array")
     name = f"cusp_{DEVICES[device].short}_{kind}_w{size_digits(width)}_l{size_digits(length)}"
+    if series != 1:
+        name += f"_s{series}"
     if fingers != 2:
         name += f"_f{fingers}"
     if diode and diode != letters[0]:
@@ -102,11 +109,12 @@ def _arrangement(rows):
     return rows
 
 
-def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), fingers=2, diode=None, name=None):
+def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), fingers=2, diode=None, name=None, series=1):
     """Units of `fingers` gates sharing their drains, placed in the order of `rows`, one letter per unit.
 
     Each letter is a device with drain d<letter> and gate g<letter>; all share the source s. With a diode letter the
-    array is a mirror, and every gate is tied to that device's drain.
+    array is a mirror, and every gate is tied to that device's drain. With series = k each finger is k gates in
+    series, joined by uncontacted diffusion that the subcircuit carries as local nets.
     """
     if device not in DEVICES:
         raise LayoutError(f"no transistor {device!r}; draw one of {', '.join(DEVICES)}")
@@ -115,10 +123,12 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
     rows = _arrangement(rows)
     if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 2 or fingers % 2:
         raise LayoutError(f"fingers must be an even whole number, so that every unit ends on the source, not {fingers!r}")
+    if isinstance(series, bool) or not isinstance(series, numbers.Integral) or series < 1:
+        raise LayoutError(f"series must be a whole number of gates in each finger, 1 or more, not {series!r}")
     letters = sorted(set("".join(rows)))
     if diode is not None and diode not in letters:
         raise LayoutError(f"diode {diode!r} is not a device of {rows}")
-    name = name or array_name(device, width, length, rows, fingers, diode)
+    name = name or array_name(device, width, length, rows, fingers, diode, series)
 
     def drain(letter):
         return "d" + letter.lower()
@@ -129,15 +139,18 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
     source_nets = [SOURCE] + [drain(letter) for letter in letters]
     gate_nets = list(dict.fromkeys(gate(letter) for letter in letters))
     cell = gdstk.Cell(name)
-    pitch = length + STRIP
-    count = 2 + len(rows[0]) * fingers
-    row_length = (count + 1) * STRIP + count * length
+    chains = len(rows[0]) * fingers
+    row_length = (3 + chains) * STRIP + chains * (series - 1) * SERIES_STRIP + (2 + chains * series) * length
     buses = collections.defaultdict(list)
     diffs = []
     ties = []
     lines = []
     numbers_used = collections.Counter()
     size = f"w={width / 1000:g} l={length / 1000:g}"
+
+    def dummy():
+        numbers_used["dummy"] += 1
+        lines.append(f"xdummy{numbers_used['dummy']} {SOURCE} {SOURCE} {SOURCE} {kind.body} {kind.model} {size}")
 
     cursor = 0
     for number, row in enumerate(rows):
@@ -163,15 +176,35 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
             buses[net].append(gate_bus[net])
         cursor = high + GATE_BUS_GAP + (len(gate_nets) - 1) * BUS_PITCH + BUS_WIDTH
 
-        owners = [None] + [letter for letter in row for _ in range(fingers)] + [None]
+        # Strips and gates from left to right, and the subcircuit's lines in the same order. A chain's devices are
+        # numbered from its drain, so a finger whose drain is on the right is drawn in reverse.
         strips = [SOURCE, SOURCE]
+        owners = [None]
+        dummy()
         for letter in row:
-            strips += [drain(letter) if finger % 2 == 0 else SOURCE for finger in range(fingers)]
+            for finger in range(fingers):
+                numbers_used[letter] += 1
+                chain = f"{letter.lower()}{numbers_used[letter]}"
+                nodes = [drain(letter)] + [f"{chain}_{step}" for step in range(1, series)] + [SOURCE]
+                for step in range(series):
+                    instance = f"x{chain}" if series == 1 else f"x{chain}_{step + 1}"
+                    lines.append(f"{instance} {nodes[step]} {gate(letter)} {nodes[step + 1]} {kind.body} {kind.model} {size}")
+                owners += [letter] * series
+                strips += [None] * (series - 1) + [drain(letter) if finger % 2 == 0 else SOURCE]
+        owners.append(None)
+        dummy()
         strips.append(SOURCE)
 
-        # strips: licons, li, mcons and m1 down to their bus
-        for index, net in enumerate(strips):
-            left = index * pitch
+        # left edges of the strips, and of the gate to the right of each
+        lefts = [0]
+        for net in strips[:-1]:
+            lefts.append(lefts[-1] + (STRIP if net else SERIES_STRIP) + length)
+        assert lefts[-1] + STRIP == row_length
+
+        # contacted strips: licons, li, mcons and m1 down to their bus
+        for left, net in zip(lefts, strips):
+            if net is None:
+                continue
             middle = left + STRIP // 2
             cut_column(cell, layers.LICON, middle, low, high, LICON_SIZE, LICON_SPACE, LI_ENCLOSURE_OF_LICON)
             add_box(cell, layers.LI, (middle - LICON_SIZE // 2, low, middle + LICON_SIZE // 2, high))
@@ -181,8 +214,8 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
             _via(cell, middle, (bus[0] + bus[1]) // 2)
 
         # gates, their pads, and the m1 up to the gate bus or across a dummy
-        for index, letter in enumerate(owners):
-            left = STRIP + index * pitch
+        for strip_left, net, letter in zip(lefts, strips, owners):
+            left = strip_left + (STRIP if net else SERIES_STRIP)
             right = left + length
             add_box(cell, layers.POLY, (left, low - POLY_PAST_DIFF, right, high + POLY_TOP))
             cut_row(cell, layers.LICON, left + PAD_LICON_INSET, right - PAD_LICON_INSET, high + PAD_BOTTOM, LICON_SIZE, LICON_SPACE)
@@ -193,14 +226,10 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
             if letter is None:
                 add_box(cell, layers.MET1, (left + MET1_PAD_INSET, pad_bottom, right - MET1_PAD_INSET, pad_top))
                 add_box(cell, layers.MET1, (left - STRIP, high - DUMMY_STRAP_OVERLAP, right + STRIP, pad_top))
-                numbers_used["dummy"] += 1
-                lines.append(f"xdummy{numbers_used['dummy']} {SOURCE} {SOURCE} {SOURCE} {kind.body} {kind.model} {size}")
                 continue
             bus = gate_bus[gate(letter)]
             add_box(cell, layers.MET1, (left + MET1_PAD_INSET, pad_bottom, right - MET1_PAD_INSET, bus[1]))
             _via(cell, left + on_grid(length // 2), (bus[0] + bus[1]) // 2)
-            numbers_used[letter] += 1
-            lines.append(f"x{letter.lower()}{numbers_used[letter]} {drain(letter)} {gate(letter)} {SOURCE} {kind.body} {kind.model} {size}")
 
         add_box(cell, layers.NPC, (STRIP + PAD_LICON_INSET - NPC_ENCLOSURE_OF_LICON, high + PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON,
                                    row_length - STRIP - PAD_LICON_INSET + NPC_ENCLOSURE_OF_LICON,
@@ -262,7 +291,7 @@ def _via(cell, x, y):
 # Layout check
 
 @dataclasses.dataclass(frozen=True)
-class Finger:
+class Transistor:
     instance: str
     drain: str
     gate: str
@@ -274,38 +303,53 @@ class Finger:
     def dummy(self):
         return self.drain == self.gate == self.source
 
+
+@dataclasses.dataclass(frozen=True)
+class Netlist:
+    ports: tuple
+    transistors: tuple
+
+
+@dataclasses.dataclass(frozen=True)
+class DrawnGate:
+    box: tuple
+    area: float
+    row: int
+    gate: str
+    sides: tuple  # (name, net) on the left and on the right; name is None on an unnamed net
+
     @property
-    def key(self):
-        return self.gate, frozenset((self.drain, self.source))
+    def where(self):
+        return f"({self.box[0] / 1000:.3f}, {self.box[1] / 1000:.3f})"
 
 
 def read_netlist(path, name):
-    """Fingers of the named subcircuit, one per transistor line, and the problems found."""
+    """The named subcircuit's ports and transistors, and the problems found; None in place of the netlist when
+    there are problems."""
     path = Path(path)
     if not path.is_file():
-        return [], [f"{path}: no such netlist"]
+        return None, [f"{path}: no such netlist"]
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        return [], [f"{path}: not a readable netlist ({error})"]
-    fingers, problems, inside = [], [], False
+        return None, [f"{path}: not a readable netlist ({error})"]
+    ports, transistors, problems, inside = (), [], [], False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
+            ports, inside = tuple(words[2:]), True
         elif words[0].lower() == ".ends" and inside:
-            inside = False
-            if not fingers:
+            if not transistors:
                 problems.append(f"{path}: subcircuit {name} holds no transistor")
-            return fingers, problems
+            return (None if problems else Netlist(ports, tuple(transistors))), problems
         elif inside:
             if words[0][0].lower() == "x" and len(words) >= 6 and words[5] in MODELS:
-                fingers.append(Finger(words[0], *words[1:6]))
+                transistors.append(Transistor(words[0], *words[1:6]))
             else:
                 problems.append(f"{path}:{number}: not a transistor of this array: {line.strip()}")
-    return [], problems + [f"{path}: no complete subcircuit {name}"]
+    return None, problems + [f"{path}: no complete subcircuit {name}"]
 
 
 def check(gds_path, name):
@@ -314,29 +358,101 @@ def check(gds_path, name):
     cell, problems = load(gds_path, name)
     if problems:
         return problems
-    fingers, problems = read_netlist(Path(gds_path).parent.parent / "spice" / f"{name}.spice", name)
+    netlist, problems = read_netlist(Path(gds_path).parent.parent / "spice" / f"{name}.spice", name)
     if problems:
         return problems
-    kinds = {MODELS[finger.model] for finger in fingers}
+    kinds = {MODELS[transistor.model] for transistor in netlist.transistors}
     if len(kinds) > 1:
         return [f"{name}: the netlist mixes {' and '.join(sorted(kinds))} in one array"]
-    return guard_ring.check_layout(cell, name, DEVICES[kinds.pop()].ring) + check_array(cell, name, fingers)
+    return guard_ring.check_layout(cell, name, DEVICES[kinds.pop()].ring) + check_array(cell, name, netlist)
 
 
 def _describe(key):
-    gate, sides = key
-    return f"gate {gate} with {' and '.join(sorted(sides))}"
+    gate, ends, length = key
+    sides = f"{min(ends)} on both sides" if len(ends) == 1 else " and ".join(sorted(ends))
+    return f"gate {gate} with {sides}" + (f", {length} gates in series" if length > 1 else "")
 
 
-def check_array(cell, name, fingers):
-    """A dummy tied to the source rail at each row end, the finger counts of the netlist, and one centroid."""
-    active = [finger for finger in fingers if not finger.dummy]
-    if not active:
+def _order(key):
+    return key[0], sorted(key[1]), key[2]
+
+
+def _groups(count, links):
+    """Index groups joined by the (first, second) links."""
+    parent = list(range(count))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for first, second in links:
+        parent[root(first)] = root(second)
+    found = collections.defaultdict(list)
+    for index in range(count):
+        found[root(index)].append(index)
+    return list(found.values())
+
+
+def netlist_fingers(name, netlist):
+    """The key of every active finger of the netlist, (gate, end nets, gates in series), and the problems found.
+
+    A local net that is a drain or source of exactly two transistors of one gate, and nothing else, joins them in
+    series. Any other local net is taken as a net of the array, as a port is.
+    """
+    active = [transistor for transistor in netlist.transistors if not transistor.dummy]
+    uses = collections.defaultdict(list)
+    for index, transistor in enumerate(netlist.transistors):
+        for role in ("drain", "gate", "source", "body"):
+            uses[getattr(transistor, role)].append((index, role))
+
+    problems = []
+    inner = {}
+    for net, found in uses.items():
+        if net in netlist.ports or any(role in ("gate", "body") or netlist.transistors[index].dummy for index, role in found):
+            continue
+        named = [netlist.transistors[index] for index, _ in found]
+        if len(found) == 1:
+            problems.append(f"{name}: the netlist's local net {net} ends at {named[0].instance}, where a node inside a "
+                            f"series finger joins two transistors")
+        elif len(found) == 2 and named[0].gate != named[1].gate:
+            problems.append(f"{name}: the netlist's local net {net} joins {named[0].instance} on gate {named[0].gate} and "
+                            f"{named[1].instance} on gate {named[1].gate} in series, where a finger has one gate net")
+        elif len(found) == 2 and found[0][0] != found[1][0]:
+            inner[net] = (found[0][0], found[1][0])
+    if problems:
+        return [], problems
+
+    position = {id(transistor): number for number, transistor in enumerate(active)}
+    links = [(position[id(netlist.transistors[first])], position[id(netlist.transistors[second])]) for first, second in inner.values()]
+    keys = []
+    for group in _groups(len(active), links):
+        members = [active[index] for index in group]
+        ends = [net for member in members for net in (member.drain, member.source) if net not in inner]
+        if len(ends) != 2:
+            problems.append(f"{name}: the netlist's transistors {', '.join(member.instance for member in members)} "
+                            f"form a loop with no end on a net of the array")
+            continue
+        keys.append((members[0].gate, frozenset(ends), len(members)))
+    return keys, problems
+
+
+def check_array(cell, name, netlist):
+    """A dummy tied to the source rail at each row end, the fingers of the netlist, series ones included, and one
+    centroid."""
+    if not any(not transistor.dummy for transistor in netlist.transistors):
         return [f"{name}: the netlist holds no active transistor"]
-    rails = set.intersection(*({finger.drain, finger.source} for finger in active))
+    chains, problems = netlist_fingers(name, netlist)
+    if problems:
+        return problems
+    rails = set.intersection(*(set(ends) for _, ends, _ in chains))
     if len(rails) != 1:
         return [f"{name}: the netlist's devices share {len(rails)} source nets, where an array has one"]
     rail = rails.pop()
+    dummy_key = (rail, frozenset((rail,)), 1)
+    wanted = collections.Counter(chains)
+    wanted[dummy_key] = sum(transistor.dummy for transistor in netlist.transistors)
 
     nets = Nets(cell)
     rows = [piece for piece in merged(polygons(cell, layers.DIFF)) if piece.area() > 1e-7]
@@ -344,44 +460,60 @@ def check_array(cell, name, fingers):
              if piece.area() > 1e-7]
     if not gates:
         return [f"{name}: no gate drawn"]
-    problems = []
-    drawn = collections.defaultdict(list)
-    in_row = collections.defaultdict(list)
+
+    # every gate with its gate net and the net on each side
+    drawn_gates = []
     for polygon in gates:
         box = bounds(polygon)
         middle = ((box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000)
-        where_text = f"({box[0] / 1000:.3f}, {box[1] / 1000:.3f})"
-        gate = nets.name(nets.piece_at("poly", middle))
-        sides = [nets.name(nets.piece_at("sd", point)) for point in
-                 (((box[0] - GRID) / 1000, middle[1]), ((box[2] + GRID) / 1000, middle[1]))]
-        if gate is None or None in sides:
-            problems.append(f"{name}: the gate at {where_text} or its source or drain is on no named net")
+        pieces = [nets.piece_at("sd", point) for point in (((box[0] - GRID) / 1000, middle[1]), ((box[2] + GRID) / 1000, middle[1]))]
+        drawn_gates.append(DrawnGate(
+            box, polygon.area(), next((number for number, piece in enumerate(rows) if gdstk.inside([middle], [piece])[0]), None),
+            nets.name(nets.piece_at("poly", middle)), tuple((nets.name(piece), nets.net(piece)) for piece in pieces)))
+
+    # An unnamed strip between exactly two gates of one named gate net joins them in series.
+    touching = collections.defaultdict(list)
+    for index, found in enumerate(drawn_gates):
+        for side_name, net in found.sides:
+            if side_name is None and net is not None:
+                touching[net].append(index)
+    inner = {net: pair for net, pair in touching.items()
+             if len(pair) == 2 and pair[0] != pair[1] and drawn_gates[pair[0]].gate is not None
+             and drawn_gates[pair[0]].gate == drawn_gates[pair[1]].gate}
+
+    problems = []
+    drawn = collections.defaultdict(list)
+    drawn_count = collections.Counter()
+    in_row = collections.defaultdict(list)
+    for group in _groups(len(drawn_gates), inner.values()):
+        members = sorted((drawn_gates[index] for index in group), key=lambda found: found.box)
+        ends = [side_name for found in members for side_name, net in found.sides if net not in inner]
+        if members[0].gate is None or None in ends or len(ends) != 2:
+            problems += [f"{name}: the gate at {found.where} or its source or drain is on no named net" for found in members]
             continue
-        key = (gate, frozenset(sides))
-        drawn[key].append((box, polygon.area()))
-        row = next((number for number, piece in enumerate(rows) if gdstk.inside([middle], [piece])[0]), None)
-        in_row[row].append((box[0], key, where_text))
+        key = (members[0].gate, frozenset(ends), len(members))
+        drawn_count[key] += 1
+        for found in members:
+            drawn[key].append((found.box, found.area))
+            in_row[found.row].append((found.box[0], key, found.where))
 
     # a dummy at each row end
     for row in sorted(in_row, key=lambda number: -1 if number is None else number):
         found = sorted(in_row[row])
         for (_, key, where_text), end in ((found[0], "left"), (found[-1], "right")):
-            if key != (rail, frozenset((rail,))):
+            if key != dummy_key:
                 problems.append(f"{name}: no dummy tied to {rail} at the {end} end of the row: the end gate at {where_text} "
                                 f"is {_describe(key)}")
 
     # finger counts
-    dummy_key = (rail, frozenset((rail,)))
-    wanted = collections.Counter(finger.key for finger in active)
-    wanted[dummy_key] = sum(finger.dummy for finger in fingers)
-    for key in sorted(set(wanted) | set(drawn), key=lambda key: (key[0], sorted(key[1]))):
-        if len(drawn[key]) != wanted[key]:
+    for key in sorted(set(wanted) | set(drawn_count), key=_order):
+        if drawn_count[key] != wanted[key]:
             what = "dummies" if key == dummy_key else f"fingers of {_describe(key)}"
-            problems.append(f"{name}: {what}: {len(drawn[key])} drawn, where the netlist has {wanted[key]}")
+            problems.append(f"{name}: {what}: {drawn_count[key]} drawn, where the netlist has {wanted[key]}")
 
     # one centroid for every device
     centres = {}
-    for key in sorted(wanted, key=lambda key: (key[0], sorted(key[1]))):
+    for key in sorted(wanted, key=_order):
         if key == dummy_key or not drawn[key]:
             continue
         total = sum(area for _, area in drawn[key])

@@ -31,11 +31,12 @@ The machine must have `signoff`, the project's sign-off command, with Magic, net
 | cusp_pmos_pair_w20p00_l6p25_abba_baab | mos_array | PMOS pair, 8 fingers of 20 x 6.25 each, rows ABBA and BAAB, in an n-well ring | da db ga gb s vdd |
 | cusp_nmos_mirror_w4p00_l4p00_ab_ba | mos_array | NMOS 1:1 mirror, 4 fingers of 4 x 4 each, 2 x 2 quad, in a p-tap ring | da db s vss |
 | cusp_pmos_mirror_w4p00_l4p00_babbab | mos_array | PMOS 1:2 mirror, 4 and 8 fingers of 4 x 4, one row, in an n-well ring | da db s vdd |
+| cusp_nmos_mirror_w0p50_l20p00_s2_abba_baab | mos_array | NMOS 1:1 mirror, 8 fingers each of two 0.5 x 20 gates in series, rows ABBA and BAAB, in a p-tap ring | da db s vss |
 | cusp_pnp_w3p40_3x3 | pnp | 3 x 3 vertical PNPs with 3.40 x 3.40 emitters, the centre one against the eight around it, in a p-tap ring | e1 e8 b vss |
 | cusp_ncap_w20p00_l12p60_x2 | mos_capacitor | NMOS capacitor for about 1.5 pF, 2 fingers of 20 x 12.6, in a p-tap ring | g vss |
 | cusp_pcap_w8p25_l8p25_x1 | mos_capacitor | PMOS capacitor for about 200 fF, 1 finger of 8.25 x 8.25, in an n-well ring | g vdd |
 
-A resistor cell's name carries L only when L is not the default 10 um. In a mirror, da is the diode's drain and every gate. The design of each primitive is in `doc/`.
+A resistor cell's name carries L only when L is not the default 10 um, and an array's name carries the number of gates in series (s2) only when it is not 1. In a mirror, da is the diode's drain and every gate. The design of each primitive is in `doc/`.
 
 ## Supervisor
 
