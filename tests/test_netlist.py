@@ -113,14 +113,60 @@ def test_bad_count(sizes, value, message):
     assert str(error.value) == message
 
 
-@pytest.mark.parametrize("tap, refused", [(86, False), (87, True)])
-def test_lockout_tap_inside_r2(sizes, tap, refused):
+@pytest.mark.parametrize("below, refused", [(1, False), (0, True)])
+def test_lockout_tap_inside_r2(sizes, below, refused):
+    r2 = sizes["reference"]["core"]["r2_segments"]
+    tap = r2 - below
     changed = {**sizes, "reference": {**sizes["reference"], "lockout": {**sizes["reference"]["lockout"], "r2_tap": tap}}}
     if refused:
-        with pytest.raises(SizesError, match=r"^reference\.lockout\.r2_tap = 87 must lie inside R2's 87 segments$"):
+        with pytest.raises(SizesError, match=rf"^reference\.lockout\.r2_tap = {r2} must lie inside R2's {r2} segments$"):
             reference_netlist(changed)
     else:
-        assert "_t0_86_87 " in reference_netlist(changed)
+        assert f"_t0_{tap}_{r2} " in reference_netlist(changed)
+
+
+def test_pnp_array_follows_the_sizes(sizes, written):
+    side = sizes["reference"]["core"]["pnp_side"]
+    parts = instances(written, "cusp_reference")
+    assert parts["xq"][1:5] == ["qa", "qb", "vss", "vss"]
+    ports, lines = subcircuits(written)[model_of(parts["xq"])]
+    assert ports == ["e1", f"e{side * side - 1}", "b", "vss"]
+    assert [fields[3] for fields in lines] == ["e1"] + [f"e{side * side - 1}"] * (side * side - 1)
+
+
+def test_load_in_series_fingers_and_the_lockout_copy_apart(sizes, written):
+    parts = instances(written, "cusp_reference")
+    load, copy = sizes["reference"]["amplifier"]["load"], sizes["reference"]["lockout"]["load"]
+    for instance, size in (("xload", load), ("xlsense", copy)):
+        _, lines = subcircuits(written)[model_of(parts[instance])]
+        active = [fields for fields in lines if fields[1:4] != ["s", "s", "s"]]
+        units = sum(len(row) for row in size["rows"]) * 2
+        assert len(active) == units * size["series"]
+        assert all(f"w={size['width']:g}" in fields and f"l={size['length']:g}" in fields for fields in active)
+    assert model_of(parts["xload"]) != model_of(parts["xlsense"])
+    assert parts["xload"][1:3] == ["la", "amp"] and parts["xlsense"][1:3] == ["ld", "okb"]
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("series", 0, "reference.amplifier.load.series must be a whole number of 1 or more, not 0"),
+    ("series", 1.5, "reference.amplifier.load.series must be a whole number of 1 or more, not 1.5"),
+])
+def test_bad_series_count(sizes, key, value, message):
+    amplifier = sizes["reference"]["amplifier"]
+    changed = {**sizes, "reference": {**sizes["reference"], "amplifier": {**amplifier, "load": {**amplifier["load"], key: value}}}}
+    with pytest.raises(SizesError) as error:
+        reference_netlist(changed)
+    assert str(error.value) == message
+
+
+def test_loop_copy_breaks_at_the_second_stage(sizes):
+    text = reference_netlist(sizes, loop=True)
+    ports, _ = subcircuits(text)["cusp_reference_loop"]
+    assert ports[-2:] == ["amp", "ampx"]
+    parts = instances(text, "cusp_reference_loop")
+    assert parts["xmn"][1:4] == ["pbias", "ampx", "vss"]
+    assert [name for name, fields in parts.items() if "ampx" in fields[1:-1]] == ["xmn"]
+    assert "cusp_reference" not in subcircuits(text)
 
 
 def test_bad_size(sizes):
@@ -129,10 +175,11 @@ def test_bad_size(sizes):
         reference_netlist(changed)
 
 
-def test_main_writes_both_netlists(tmp_path):
+def test_main_writes_every_netlist(tmp_path):
     assert netlist.main([str(tmp_path)]) == 0
     assert ".subckt cusp_reference " in (tmp_path / "spice" / "cusp_reference.spice").read_text()
     assert ".subckt cusp_reference_vos " in (tmp_path / "spice" / "cusp_reference_vos.spice").read_text()
+    assert ".subckt cusp_reference_loop " in (tmp_path / "spice" / "cusp_reference_loop.spice").read_text()
     assert ".subckt cusp_supervisor " in (tmp_path / "spice" / "cusp_supervisor.spice").read_text()
 
 

@@ -62,6 +62,12 @@ def _mos(name, drain, gate, source, body, model, width, length):
     return f"{name} {drain} {gate} {source} {body} {model} w={width:g} l={length:g}"
 
 
+def _mirror(sizes, dotted):
+    """An NMOS mirror with its diode on A, its gates drawn as `series` fingers in series."""
+    return mos_array("nfet", _um(sizes, dotted + ".width"), _um(sizes, dotted + ".length"), tuple(_get(sizes, dotted + ".rows")),
+                     diode="A", series=_count(sizes, dotted + ".series"))
+
+
 def reference_cells(sizes):
     """The primitive cells that cusp_reference instantiates, by role."""
     core = "reference.core."
@@ -74,25 +80,27 @@ def reference_cells(sizes):
     compensation = amplifier + "compensation."
     kick = "reference.startup.capacitor."
     return {
-        "pnp": pnp(),
+        "pnp": pnp(side=_count(sizes, core + "pnp_side")),
         "r2a": resistor_string(r2, width_um=width, length_um=length, taps=(0, tap, r2)),
         "r2b": resistor_string(r2, width_um=width, length_um=length),
         "r1": resistor_string(r1, width_um=width, length_um=length),
         "pair": mos_array("pfet", _um(sizes, amplifier + "pair.width"), _um(sizes, amplifier + "pair.length"), tuple(_get(sizes, amplifier + "pair.rows"))),
-        "load": mos_array("nfet", _um(sizes, amplifier + "load.width"), _um(sizes, amplifier + "load.length"), tuple(_get(sizes, amplifier + "load.rows")), diode="A"),
+        "load": _mirror(sizes, amplifier + "load"),
+        "lockout_load": _mirror(sizes, "reference.lockout.load"),
         "compensation": mos_capacitor("nfet", _um(sizes, compensation + "area"), _um(sizes, compensation + "width"), _um(sizes, compensation + "length")),
         "kick": mos_capacitor("pfet", _um(sizes, kick + "area"), _um(sizes, kick + "width"), _um(sizes, kick + "length")),
     }
 
 
-def reference_subckt(sizes, cells, name="cusp_reference", offset=False):
-    """cusp_reference, or with offset=True a copy whose pair input on nb is brought out as nbx, so that a study deck
-    can put an offset source between nb and nbx."""
+def reference_subckt(sizes, cells, name="cusp_reference", offset=False, loop=False):
+    """cusp_reference. With offset=True the pair's input on nb is brought out as nbx, so that a study deck can put an
+    offset source between nb and nbx, and with loop=True the second stage's gate is brought out as ampx, so that a
+    study deck can break the loop there."""
     bias, startup, lockout = "reference.bias.", "reference.startup.", "reference.lockout."
     unit = (_um(sizes, bias + "unit.width"), _um(sizes, bias + "unit.length"))
     second = (_um(sizes, "reference.amplifier.second_stage.width"), _um(sizes, "reference.amplifier.second_stage.length"))
     limiter = (_um(sizes, bias + "tail_limiter.width"), _um(sizes, bias + "tail_limiter.length"))
-    ports = PORTS + (" nb nbx" if offset else "")
+    ports = PORTS + (" nb nbx" if offset else "") + (" amp ampx" if loop else "")
     lines = [f".subckt {name} {ports}"]
 
     lines += ["* core",
@@ -109,7 +117,7 @@ def reference_subckt(sizes, cells, name="cusp_reference", offset=False):
               f"xload la amp vss vss {cells['load'].name}"]
     lines += [f"xcomp{index + 1} amp vss {cells['compensation'].name}"
               for index in range(_count(sizes, "reference.amplifier.compensation.count"))]
-    lines.append(_mos("xmn", "pbias", "amp", "vss", "vss", NFET, *second))
+    lines.append(_mos("xmn", "pbias", "ampx" if loop else "amp", "vss", "vss", NFET, *second))
 
     # Bias bank. The tail limiter caps the tail current, so that a large core current can't push the pair into
     # triode and hold the loop in a second, high-current state.
@@ -148,7 +156,7 @@ def reference_subckt(sizes, cells, name="cusp_reference", offset=False):
     pair_size = (_um(sizes, "reference.amplifier.pair.width"), _um(sizes, "reference.amplifier.pair.length"))
     for index in range(_count(sizes, lockout + "pair_fingers")):
         lines.append(_mos(f"xlr{index + 1}", "ld", "ltap", "ls", "ls", PFET, *pair_size))
-    lines.append(f"xlsense ld okb vss vss {cells['load'].name}")
+    lines.append(f"xlsense ld okb vss vss {cells['lockout_load'].name}")
     lines.append(_mos("xlref", "okb", "pbias", "vdda", "vdda", PFET, _um(sizes, lockout + "reference.width"), _um(sizes, lockout + "reference.length")))
     lines.append(_mos("xinvp", "supply_ok", "okb", "vdda", "vdda", PFET, _um(sizes, lockout + "inverter_p.width"), _um(sizes, lockout + "inverter_p.length")))
     lines.append(_mos("xinvn", "supply_ok", "okb", "vss", "vss", NFET, _um(sizes, lockout + "inverter_n.width"), _um(sizes, lockout + "inverter_n.length")))
@@ -157,13 +165,13 @@ def reference_subckt(sizes, cells, name="cusp_reference", offset=False):
     return "\n".join(lines) + "\n"
 
 
-def reference_netlist(sizes, offset=False):
+def reference_netlist(sizes, offset=False, loop=False):
     cells = reference_cells(sizes)
-    name = "cusp_reference_vos" if offset else "cusp_reference"
+    name = "cusp_reference" + ("_vos" if offset else "") + ("_loop" if loop else "")
     header = [f"* {name}: generated by cusplib.supervisor.netlist from design/supervisor_sizes.toml", ""]
     used = list(dict.fromkeys(cell.name for cell in cells.values()))
     bodies = {cell.name: cell.spice for cell in cells.values()}
-    return "\n".join(header) + "".join(bodies[cell] + "\n" for cell in used) + reference_subckt(sizes, cells, name, offset)
+    return "\n".join(header) + "".join(bodies[cell] + "\n" for cell in used) + reference_subckt(sizes, cells, name, offset, loop)
 
 
 def _size(sizes, dotted):
@@ -323,7 +331,7 @@ def main(argv):
     try:
         sizes = load_sizes(SIZES)
         outputs = {"cusp_reference": reference_netlist(sizes), "cusp_reference_vos": reference_netlist(sizes, offset=True),
-                   "cusp_supervisor": supervisor_netlist(sizes)}
+                   "cusp_reference_loop": reference_netlist(sizes, loop=True), "cusp_supervisor": supervisor_netlist(sizes)}
     except (SizesError, LayoutError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 1

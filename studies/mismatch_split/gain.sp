@@ -15,8 +15,8 @@ btemp tc 0 v=temper
 .control
 op
 let segment_kohm = 1e-3 * 0.01 / (-i(vseg))
-let r1_kohm = 8 * segment_kohm
-let r2_kohm = 87 * segment_kohm
+let r1_kohm = 12 * segment_kohm
+let r2_kohm = 85 * segment_kohm
 let leg_q2_ua = 1e3 * (v(xref.nb) - v(xref.qb)) / r1_kohm
 let leg_q1_ua = 1e3 * (v(vref) - v(xref.qa)) / r2_kohm
 let vt_mv = 1000 * 8.617333e-5 * (v(tc) + 273.15)
@@ -32,5 +32,13 @@ echo "vt_mv = $&vt_mv"
 echo "vref_v = $&vref_v"
 echo "vbe_v = $&vbe_v"
 echo "dvbe_mv = $&dvbe_mv"
+
+* offset gain g = 1/(b - a) from the divider each leg makes with its emitter's r = Vt/I
+let r_q1_kohm = vt_mv / leg_q1_ua
+let r_q2_kohm = vt_mv / leg_q2_ua
+let gain_a = r_q1_kohm / (r2_kohm + r_q1_kohm)
+let gain_b = (r1_kohm + r_q2_kohm) / (r2_kohm + r1_kohm + r_q2_kohm)
+let hand_gain = 1 / (gain_b - gain_a)
+echo "hand_gain = $&hand_gain"
 .endc
 .end

@@ -117,7 +117,8 @@ def test_load_copy_leaves_the_lockout_sense_alone(design):
     load = next(line for line in reference if line.startswith("xload "))
     sense = next(line for line in reference if line.startswith("xlsense "))
     assert load.endswith("_quiet") and not sense.endswith("_quiet")
-    assert split.model_of(load) == split.model_of(sense) + "_quiet"
+    original = next(line for line in kit_lines(design, "cusp_reference") if line.startswith("xload "))
+    assert split.model_of(load) == split.model_of(original) + "_quiet"
 
 
 # Logs

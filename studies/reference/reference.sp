@@ -26,9 +26,9 @@ let vbe_v = v(xref.qa)
 let dvbe_mv = 1000 * (v(xref.qa) - v(xref.qb))
 let vref_trip_v = 2.25 * vref_v
 
-* hand value: Vbe of Q1 plus R2/R1 = 87/8 times Vt ln 8
+* hand value: Vbe of Q1 plus R2/R1 = 85/12 times Vt ln 24
 let vt = 8.617333e-5 * (v(tc) + 273.15)
-let hand_vref_v = vbe_v + 87 / 8 * vt * ln(8)
+let hand_vref_v = vbe_v + 85 / 12 * vt * ln(24)
 let hand_error_pct = 100 * (vref_v / hand_vref_v - 1)
 echo "vref_v = $&vref_v"
 echo "vref_trip_v = $&vref_trip_v"
