@@ -31,7 +31,7 @@ foreach lev 1.0 1.5 1.9 2.2 2.5
   echo "peak_v = $&second_v"
 end
 
-* The stalls start from the VDDA at which supply_ok first rises on the same ramp, about 1.06 to 2.05 V over the
+* The stalls start from the VDDA at which supply_ok first rises on the same ramp, about 1.2 to 2.1 V over the
 * corners. The search starts at VDDA = 1.0 V, because below it supply_ok can sit partly up on leakage while the
 * block has no bias.
 alterparam stall = 1

@@ -108,7 +108,7 @@ Below about 1 V the block has no bias. hold follows VDDA through its capacitor a
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml`` on the netlist of ab21efe with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps):
+From ``signoff run signoff/supervisor.toml -j 5`` on the netlist of ede7452 (the 1:24 reference) with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps). It took 11.6 minutes of wall time on eight cores shared with a study run. Every ROW/schematic item passed, and the nine rows stay open only because the block has no layout:
 
 .. list-table::
    :header-rows: 1
@@ -121,34 +121,34 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of ab21efe with the 
      - Range
    * - trip_fall
      - 2.60 to 2.80 V
-     - 2.6879 V
+     - 2.6877 V
      - sf -40 C
-     - 2.6879 to 2.7099 V
+     - 2.6877 to 2.7079 V
    * - hysteresis
      - 50 to 150 mV
-     - 116.6 mV
+     - 116.3 mV
      - fs 27 C
-     - 115.5 to 116.6 mV
+     - 115.4 to 116.3 mV
    * - trip_fall_sigma
      - at most 25 mV
-     - 42.9 mV (missed)
+     - 14.85 mV
      - tt 27 C, 40 samples
      -
    * - trip_rise_sigma
      - at most 25 mV
-     - 44.5 mV (missed)
+     - 15.49 mV
      - tt 27 C, 40 samples
      -
    * - iq
      - at most 8 uA
-     - 3.56 uA
+     - 3.60 uA
      - ss 125 C
-     - 2.90 to 3.56 uA
+     - 2.93 to 3.60 uA
    * - assert_delay
      - at most 10 us
-     - 3.71 us
+     - 4.26 us
      - sf -40 C
-     - 2.07 to 3.71 us
+     - 2.08 to 4.26 us
    * - ramp_low
      - at most 0.3 V
      - 0.090 V
@@ -156,18 +156,18 @@ From ``signoff run signoff/supervisor.toml`` on the netlist of ab21efe with the 
      - 0.001 to 0.090 V
    * - ramp_release
      - at least 0 mV
-     - 20.2 mV
+     - 20.6 mV
      - ff 125 C, 10 ms
-     - 20.2 to 496.4 mV
+     - 20.6 to 496.9 mV
    * - brownout_hold
      - at most 0.3 V
-     - 0.034 V
-     - ff 125 C
-     - 0.0001 to 0.034 V
+     - 0.031 V
+     - ss -40 C
+     - 0.0001 to 0.031 V
 
-In the same run the block recovered 76 to 139 us after VDDA left each hold level or stall, and rst_n crossed half of VDDA 1.93 to 3.58 us after the step's edge began. The earlier run on the netlist of 5ec92bd, with a ramp bench that stepped at most 10 us, named 0.073 V at fs -40 C on the 10 ms ramp as the worst ramp_low. With the step at ramp/1000 the 10 us ramp is the worst, at 0.090 V, and the 10 ms ramp reads 0.074 V at the same corner.
+In the same run the block recovered 68 to 157 us after VDDA left each hold level or stall. The 1:8 reference (netlist ab21efe, same benches) gave trips of 2.6879 to 2.7099 V, 42.9 and 44.5 mV of trip sigma, 3.56 uA and 3.71 us, so the new reference moved the trips by at most 2 mV and kept every other row where it was, except the assertion delay, which grew by 0.55 us at sf -40 C. Why it grew was not studied, since the row keeps 5.7 us of margin. The divider kept its stripe counts (6 x 8, 2 and 59), because the trips stayed within 8 mV of 2.70 V at every corner.
 
-The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at which supply_ok first rises on the same ramp at that corner, and at 1.9, 2.0 and 2.1 V, for 100 ms each. supply_ok first rose at these levels:
+A second draw of 40 samples (``signoff sim signoff/supervisor.toml trip --schematic --corner tt_27 --samples 40 --seed 777``) reads 16.89 and 17.61 mV, as a score beside the rows. The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at which supply_ok first rises on the same ramp at that corner, and at 1.9, 2.0 and 2.1 V, for 100 ms each. supply_ok first rose at these levels:
 
 .. list-table::
    :header-rows: 1
@@ -178,76 +178,122 @@ The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at whi
      - Stalls (V)
      - Highest rst_n in the stalls (mV)
      - Release after the stall (us)
-   * - fs -40 C
-     - 2.049
-     - 2.069, 2.149, 1.9, 2.0, 2.1
+   * - fs -40 C (highest)
+     - 2.121
+     - 2.141, 2.221, 1.9, 2.0, 2.1
      - 2.3
-     - 124 to 137
-   * - sf -40 C
-     - 1.860
-     - 1.880, 1.960, 1.9, 2.0, 2.1
-     - 1.9
-     - 122 to 125
-   * - sf 125 C (lowest)
-     - 1.059
-     - 1.079, 1.159, 1.9, 2.0, 2.1
-     - 3.8
-     - 100 to 117
-   * - tt 125 C (highest peak)
-     - 1.205
-     - 1.225, 1.305, 1.9, 2.0, 2.1
-     - 5.5
-     - 102 to 119
+     - 123 to 136
+   * - ss -40 C
+     - 2.062
+     - 2.082, 2.162, 1.9, 2.0, 2.1
+     - 2.5
+     - 122 to 135
+   * - ff 125 C (lowest, highest peak)
+     - 1.215
+     - 1.235, 1.315, 1.9, 2.0, 2.1
+     - 6.4
+     - 100 to 120
+   * - sf 125 C
+     - 1.254
+     - 1.274, 1.354, 1.9, 2.0, 2.1
+     - 3.9
+     - 99 to 118
 
-Over the 15 corners supply_ok first rose at 1.06 to 2.05 V, and rst_n stayed at or below 5.5 mV in every stall.
+Over the 15 corners supply_ok first rose at 1.22 to 2.12 V, and rst_n stayed at or below 6.4 mV in every stall. The 1:8 reference had 1.06 to 2.05 V.
 
-The two sigma rows are open in ``signoff/pending``. The reference study puts most of the sigma on the reference amplifier's NMOS load (``studies/reference/README.rst``), which the sizing study must mend. The rising trip sits 115.5 to 116.5 mV above the falling one at every corner, and the release on a 10 ms ramp comes 20.2 to 29.1 mV above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
+The rising trip sits 115.4 to 116.3 mV above the falling one at every corner, and the release on a 10 ms ramp comes 20.6 mV or more above the rising trip. That is the comparator's settling and the delay, about 60 us in all, times the ramp's 0.33 V/ms.
 
 Mismatch
 --------
 
-The trip sigma rows miss: 42.9 and 44.5 mV over 40 samples at tt 27 C against 25 mV. ``studies/mismatch_split`` splits this on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2). From ``studies/mismatch_split/run.sh`` on the netlist of 9b264f2, for the falling and the rising trip:
+The trip sigma rows pass on the 1:24 reference: 14.85 and 15.49 mV over 40 samples at tt 27 C against 25 mV, and 16.89 and 17.61 mV on a second draw of 40 (seed 777, see above). ``studies/mismatch_split`` splits the sigma on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2), and its own figure is the sigma of its per-sample difference from the baseline. From ``studies/mismatch_split/run.sh`` on the netlist of ede7452, for the falling and the rising trip:
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 24 24 24
 
    * - Mismatch removed from
      - Sigma left (mV)
      - Share (mV)
-     - Of the variance
-   * - reference amplifier's NMOS load
-     - 16.8 / 17.4
-     - 39.5 / 40.9
-     - 84.7 / 84.7 %
-   * - reference amplifier's PMOS pair
-     - 36.1 / 37.4
-     - 23.2 / 24.1
-     - 29.2 / 29.4 %
-   * - R2 and R1
-     - 42.1 / 43.6
-     - 8.6 / 9.0
-     - 4.0 / 4.1 %
-   * - PNP array
-     - 42.7 / 44.2
-     - 4.8 / 5.2
-     - 1.3 / 1.4 %
-   * - comparator's pair and load
-     - 42.9 / 44.4
-     - 2.9 / 3.5
-     - 0.5 / 0.6 %
+     - Own (mV, % of variance)
+   * - nothing
+     - 14.85 / 15.49
+     -
+     -
+   * - reference load
+     - 9.87 / 10.19
+     - 11.10 / 11.67
+     - 9.55 / 9.91 (41 %)
+   * - reference pair
+     - 10.78 / 11.33
+     - 10.22 / 10.56
+     - 7.37 / 7.67 (25 %)
+   * - R2/R1
+     - 14.12 / 14.73
+     - 4.62 / 4.79
+     - 3.54 / 3.70 (6 %)
+   * - PNP
+     - 15.27 / 15.91
+     - -3.53 / -3.63
+     - 1.37 / 1.42 (1 %)
+   * - comparator pair and load
+     - 14.87 / 15.53
+     - -0.62 / -1.12
+     - 4.29 / 4.48 (8 %)
    * - divider
-     - 43.4 / 45.1
-     - -6.1 / -7.4
-     - -2.0 / -2.7 %
+     - 14.20 / 14.81
+     - 4.35 / 4.55
+     - 1.79 / 1.92 (2 %)
    * - everything else
-     - 43.1 / 44.7
-     - -3.9 / -4.2
-     - -0.8 / -0.9 %
+     - 14.70 / 15.31
+     - 2.13 / 2.39
+     - 0.88 / 0.94 (0.4 %)
 
-The load gives 85 % of the variance. The shares add to 117 % rather than 100 %, because on these seeds the load's and the pair's draws happen to correlate (0.28), and that cross term alone is 17 % of the variance. A negative share belongs to a group whose draws ran against the others', so that removing it raised the sigma. Counted sample by sample, without the cross terms, the load gives 35.2 mV (67 %) and the pair 15.6 mV (13 %). Either way the load dominates. Without its mismatch the falling trip's sigma is 16.8 mV, inside the design target of 21 mV, so a larger input pair is not needed. The load's share has to come down from 39.5 mV to about 12.6 mV, by a factor of three.
+The own figures add to 83 % of the variance, and the load x pair cross term (a correlation of 0.31 on these seeds, as on the 1:8 reference) is most of the rest. The offset gain from the amplifier's input to Vref is 8.76 by hand and -8.755 simulated (12.89 on the 1:8 reference), and the load's own share fell from 35.2 to 9.55 mV. The load and the pair are still the two largest terms, so a further cut would have to come from them.
 
-Three sizes of the reference were tried on this schematic before the split was measured, each run through the trip sigma rows, every supervisor bench at the 15 corners and the reference study's corners. The runs were made outside the repository and were not kept.
+Five forms of the 1:24 reference were tried before the layout of the primitives was in, each on a netlist written by the netlist writer with hand-written stand-ins for the 5 x 5 array and the series mirror (the same devices and nets as the cells that landed later). All have the 5 x 5 array, the load at 0.5/20 in chains of two, rows ABBA and BAAB, and four compensation capacitors. The trip sigma is from the trip bench on the 40 fixed seeds, and the headroom and gain at fs 125 C from the loop deck of ``studies/reference``. The runs were kept under ``build/`` and are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 18 18
+
+   * - Form
+     - R2/R1, tap
+     - Trip sigma (mV)
+     - Pair Vsd at fs 125 C (mV)
+     - Loop gain at fs 125 C (dB)
+   * - pair 1000 um2 (20/6.25)
+     - 92/13, 32
+     - not run
+     - 154 / 165
+     - 36.5
+   * - pair 1000 um2 (20/6.25)
+     - 85/12, 30
+     - 17.07 / 17.77
+     - 153 / 164
+     - 36.2
+   * - pair 2000 um2, twice the width (four rows of 20/6.25)
+     - 85/12, 30
+     - 14.07 / 14.64
+     - 108 / 119
+     - 29.0
+   * - pair 2000 um2, twice the width
+     - 92/13, 32
+     - 15.17 / 15.79
+     - 110 / 120
+     - 29.5
+   * - pair 2000 um2, twice the length (20/12.5), taken
+     - 85/12, 30
+     - 14.85 / 15.49
+     - 200 / 211
+     - 40.0
+
+The taken form gives the same figures as the sign-off run above, as its netlist holds the same circuit. A longer pair raises its Vsg and with it the tail, so its drain-source voltage grows where a wider one loses it. R2/R1 = 85/12 restores the leg current (2 % above the 1:8 design's, where 92/13 would lose 4 %), and with the wider pair it read 1.1 mV less than 92/13 on the same seeds.
+
+The 1:8 reference
+~~~~~~~~~~~~~~~~~
+
+The 1:8 reference (netlist ab21efe, 3 x 3 array, R2/R1 = 87/8, pair 1000 um2, load 40 um2 per side) missed both rows, with 42.9 and 44.5 mV. Its split (``studies/mismatch_split``, "The 1:8 reference") put 85 % of the variance on the load by share and 67 % own, and without the load's mismatch 16.8 mV was left. Three sizes of that reference were tried before the split was measured, each run through the trip sigma rows, every supervisor bench at the 15 corners and the reference study's corners. The runs were made outside the repository and were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +312,6 @@ Three sizes of the reference were tried on this schematic before the split was m
      - 22.2 / 22.9
      - the reference rings at the cold corners, rst_n releases early on a 1 ms ramp at ss -40 C (ramp_release -95 mV) and rises to 2.4 V in a hold at ff -40 C
 
-If everything but the load stays at 16.8 mV, the load's share in the three trials works out at about 31.7, 25.6 and 14.5 mV, against 39.5 mV (arithmetic on the figures above, not a run). Twice and four times the tail current cut it to 0.80 and 0.65 of its value. A load in strong inversion against a pair in weak inversion would give 0.71 and 0.50, and ours runs at gm/Id of about 12 /V, in moderate inversion. The W = 12 um load won by its area. 24 times the area divides its threshold mismatch by 4.9, which alone would cut its share to 0.20. A wider load at the same current also moves toward weak inversion and raises its gm/Id, by about 1.8 times on these figures, and that gives part of the gain back. More area at the same W/L keeps the gm/Id and gets the whole gain. Each trial also broke a corner (table above), so the sizing study takes the load up with every corner as a constraint (``unbuilt:study:sizing``).
 
 Cross-checks
 ------------
