@@ -40,18 +40,22 @@ Ports
 Core
 ----
 
-The core is the two-leg bandgap of the plan. Q1 is the centre unit of the 3 x 3 PNP array (``cusp_pnp_w3p40_3x3``) and Q2 the eight units around it. R2a runs from vref to Q1's emitter (qa), and R2b with R1 from vref to Q2's emitter (qb). The amplifier holds qa and nb (the top of R1) equal, so R1 carries dVbe = Vt ln 8 and both legs carry the same current::
+The core is the two-leg bandgap of the plan. Q1 is the centre unit of the 5 x 5 PNP array (``cusp_pnp_w3p40_5x5``) and Q2 the 24 units around it. R2a runs from vref to Q1's emitter (qa), and R2b with R1 from vref to Q2's emitter (qb). The amplifier holds qa and nb (the top of R1) equal, so R1 carries dVbe = Vt ln 24 and both legs carry the same current::
 
-    Vref = Vbe1 + (R2 / R1) Vt ln 8,    R2 / R1 = 87 / 8
+    Vref = Vbe1 + (R2 / R1) Vt ln 24,    R2 / R1 = 85 / 12
 
-All three resistors are strings of equal 0.35 x 20 um res_high_po segments (R2 87 segments, R1 8), about 20.9 kOhm each, with their bodies and dummies on vss. A leg carries about 0.32 uA at 27 C. The ratio 87/8 was chosen for the least spread of Vref over the 15 corners. On an earlier form of the circuit, R2 of 84, 86, 87, 88 and 89 segments gave 19.6, 8.3, 8.1, 9.6 and 12.0 mV of spread. The reference study gives 10.1 mV on the netlist as it stands. A PMOS mirror feeds vref, so the mirror's ratio does not enter Vref.
+All three resistors are strings of equal 0.35 x 20 um res_high_po segments (R2 85 segments, R1 12), about 20.9 kOhm each, with their bodies and dummies on vss. A leg carries about 0.33 uA at 27 C. The earlier 1:8 core had R2/R1 = 87/8, chosen for the least spread of Vref over the 15 corners. 85/12 keeps (R2/R1) ln N within 0.5 % of that (22.51 against 22.61), so Vref and its spread stay where they were, and the leg current rises by about 2 %. The 1:24 ratio was taken for mismatch, not for Vref: it lowers the gain from the amplifier's input offset to Vref from 12.9 to 8.8 (see below). A PMOS mirror feeds vref, so the mirror's ratio does not enter Vref.
 
 Amplifier
 ---------
 
-The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS: the library's ``cusp_pmos_pair_w20p00_l6p25_abba_baab``, 1000 um2 per side. Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 70 mV.
+The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS, 2000 um2 per side in two rows of four 20/12.5 units (``cusp_pmos_pair_w20p00_l12p50_abba_baab``). Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 75 mV.
 
-The pair's load is an NMOS mirror of W/L = 0.1 per side (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), drawn to keep the load's gm low against the pair's. At 80 nA per side it still runs at gm/Id of about 12 /V, so its gm is 0.61 of the pair's at the reference study's operating point, and its mismatch gives most of the trip sigma (see below). The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner in the design runs), so that the pair's drains see the same voltage and the systematic offset is small. Two NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole. The loop has 39 to 42 dB of gain and 75 degrees of phase margin at 46 to 53 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate.
+The pair was doubled from the library's 1000 um2 pair by its length, not its width. Both halve the threshold mismatch's variance, and in weak inversion both keep the pair's gm. A longer pair has about 30 mV more Vsg, which raises the tail and adds to the pair's drain-source voltage, where a wider one has less Vsg and takes it away. At fs 125 C, the corner with the least headroom, the pair's Vsd is 200 mV with the longer pair and 108 mV with the wider one, and the loop gain 40 against 29 dB (loop deck of ``studies/reference`` on trial netlists, below).
+
+The pair's load is an NMOS mirror of W/L = 0.1 per side, each side eight chains of two 0.5/20 gates in series (``cusp_nmos_mirror_w0p50_l20p00_s2_abba_baab``, 160 um2 per side). The low W/L keeps the load's gm low against the pair's. The load is four times the area of the 1:8 design's at the same W/L, so its threshold mismatch is halved and its gm/Id stays at about 11 /V, in moderate inversion. A longer single gate is not possible (the kit's models stop at L = 20.2 um), and a wider one moves toward weak inversion and gives back part of the gain. The series chain's upper gate sits above vss with its body on vss, so the diode needs about 9 mV more Vgs than single gates of the same W/L (at 80 nA and tt 27 C, from a short ngspice run of the two cells), which comes off the pair's Vsd.
+
+The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner in the loop deck), so that the pair's drains see the same voltage and the systematic offset is small. Four NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole, twice the 1:8 design's, because the larger load moves the mirror's pole down. The loop has 40 to 45 dB of gain and 67 to 68 degrees of phase margin at 35 to 39 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate (``studies/reference``, loop deck).
 
 Bias bank
 ---------
@@ -66,20 +70,22 @@ With no current the core can rest at zero. The start node (st) is pulled up by a
 Low-supply lockout
 ------------------
 
-The lockout is a copy of the amplifier's headroom. One unit of the bias bank feeds two copies of the tail limiter in series (so each carries the tail's voltage drop at half its current), then two fingers of the pair's device with their well on their source, into a copy of the load. Its gate is on a tap of R2a, 30 segments above qa, so the copy's gate sits at Vbe + (30/87)(Vref - Vbe). That tap adds a margin that grows with temperature. At 125 C the reference fails first by the headroom of the PMOS units that feed vref (VDDA must exceed Vref by about 0.1 V), not by the amplifier's, and the PTAT tap keeps the lockout above that.
+The lockout is a copy of the amplifier's headroom. One unit of the bias bank feeds two copies of the tail limiter in series (so each carries the tail's voltage drop at half its current), then two fingers of the pair's device with their well on their source, into an NMOS mirror. Its gate is on a tap of R2a, 30 segments above qa, so the copy's gate sits at Vbe + (30/85)(Vref - Vbe), about 205 mV above Vbe at 27 C. The tap scales with R2. The 1:8 design had 30 of 87 segments on a leg current 2 % lower, 201 mV above Vbe. The tap adds a margin that grows with temperature. At 125 C the reference fails first by the headroom of the PMOS units that feed vref (VDDA must exceed Vref by about 0.1 V), not by the amplifier's, and the PTAT tap keeps the lockout above that.
+
+The mirror is the 1:8 design's load, a 1:1 NMOS mirror of single 0.5/20 gates (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), not a copy of the new series load, whose diode sits about 9 mV higher. The copy's pair devices follow the amplifier's pair to L = 12.5 um. The threshold with the smaller mirror lies well above the regulation limit at every corner (below), so a copy of the series load, with its 160 um2 per side, was not needed.
 
 The copy's current is mirrored into okb against half a unit from pbias. While VDDA is high enough, the copy's current wins and okb is low. When VDDA falls, the copy's tail leaves saturation first, its current drops below half a unit, okb goes high and supply_ok goes low. A strong NMOS on st also holds supply_ok low while the start-up is active.
 
-On slow ramps of 0.01 V/ms in the reference study, the threshold lies at 1.51 V (fs_125) to 2.11 V (sf_m40). It is the same within 0.7 mV with VDDA falling and rising, so the lockout has no hysteresis. It sits 125 to 405 mV above the regulation limit, the least at fs_125, and 390 to 986 mV below 2.50 V, the least at sf_m40.
+On slow ramps of 0.01 V/ms in the reference study, the threshold lies at 1.565 V (fs_125) to 2.145 V (sf_m40). It is the same within 1 mV with VDDA falling and rising, so the lockout has no hysteresis. It sits 238 to 450 mV above the regulation limit, the least at fs_125, and 355 to 935 mV below 2.50 V, the least at sf_m40. With the 1:8 reference the margins were 125 and 390 mV. Against the 1:8 reference the threshold rose by 35 to 51 mV, with the longer pair's Vsg and the 4 mV of the tap, while the regulation limit moved by -62 to +12 mV.
 
 What the lockout does not do
 ----------------------------
 
 supply_ok is a headroom signal. It says that the supply is high enough for the reference to regulate, not that Vref has settled. On a power-up the reference reaches its value some time after supply_ok rises (see the reference study). The supervisor must therefore not release on supply_ok alone, and its release delay must cover the reference's settling.
 
-Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 V/ms it first goes high for 12 to 195 us during the start-up at 13 of the 15 corners, while Vref is still 0.36 to 0.98 V low. On a slow rise from a rest at 0.8 V, at ff_m40, sf_27, sf_m40 and sf_125, it goes high one to three times, first at 0.82 to 0.96 V, while okb is still low and the start node has not yet turned the clear transistor on.
+Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 V/ms it first goes high for 12 to 45 us during the start-up at 13 of the 15 corners, and at fs_27 and fs_m40 it rises once and stays high, while Vref is still 0.29 to 0.86 V low. On a slow rise from a rest at 0.8 V at sf_125, it goes high two or three times, first at 0.85 to 0.96 V, while okb is still low and the start node has not yet turned the clear transistor on.
 
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, Vref spreads by 10 mV over the corners, the lockout sits at least 125 mV above the regulation limit and 390 mV below 2.50 V at every corner, and the reference draws 1.0 to 1.4 uA. Three points are open. The mismatch sigma of Vref is 2.6 times the reference's share. On the supervisor's trip bench with the same 40 seeds, removing the amplifier load's mismatch alone takes the falling trip's sigma from 42.9 to 16.8 mV. The load therefore gives 85 % of the variance, and every other term together fits inside the design target of 21 mV (``studies/mismatch_split``). A 1 us supply edge moves Vref by up to 80 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, Vref spreads by 9.2 mV over the corners, the lockout sits at least 238 mV above the regulation limit and 355 mV below 2.50 V at every corner, the loop has at least 67 degrees of phase margin, and the reference draws 0.99 to 1.43 uA besides its bias outputs. Vref has a mismatch sigma of 6.60 mV over the 40 samples (19.8 mV with the 1:8 reference), and the supervisor's trip sigma is 14.85 and 15.49 mV (``studies/mismatch_split`` splits it). Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

@@ -7,6 +7,6 @@ out=build/studies/reference
 config=studies/reference/reference.toml
 
 .venv/bin/python -m cusplib.supervisor.netlist build
-signoff sim "$config" reference startup offset lockout regulation loop --schematic --samples 0 --out "$out/corners" | tee "$out.corners.txt"
+signoff sim "$config" reference startup offset lockout regulation loop settle --schematic --samples 0 --out "$out/corners" | tee "$out.corners.txt"
 signoff sim "$config" regulation --schematic --corner tt_27,sf_m40,sf_125,fs_125 --samples 0 --at rate=0.005,0.02 --out "$out/rates" | tee "$out.rates.txt"
 signoff sim "$config" reference --schematic --corner tt_27 --samples 40 --out "$out/mismatch" | tee "$out.mismatch.txt"
