@@ -108,7 +108,7 @@ Below about 1 V the block has no bias. hold follows VDDA through its capacitor a
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml -j 5`` on the netlist of ede7452 (the 1:24 reference) with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps). It took 11.6 minutes of wall time on eight cores shared with a study run. Every ROW/schematic item passed, and the nine rows stay open only because the block has no layout:
+From ``signoff run signoff/supervisor.toml -j 5`` on the netlist of ede7452 (the 1:24 reference) with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps). Its spec check took 11.6 minutes of wall time on five cores, while a study ran on three more. Every ROW/schematic item passed, and the nine rows stay open only because the block has no layout:
 
 .. list-table::
    :header-rows: 1
@@ -379,47 +379,56 @@ The hold bench runs its five levels and five stalls in one deck, with alterparam
 Run time
 --------
 
-One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh`` on the netlist of a92338d with the benches of 37cee83:
+One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh`` on the netlist of ede7452 (the 1:24 reference) with the benches of 37cee83, and the same on the 1:8 reference (a92338d):
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 15 20
+   :widths: 24 14 14 18 16
 
    * - Bench
      - Seconds per run
+     - 1:8 reference
      - Runs in CI
      - CPU seconds in CI
    * - trip
+     - 5.6
      - 4.8
      - 15 + 40 samples
-     - 262
+     - 308
    * - supply
+     - 1.8
      - 1.6
      - 15
-     - 24
+     - 27
    * - step
+     - 2.0
      - 1.8
      - 15
-     - 26
+     - 30
    * - ramp 10 us
+     - 20.5
      - 16.6
      - 15
-     - 249
+     - 308
    * - ramp 100 us
+     - 6.4
      - 5.9
      - 15
-     - 89
+     - 96
    * - ramp 1 ms
+     - 5.6
      - 4.3
      - 15
-     - 64
+     - 84
    * - ramp 10 ms
+     - 5.9
      - 5.4
      - 15
-     - 81
+     - 88
    * - hold (five levels, five stalls)
+     - 90.7
      - 79.2
      - 15
-     - 1188
+     - 1360
 
-The total is about 1980 CPU seconds at tt 27 C. The sign-off run on the netlist of a92338d took 46.5 CPU minutes (8.7 minutes of wall time on eight cores shared with other runs), and that on ab21efe 50.1 CPU minutes, because the other corners are slower, so the supervisor's sign-off takes about 25 minutes on two cores. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept).
+The total is about 2301 CPU seconds at tt 27 C, 15 % more than on the 1:8 reference (1980 s), since only the reference changed and it now holds 25 PNPs and 32 gates in its load. The sign-off run on ab21efe took 50.1 CPU minutes, because the other corners are slower, so at 15 % more the supervisor's sign-off takes about 29 minutes on two cores. The sign-off run on ede7452 spent 11.6 minutes of wall time on its spec check with five cores, while a study ran on three more. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept).
