@@ -8,6 +8,17 @@ from . import layers
 from .rules import GRID
 
 
+def netlist_text(path):
+    """The text of the netlist that a layout check compares with, and an empty list; or None and the problem."""
+    path = Path(path)
+    if not path.is_file():
+        return None, [f"{path}: no such netlist"]
+    try:
+        return path.read_text(), []
+    except (OSError, UnicodeDecodeError) as error:
+        return None, [f"{path}: not a readable netlist ({error})"]
+
+
 def load(gds_path, name):
     """The named cell, flattened, and an empty list; or None and the problem."""
     gds_path = Path(gds_path)

@@ -251,7 +251,7 @@ The trip sigma rows pass on the 1:24 reference: 14.85 and 15.49 mV over 40 sampl
 
 The own figures add to 83 % of the variance, and the load x pair cross term (a correlation of 0.31 on these seeds, as on the 1:8 reference) is most of the rest. The offset gain from the amplifier's input to Vref is 8.76 by hand and -8.755 simulated (12.89 on the 1:8 reference), and the load's own share fell from 35.2 to 9.55 mV. The load and the pair are still the two largest terms, so a further cut would have to come from them.
 
-Five forms of the 1:24 reference were tried before the layout of the primitives was in, each on a netlist written by the netlist writer with hand-written stand-ins for the 5 x 5 array and the series mirror (the same devices and nets as the cells that landed later). All have the 5 x 5 array, the load at 0.5/20 in chains of two, rows ABBA and BAAB, and four compensation capacitors. The trip sigma is from the trip bench on the 40 fixed seeds, and the headroom and gain at fs 125 C from the loop deck of ``studies/reference``. The runs were kept under ``build/`` and are not in the repository.
+Five forms of the 1:24 reference were tried before the two new primitives were in, each on a netlist from the netlist writer in which a probe script stood in for the 5 x 5 array and the series mirror. Its subcircuits held the same devices and connections as those of the cells that landed later, and only the names of the chains' inner nets differ. All have the 5 x 5 array, the load at 0.5/20 in chains of two, rows ABBA and BAAB, and four compensation capacitors. The trip sigma is from the trip bench on the 40 fixed seeds, and the headroom and gain at fs 125 C from the loop deck of ``studies/reference``. The runs were kept under ``build/`` and are not in the repository.
 
 .. list-table::
    :header-rows: 1

@@ -137,8 +137,9 @@ def test_finger_moved_to_the_other_gate(tmp_path):
     assert f"{cell.name}: fingers of gate gb with da and s: 1 drawn, where the netlist has 0" in problems
 
 
-def test_missing_and_garbled_inputs(tmp_path):
-    cell = nmos_pair()
+@pytest.mark.parametrize("make", [lambda: nmos_pair(), lambda: series_mirror()], ids=["pair", "series"])
+def test_missing_and_garbled_inputs(tmp_path, make):
+    cell = make()
     assert "no such GDS" in check(tmp_path / "none.gds", cell.name)[0]
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(GARBAGE)
@@ -498,14 +499,9 @@ def test_series_netlist_loop(tmp_path):
     assert build(cell, tmp_path, spice) == [f"{cell.name}: the netlist's transistors xa1_1, xa1_2 form a loop with no end on a net of the array"]
 
 
-def test_series_missing_and_garbled_inputs(tmp_path):
+def test_series_garbled_netlist(tmp_path):
     cell = series_mirror()
-    assert "no such GDS" in check(tmp_path / "none.gds", cell.name)[0]
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(GARBAGE)
-    assert "not a readable GDS" in check(garbled, cell.name)[0]
     path = cell.write_gds(tmp_path / "gds" / f"{cell.name}.gds")
-    assert "no such netlist" in check(path, cell.name)[0]
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / f"{cell.name}.spice").write_bytes(b"\xff\xfe\x00" + cell.spice.encode())
     assert "not a readable netlist" in check(path, cell.name)[0]

@@ -4,7 +4,7 @@ import gdstk
 import pytest
 
 from cusplib import layers
-from cusplib.readback import Nets, load, shares_edge, touching
+from cusplib.readback import Nets, load, netlist_text, shares_edge, touching
 from gds_helpers import GARBAGE
 
 A = (0, 0, 1000, 1000)
@@ -125,3 +125,13 @@ def test_missing_cell(tmp_path):
     nets_of(tmp_path, [("a", A)])
     cell, problems = load(tmp_path / "touch.gds", "other")
     assert cell is None and problems == [f"{tmp_path / 'touch.gds'}: no cell other"]
+
+
+def test_netlist_text(tmp_path):
+    path = tmp_path / "cell.spice"
+    assert netlist_text(path) == (None, [f"{path}: no such netlist"])
+    path.write_bytes(b"\xff\xfe\x00garbage")
+    text, problems = netlist_text(path)
+    assert text is None and problems[0].startswith(f"{path}: not a readable netlist (")
+    path.write_text(".subckt cell a\n.ends cell\n")
+    assert netlist_text(str(path)) == (".subckt cell a\n.ends cell\n", [])

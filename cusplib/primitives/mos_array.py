@@ -10,7 +10,7 @@ import gdstk
 
 from .. import layers
 from ..cell import Cell, LayoutError, add_box, add_pin, grown, on_grid, size_digits
-from ..readback import Nets, bounds, load, merged, polygons
+from ..readback import Nets, bounds, load, merged, netlist_text, polygons
 from ..rules import (
     GRID,
     HVNTM_ENCLOSURE_OF_DIFF,
@@ -327,12 +327,9 @@ def read_netlist(path, name):
     """The named subcircuit's ports and transistors, and the problems found; None in place of the netlist when
     there are problems."""
     path = Path(path)
-    if not path.is_file():
-        return None, [f"{path}: no such netlist"]
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        return None, [f"{path}: not a readable netlist ({error})"]
+    text, problems = netlist_text(path)
+    if problems:
+        return None, problems
     ports, transistors, problems, inside = (), [], [], False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()

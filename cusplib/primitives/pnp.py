@@ -6,7 +6,7 @@ import gdstk
 
 from .. import layers
 from ..cell import Cell, LayoutError, add_box, add_pin, grown
-from ..readback import Nets, bounds, load, merged, polygons, rectangle, uncovered
+from ..readback import Nets, bounds, load, merged, netlist_text, polygons, rectangle, uncovered
 from ..rules import (
     DIFF_TAP_SPACE,
     GRID,
@@ -193,12 +193,9 @@ def check(gds_path, name):
 def read_netlist(path, name):
     """The side of the array that the subcircuit describes and an empty list, or None and the problems."""
     path = Path(path)
-    if not path.is_file():
-        return None, [f"{path}: no such netlist"]
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        return None, [f"{path}: not a readable netlist ({error})"]
+    text, problems = netlist_text(path)
+    if problems:
+        return None, problems
     header, body = None, []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
