@@ -165,7 +165,7 @@ From ``signoff run signoff/supervisor.toml -j 5`` on the netlist of ede7452 (the
      - ss -40 C
      - 0.0001 to 0.031 V
 
-In the same run the block recovered 68 to 157 us after VDDA left each hold level or stall. The 1:8 reference (netlist ab21efe, same benches) gave trips of 2.6879 to 2.7099 V, 42.9 and 44.5 mV of trip sigma, 3.56 uA and 3.71 us, so the new reference moved the trips by at most 2 mV and kept every other row where it was, except the assertion delay, which grew by 0.55 us at sf -40 C. Why it grew was not studied, since the row keeps 5.7 us of margin. The divider kept its stripe counts (6 x 8, 2 and 59), because the trips stayed within 8 mV of 2.70 V at every corner.
+In the same run the block recovered 68 to 157 us after VDDA left each hold level or stall. The 1:8 reference (netlist ab21efe, same benches) gave trips of 2.6879 to 2.7099 V, 42.9 and 44.5 mV of trip sigma, 3.56 uA and 3.71 us, so the ends of the falling trip's range moved by at most 2 mV, and the other rows moved little, except the assertion delay, which grew by 0.55 us at sf -40 C. Why it grew was not studied, since the row keeps 5.7 us of margin. The divider kept its stripe counts (6 x 8, 2 and 59), because the falling trip stayed within 13 mV of 2.70 V at every corner.
 
 A second draw of 40 samples (``signoff sim signoff/supervisor.toml trip --schematic --corner tt_27 --samples 40 --seed 777``) reads 16.89 and 17.61 mV, as a score beside the rows. The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at which supply_ok first rises on the same ramp at that corner, and at 1.9, 2.0 and 2.1 V, for 100 ms each. supply_ok first rose at these levels:
 
