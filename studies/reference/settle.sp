@@ -15,7 +15,6 @@ let step_mv = 1000 * (vref_end - vref_start)
 let ten = vref_start + 0.1 * (vref_end - vref_start)
 let ninety = vref_start + 0.9 * (vref_end - vref_start)
 meas tran vref_far min v(vref) from=100u to=399u
-meas tran vref_near max v(vref) from=100u to=399u
 let overshoot_pct = 100 * (vref_end - vref_far) / (vref_start - vref_end)
 meas tran t_ten when v(vref)=$&ten fall=1 from=100u
 meas tran t_ninety when v(vref)=$&ninety fall=1 from=100u
