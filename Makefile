@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= python3.13
 VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
@@ -19,7 +19,7 @@ all: gds
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test,sizing]'
 	touch $@
 
 venv: $(VENV)/installed
