@@ -334,3 +334,13 @@ def test_benchmark_candidates_share_the_start_structure(sizes):
         assert {point[name] for name in ("ratio", "load_series", "lockout_tap")} <= set(start.values())
         assert (point["ratio"], point["load_series"], point["lockout_tap"]) == (start["ratio"], start["load_series"], start["lockout_tap"])
         apply(sizes, point)
+
+
+def test_header_needs_the_kit(monkeypatch, tmp_path):
+    corner = Corner("tt_27", "tt", 27.0, 3.3)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SizingError, match="PDK_ROOT is not set"):
+        header(corner)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SizingError, match="no sky130A models"):
+        header(corner)

@@ -70,9 +70,12 @@ def pick(corners, names):
 
 
 def model_folder():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set, so the sky130A models can't be found")
+    folder = Path(root) / "sky130A" / "libs.tech" / "combined"
     if not (folder / "continuous" / "models_fet.spice").is_file():
-        raise SizingError(f"no sky130A models under {folder}; set PDK_ROOT")
+        raise SizingError(f"no sky130A models under {folder}; PDK_ROOT must hold sky130A")
     return folder
 
 
