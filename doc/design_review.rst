@@ -31,12 +31,12 @@ First review
      - The reference amplifier's inputs sit at one Vbe (0.45 V at 125 C, 0.79 V at -40 C), where an NMOS pair has no tail headroom at 7 of 15 corners. A 200 um2 PMOS pair alone gives 27 to 31 mV of trip sigma. These figures come from the reading's runs (40 to 60 tt_mm pairs), which were not kept. From the kit's sw_mm_vth0 of 12.0 mV um for pfet_g5v0d10v5, a 200 um2 device has 0.85 mV, the pair 1.20 mV, and about 24 times that is 29 mV at VDDA.
      - A
      - PMOS input pair of about 1000 um2 per device, reference area budget about 10000 um2.
-     - The PMOS pair cell ``cusp_pmos_pair_w20p00_l6p25_abba_baab`` (8 fingers of 20 x 6.25 um per device, 1000 um2) passes drc and lvs in ``signoff run signoff/cusplib.toml``. The 40-seed run of the reference (``studies/reference``) gives 19.8 mV of Vref sigma, 44.6 mV at VDDA. The pair's share of it is 15.6 mV at VDDA, as planned, but the amplifier's load adds 32.4 mV, so the reference misses its 17 mV share. The sizing study must mend the load: ``unbuilt:study:sizing``.
+     - The PMOS pair cell ``cusp_pmos_pair_w20p00_l6p25_abba_baab`` (8 fingers of 20 x 6.25 um per device, 1000 um2) passes drc and lvs in ``signoff run signoff/cusplib.toml``. The 40-seed run of the reference (``studies/reference``) gives 19.8 mV of Vref sigma, 44.6 mV at VDDA. The pair's share of it is 15.6 mV at VDDA, as planned, but the amplifier's load adds 32.4 mV, so the reference misses its 17 mV share. The 1:24 reference mended the load (14.85 mV of falling-trip sigma on ede7452), and the sizing study keeps the trip sigma as a limit. At its chosen sizes (a6f8547) the trip bench reads 16.72 and 17.41 mV on the 40 seeds (``doc/supervisor.rst``).
    * - 4
      - The mismatch budget left out the output mirror ratio, the amplifier load and R2/R1, and took the sample sigma of 40 draws as exact.
      - A
      - Vref is taken from the balanced resistor legs, the budget lists every term, and the design targets a true sigma of 21 mV.
-     - ``studies/reference`` splits the 40-seed sigma of Vref into its terms with the measured dVref/dVos of -12.9 V/V. The trip rows and the sizing study's constraint are not built yet: ``unbuilt:study:sizing``, ``supervisor:spec:trip_fall_sigma``, ``supervisor:spec:trip_rise_sigma``.
+     - ``studies/reference`` splits the 40-seed sigma of Vref into its terms with the measured dVref/dVos of -12.9 V/V. The sizing study holds the predicted trip sigma to 17 mV and runs its best trials on the 40 seeds (``studies/sizing``). The trip sigma rows pass on the schematic and stay open only for the layout (``supervisor:spec:trip_fall_sigma``, ``supervisor:spec:trip_rise_sigma``).
    * - 5
      - A separate npc per string segment leaves gaps under npc.2 (0.27 um) at any pitch below 0.81 um. The npc of one 0.35 um segment is 0.35 + 2 x 0.095 = 0.54 um wide (rpm.5), and 0.54 + 0.27 = 0.81 um, so at the 0.56 um pitch of the plan the gap is 0.02 um.
      - A
@@ -245,8 +245,8 @@ The reference departs from the plan in five places: a current limiter in the amp
    * - R1
      - The trip sigma fails on the reference alone. Two sets of 40 seeds at tt_mm, 27 C gave 19.8 and 15.8 mV of Vref sigma, 43 and 34 mV at VDDA, against 25 mV for the whole trip. With the NMOS mismatch set to zero the sigma fell to 8.8 mV, so the amplifier's load (40 um2 per side, gm about half the pair's) gives about 28 mV at VDDA against its 8 mV line. The offset gain is 12.7 rather than the plan's 10.9.
      - A
-     - None yet. The load needs a lower gm/Id and more area, or the pair more current. Left to the sizing study, with the measured offset gain.
-     - ``studies/reference``: 19.8 mV over seeds 1 to 40, dVref/dVos = -12.88 V/V, and the split of the sigma by term. Open as ``unbuilt:study:sizing`` and the trip sigma rows.
+     - The 1:24 reference, with the offset gain down to 8.75 and a load of four times the area. The sizing study then sized the load, the pair and the bias with the trip sigma as one of its limits.
+     - ``studies/reference``: 19.8 mV over seeds 1 to 40, dVref/dVos = -12.88 V/V, and the split of the sigma by term. The 1:24 reference mended it, and the sizing study holds the trip sigma as a limit. The trip sigma rows pass on the schematic and stay open only for the layout.
    * - R2
      - After a deep brown-out at -40 C (VDDA from 3.3 to 1.0 V in 1 us), supply_ok stays at VDDA for 10 to 90 us at tt, ss, ff and sf, with Vref at 0.12 to 0.36 V. The capacitor pulls the start node below VSS on the edge, so the clear transistor is off, and with no bias nothing drives okb, which keeps its last value.
      - B

@@ -26,13 +26,13 @@ Ports
      - reference voltage, about 1.24 V; high impedance (about 1 MOhm), so it may only drive gates
    * - ib_comp
      - output
-     - PTAT current of two units (about 160 nA at 27 C) out of a PMOS, for the comparator
+     - PTAT current of one unit (about 60 nA at 27 C) out of a PMOS, for the comparator
    * - ib_delay
      - output
-     - one unit (about 80 nA), for the release delay
+     - one unit, for the release delay
    * - ib_out
      - output
-     - one unit, for the output stage's pull-up
+     - two units, for the output stage's pull-up and the release path
    * - supply_ok
      - output
      - VDDA-level logic, high once VDDA clears the amplifier's headroom by a margin
@@ -49,18 +49,18 @@ All three resistors are strings of equal 0.35 x 20 um res_high_po segments (R2 8
 Amplifier
 ---------
 
-The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS, 2000 um2 per side in two rows of four 20/12.5 units (``cusp_pmos_pair_w20p00_l12p50_abba_baab``). Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 75 mV.
+The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS, 1184 um2 per side in eight 16/9.25 units (``cusp_pmos_pair_w16p00_l9p25_abba_baab``, rows ABBA and BAAB). Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 75 mV.
 
-The pair was doubled from the library's 1000 um2 pair by its length, not its width. Both halve the threshold mismatch's variance, and in weak inversion both keep the pair's gm. A longer pair has about 30 mV more Vsg, which raises the tail and adds to the pair's drain-source voltage, where a wider one has less Vsg and takes it away. At fs 125 C, the corner with the least headroom, the pair's Vsd is 200 mV with the longer pair and 108 mV with the wider one, and the loop gain 40 against 29 dB (loop deck of ``studies/reference`` on trial netlists, below).
+The hand-sized 1:24 reference doubled the library's 1000 um2 pair by its length (20/12.5), not its width. Both halve the threshold mismatch's variance, and in weak inversion both keep the pair's gm. A longer pair has about 30 mV more Vsg, which raises the tail and adds to the pair's drain-source voltage, where a wider one has less Vsg and takes it away. At fs 125 C, the corner with the least headroom, the pair's Vsd was 200 mV with the longer pair and 108 mV with the wider one, and the loop gain 40 against 29 dB (loop deck of ``studies/reference`` on trial netlists, ``doc/supervisor.rst``). The sizing study then shrank the pair to 16/9.25 under a limit of 150 mV on that Vsd. It is 218 mV on the output side at fs 125 C, with 40.9 dB of loop gain (``studies/reference``, a6f8547).
 
-The pair's load is an NMOS mirror of W/L = 0.1 per side, each side eight chains of two 0.5/20 gates in series (``cusp_nmos_mirror_w0p50_l20p00_s2_abba_baab``, 160 um2 per side). The low W/L keeps the load's gm low against the pair's. The load is four times the area of the 1:8 design's at the same W/L, so its threshold mismatch is halved and its gm/Id stays at about 11 /V, in moderate inversion. A longer single gate is not possible (the kit's models stop at L = 20.2 um), and a wider one moves toward weak inversion and gives back part of the gain. The series chain's upper gate sits above vss with its body on vss, so the diode needs about 9 mV more Vgs than single gates of the same W/L (at 80 nA and tt 27 C, from a short ngspice run of the two cells), which comes off the pair's Vsd.
+The pair's load is an NMOS mirror of W/L = 0.36 per side, each side eight chains of two 1.4/15.5 gates in series (``cusp_nmos_mirror_w1p40_l15p50_s2_abba_baab``, 347 um2 per side). A low W/L keeps the load's gm low against the pair's, and a large area keeps its threshold mismatch low. The hand-sized reference had 0.5/20 gates (W/L = 0.1 per side, 160 um2), four times the area of the 1:8 design's at the same W/L. The sizing study traded some of the low W/L for more area, with the trip sigma as its limit. A longer single gate is not possible (the kit's models stop at L = 20.2 um). The series chain's upper gate sits above vss with its body on vss, so the diode needs about 9 mV more Vgs than single gates of the same W/L (at 80 nA and tt 27 C, from a short ngspice run of the two cells), which comes off the pair's Vsd.
 
-The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp at the level of the load's diode (within 15 mV at every corner in the loop deck), so that the pair's drains see the same voltage and the systematic offset is small. Four NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole, twice the 1:8 design's, because the larger load moves the mirror's pole down. The loop has 40 to 45 dB of gain and 67 to 68 degrees of phase margin at 35 to 39 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate (``studies/reference``, loop deck).
+The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp near the level of the load's diode, so that the pair's drains see the same voltage and the systematic offset is small. Four NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole, twice the 1:8 design's, because the larger load moves the mirror's pole down. The loop has 40.9 to 45.5 dB of gain and 60.5 to 62.6 degrees of phase margin at 27.5 to 29.9 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate (``studies/reference``, loop deck, a6f8547). The sizing study held the phase margin to 60 degrees, and the chosen sizes sit on that limit at ff -40 C. The hand-sized reference had 67 to 68 degrees.
 
 Bias bank
 ---------
 
-All PMOS units are 2/4 um on pbias: one diode, eight into vref, two into the tail, two to ib_comp and one each to ib_delay and ib_out. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
+All PMOS units are 2/4 um on pbias: one diode, eleven into vref, two into the tail, one each to ib_comp and ib_delay, and two to ib_out. The core's two legs set the current of the eleven, so a unit carries about 60 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
 
 Start-up
 --------
@@ -70,13 +70,13 @@ With no current the core can rest at zero. The start node (st) is pulled up by a
 Low-supply lockout
 ------------------
 
-The lockout is a copy of the amplifier's headroom. One unit of the bias bank feeds two copies of the tail limiter in series (so each carries the tail's voltage drop at half its current), then two fingers of the pair's device with their well on their source, into an NMOS mirror. Its gate is on a tap of R2a, 30 segments above qa, so the copy's gate sits at Vbe + (30/85)(Vref - Vbe), about 205 mV above Vbe at 27 C. The tap scales with R2. The 1:8 design had 30 of 87 segments on a leg current 2 % lower, 201 mV above Vbe. The tap adds a margin that grows with temperature. At 125 C the reference fails first by the headroom of the PMOS units that feed vref (VDDA must exceed Vref by about 0.1 V), not by the amplifier's, and the PTAT tap keeps the lockout above that.
+The lockout is a copy of the amplifier's headroom. One unit of the bias bank feeds two copies of the tail limiter in series (so each carries the tail's voltage drop at half its current), then two fingers of the pair's device with their well on their source, into an NMOS mirror. Its gate is on a tap of R2a, 34 segments above qa, so the copy's gate sits at Vbe + (34/85)(Vref - Vbe), about 232 mV above Vbe at 27 C. The tap scales with R2. The hand-sized reference had 30 segments (205 mV), and the sizing study chose 34. The tap adds a margin that grows with temperature. At 125 C the reference fails first by the headroom of the PMOS units that feed vref (VDDA must exceed Vref by about 0.1 V), not by the amplifier's, and the PTAT tap keeps the lockout above that.
 
-The mirror is the 1:8 design's load, a 1:1 NMOS mirror of single 0.5/20 gates (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), not a copy of the new series load, whose diode sits about 9 mV higher. The copy's pair devices follow the amplifier's pair to L = 12.5 um. The threshold with the smaller mirror lies well above the regulation limit at every corner (below), so a copy of the series load, with its 160 um2 per side, was not needed.
+The mirror is the 1:8 design's load, a 1:1 NMOS mirror of single 0.5/20 gates (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), not a copy of the new series load, whose diode sits about 9 mV higher. The copy's pair devices follow the amplifier's pair (16/9.25). The threshold with the smaller mirror lies well above the regulation limit at every corner (below), so a copy of the series load, with its 347 um2 per side, was not needed.
 
 The copy's current is mirrored into okb against half a unit from pbias. While VDDA is high enough, the copy's current wins and okb is low. When VDDA falls, the copy's tail leaves saturation first, its current drops below half a unit, okb goes high and supply_ok goes low. A strong NMOS on st also holds supply_ok low while the start-up is active.
 
-On slow ramps of 0.01 V/ms in the reference study, the threshold lies at 1.565 V (fs_125) to 2.145 V (sf_m40). It is the same within 1 mV with VDDA falling and rising, so the lockout has no hysteresis. It sits 238 to 450 mV above the regulation limit, the least at fs_125, and 355 to 935 mV below 2.50 V, the least at sf_m40. With the 1:8 reference the margins were 125 and 390 mV. Against the 1:8 reference the threshold rose by 35 to 51 mV, with the longer pair's Vsg and the 4 mV of the tap, while the regulation limit moved by -62 to +12 mV.
+On slow ramps of 0.01 V/ms in the reference study (a6f8547), the threshold lies at 1.535 V (fs_125) to 2.138 V (sf_m40). It is the same within 1 mV with VDDA falling and rising, so the lockout has no hysteresis. It sits 248 to 457 mV above the regulation limit, the least at fs_125, and 362 to 964 mV below 2.50 V, the least at sf_m40. The hand-sized 1:24 reference had 238 and 355 mV there, and the 1:8 reference 125 and 390 mV.
 
 What the lockout does not do
 ----------------------------
@@ -88,4 +88,4 @@ Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, Vref spreads by 9.2 mV over the corners, the lockout sits at least 238 mV above the regulation limit and 355 mV below 2.50 V at every corner, the loop has at least 67 degrees of phase margin, and the reference draws 0.99 to 1.43 uA besides its bias outputs. Vref has a mismatch sigma of 6.60 mV over the 40 samples (19.8 mV with the 1:8 reference), and the supervisor's trip sigma is 14.85 and 15.49 mV (``studies/mismatch_split`` splits it). Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the sizing study (a6f8547), Vref spreads by 8.7 mV over the corners, the lockout sits at least 248 mV above the regulation limit and 362 mV below 2.50 V at every corner, the loop has at least 60.5 degrees of phase margin, and the reference draws 0.90 to 1.30 uA besides its bias outputs. Vref has a mismatch sigma of 7.09 mV over the 40 samples (6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.72 and 17.41 mV (``studies/mismatch_split`` splits it). Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

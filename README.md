@@ -11,7 +11,7 @@ make        # installs the package into .venv, builds every GDS and netlist unde
 make test   # the same build, pytest, the layout checks, signoff run on every configuration, and signoff/pending
 ```
 
-The machine must have `signoff`, the project's sign-off command, with Magic, netgen, KLayout, ngspice and the sky130A PDK under `$PDK_ROOT`. `make test` runs `signoff run signoff/cusplib.toml` and `signoff run signoff/supervisor.toml`. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints at the end. `.ci/run` installs what is missing and calls `make test`.
+The machine must have `signoff`, the project's sign-off command, with Magic, netgen, KLayout, ngspice (with its shared library, libngspice) and the sky130A PDK under `$PDK_ROOT`, and Python 3.13 (`python3.13`), which the sizing harness's InSpice needs. `make test` runs `signoff run signoff/cusplib.toml` and `signoff run signoff/supervisor.toml`. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints at the end. `.ci/run` installs what is missing and calls `make test`.
 
 ## Cells
 
@@ -41,14 +41,16 @@ A resistor cell's name carries L only when L is not the default 10 um, and an ar
 
 ## Supervisor
 
-`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp and hold, and keeps the rows themselves open. `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/` and `studies/mismatch_split/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
+`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp and hold, and keeps the rows themselves open. `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/`, `studies/mismatch_split/` and `studies/crossings/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
+
+The sizes come from a study in Python (`cusplib/sizing/`): one ngspice worker per corner, started through InSpice's shared-library interface, runs the benches on candidates that Optuna proposes. `python -m cusplib.sizing.study --write` runs the study of record outside CI and writes the chosen sizes into `design/supervisor_sizes.toml`. `make test` runs a three-trial smoke study at two corners. `studies/sizing/README.rst` describes the harness, the study and its benchmark, and `studies/sizing/results.rst` holds the study's trials.
 
 ## Layout
 
 | Path | What it holds |
 |---|---|
-| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build, the layout checks and the supervisor's netlist writer |
-| design/ | the supervisor's sizes, read by the netlist writer |
+| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build, the layout checks, the supervisor's netlist writer and the sizing harness |
+| design/ | the supervisor's sizes, written by the sizing study and read by the netlist writer |
 | benches/ | ngspice decks that signoff runs on the extracted cells, and on the supervisor's schematic until it has a layout |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; `tests/faults/` holds the planted bugs, `tests/cases/` our own inputs, `tests/fixtures/` files taken from elsewhere |
