@@ -262,16 +262,16 @@ def test_figures_leave_out_nan_and_other_lines():
 
 def test_storage_that_cant_be_opened_fails(tmp_path):
     with pytest.raises(SizingError, match="can't open the study storage"):
-        study.open_study(f"sqlite:///{tmp_path / 'no' / 'folder' / 'study.db'}", study.SEED, 0, 3)
+        study.open_study(f"sqlite:///{tmp_path / 'no' / 'folder' / 'study.db'}", study.SEED, 0)
     with pytest.raises(SizingError, match="can't open the study storage"):
-        study.open_study("postgresql://nobody@127.0.0.1:1/none", study.SEED, 0, 3)
+        study.open_study("postgresql://nobody@127.0.0.1:1/none", study.SEED, 0)
 
 
 def test_machines_start_apart_and_the_cap_holds(tmp_path):
     optuna = require("optuna", "the test")
     storage = f"sqlite:///{tmp_path / 'study.db'}"
-    first = study.open_study(storage, study.SEED, 0, 5)
-    second = study.open_study(storage, study.SEED, 1, 5)
+    first = study.open_study(storage, study.SEED, 0)
+    second = study.open_study(storage, study.SEED, 1)
     assert study.sampler_seed(study.SEED, 0) != study.sampler_seed(study.SEED, 1)
 
     def objective(trial):
@@ -344,3 +344,39 @@ def test_header_needs_the_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SizingError, match="no sky130A models"):
         header(corner)
+
+
+def test_samples_leave_no_circuit_behind(sizes, tmp_path):
+    from cusplib.sizing.worker import _Spice, SPICEINIT
+    import os
+    corner = load_corners(LIMITS_FILE)["tt_27"]
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    here = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        spice = _Spice(corner, tmp_path)
+        job = Job([Run("vref", str(ROOT / "studies" / "sizing" / "vref.sp"))],
+                  [Candidate("plain", study_netlist.plain_netlist(sizes), {})], (1, 2))
+        results = spice.samples(job)
+        listing, error = spice.command("setcirc")
+    finally:
+        os.chdir(here)
+    assert [outcome.error for outcome in results[0].values()] == ["", ""]
+    assert "setcirc" in error and "study" not in listing
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: at some points the study form's operating point is another "
+                   "solution than the plain netlist's (trial 13 of the study at ss_m40: the lockout deck's regulation "
+                   "measure fails on the study form and reads 406 mV of margin on the plain netlist)")
+def test_study_form_finds_the_plain_operating_point(sizes, tmp_path):
+    point = {"ratio": "1:24", "load_series": 2, "lockout_tap": 34, "pair_w": 15.5, "pair_l": 8.0, "load_w": 1.45,
+             "load_l": 17.0, "comp_count": 6, "bias_core": 6, "bias_comparator": 2, "bias_delay": 2, "bias_output": 1}
+    moved = apply(sizes, point)
+    corner = load_corners(LIMITS_FILE)["ss_m40"]
+    run = Run("lockout", str(ROOT / "studies" / "sizing" / "lockout.sp"))
+    candidates = [Candidate("study", study_netlist.study_netlist(moved), study_netlist.values(moved)),
+                  Candidate("plain", study_netlist.plain_netlist(moved), {})]
+    with Pool([corner], tmp_path) as pool:
+        study_form, plain = pool.run({"ss_m40": Job([run], candidates)})["ss_m40"]
+    assert not plain["lockout"].error
+    assert study_form["lockout"].figures.get("vref_top_v") == pytest.approx(plain["lockout"].figures["vref_top_v"], abs=1e-3)

@@ -2,7 +2,6 @@
 
 import argparse
 import hashlib
-import json
 import math
 import statistics
 import sys
@@ -17,11 +16,12 @@ from .corners import LIMITS as LIMITS_FILE, ROOT, load_corners, pick
 from .space import LIMITS, RAMPS, SPACE, STAGES, Choice, Span, Whole, apply, point_of, worst
 from .worker import Candidate, Job, Pool, Run
 from ..cell import LayoutError
+from ..supervisor import netlist as writer
 from ..supervisor.netlist import SIZES, SizesError, load_sizes
 
 STUDY = "cusp_supervisor_sizing"
 SEED = 2612
-TRIALS = 36
+TRIALS = 48
 STORAGE = ROOT / "build" / "sizing" / "study.db"
 SAMPLES = 40
 SAMPLE_WORKERS = 8
@@ -65,7 +65,6 @@ def predicted_sigma(vref_values, sizes):
 def area(sizes):
     """Bounding boxes of the primitive cells that the block places, and W x L of its other transistors, in um2.
     Wiring and the space between parts are left out."""
-    from ..supervisor import netlist as writer
     cells = {**writer.reference_cells(sizes), **writer.supervisor_cells(sizes)}
     boxes = {}
     for cell in cells.values():
@@ -96,12 +95,11 @@ class Verdict:
     area: float = None
     sigma: float = None
     stage: str = ""
+    limits: tuple = ()
 
     @property
     def feasible(self):
         return not self.errors and len(self.judged) == len(self.limits) and all(item[2] <= 0 for item in self.judged.values())
-
-    limits = ()
 
     def reasons(self):
         found = list(self.errors)
@@ -141,7 +139,6 @@ class Evaluator:
         for limit in self.limits:
             if limit.stage != stage:
                 continue
-            bench, figure = limit.figure.split(".")
             values = {}
             for corner in self._corners_of(limit):
                 value = verdict.figures.get(corner, {}).get(limit.figure)
@@ -171,7 +168,7 @@ class Evaluator:
 
     def _sigma(self, verdict, results, sizes):
         values = []
-        for name, outcomes in results.items():
+        for outcomes in results.values():
             for key, outcome in outcomes[0].items():
                 if outcome.error or "vref_v" not in outcome.figures:
                     verdict.errors.append(f"vref {key}: {outcome.error or 'no vref_v'}")
@@ -250,7 +247,7 @@ def limits_for(corner_names, partial, samples=SAMPLES):
     return tuple(kept), tuple(left_out)
 
 
-def open_study(storage, seed, machine, trials, create=True):
+def open_study(storage, seed, machine):
     optuna = require("optuna", "the sizing study")
     if storage is None:
         STORAGE.parent.mkdir(parents=True, exist_ok=True)
@@ -329,7 +326,7 @@ def run_study(args):
         print(f"left out: {limit.name} ({', '.join(limit.corners)}), which this run can't judge", flush=True)
     base = load_sizes(args.sizes)
     start = point_of(base)
-    study = open_study(args.storage, args.seed, args.machine, args.trials)
+    study = open_study(args.storage, args.seed, args.machine)
     if args.machine == 0 and not study.trials:
         study.enqueue_trial(start)
     study.set_user_attr("seed", args.seed)

@@ -165,7 +165,7 @@ class _Spice:
         for run in job.runs:
             for seed in job.seeds:
                 outcome = results[0][f"{run.key} sample={seed}"] = Outcome()
-                outcome.load_s, outcome.error = self.load(run, None, cells, seed, mismatch=True)
+                outcome.load_s, outcome.error = self.load(run, ("sample", run.key, seed), cells, seed, mismatch=True)
                 outcome.load_cpu = self.load_cpu
                 if not outcome.error:
                     self.simulate(run, outcome)
