@@ -108,7 +108,7 @@ Below about 1 V the block has no bias. hold follows VDDA through its capacitor a
 Sizing
 ------
 
-The reference's amplifier, its bias bank and the lockout's tap are sized by the sizing study (``studies/sizing``). Optuna proposed 48 points of a space that holds the PNP ratio, the load's series count, the lockout's tap on R2, the pair's and the load's W and L, the compensation count and the bias units. Each point ran the supply, loop, lockout, trip, step and ramp benches at the 15 corners, and Vref on the 40 mismatch seeds at tt 27 C. Every row of the specification judged it with a margin, and so did four design constraints: the loop's phase margin, the pair's headroom at fs 125 C, the lockout above the regulation limit, and the hold stack against the release path. 21 points were feasible. The study writes the chosen sizes into ``design/supervisor_sizes.toml`` (``python -m cusplib.sizing.study --write``), and its trials are in ``studies/sizing/results.rst``.
+The reference's amplifier, its bias bank and the lockout's tap are sized by the sizing study (``studies/sizing``). Optuna proposed 48 points of a space that holds the PNP ratio, the load's series count, the lockout's tap on R2, the pair's and the load's W and L, the compensation count and the bias units. Each point ran the supply, loop, lockout, trip, step and ramp benches at the 15 corners, and Vref on the 40 mismatch seeds at tt 27 C, in three stages, and a point that missed a stage's limits stopped there. Every row of the specification judged it with a margin, and so did four design constraints: the loop's phase margin, the pair's headroom at fs 125 C, the lockout above the regulation limit, and the hold stack against the release path. 21 points were feasible. The study writes the chosen sizes into ``design/supervisor_sizes.toml`` (``python -m cusplib.sizing.study --write``), and its trials are in ``studies/sizing/results.rst``.
 
 The hand-sized 1:24 reference, the study's first trial, missed one constraint. The hold stack, the one pull that holds a node without bias, draws 188 nA at fs -40 C and 3.3 V, and the release path can sink 537 nA there (eight units of the ib_out mirror at 67 nA). That is 0.351 of it, and row 20 of the Design review of the cusplib plan allows a quarter. With two units of ib_out, as in the chosen point, it falls to 0.24.
 

@@ -85,7 +85,6 @@ def study_netlist(sizes):
     if not fingers or len(set(fingers)) != 1:
         raise SizingError(f"{names['compensation']}: its fingers are not alike")
     drain, source, body, device = fingers[0]
-    device = device.replace(" m=", " mult=")
     text, found = re.subn(rf"^xcomp1 amp vss {re.escape(names['compensation'])}\n", "", text, flags=re.M)
     if found != len(TOPS):
         raise SizingError("a reference has no compensation")
