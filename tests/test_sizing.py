@@ -380,3 +380,22 @@ def test_study_form_finds_the_plain_operating_point(sizes, tmp_path):
         study_form, plain = pool.run({"ss_m40": Job([run], candidates)})["ss_m40"]
     assert not plain["lockout"].error
     assert study_form["lockout"].figures.get("vref_top_v") == pytest.approx(plain["lockout"].figures["vref_top_v"], abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_largest_difference_in_either_order(order):
+    from cusplib.sizing.decks import largest_difference
+    ours = {"a": 1.1, "b": 2.02}
+    theirs = {"a": 1.0, "b": 2.0}
+    picked = largest_difference({name: ours[name] for name in order}, theirs)
+    assert picked[1] == "a" and picked[0] == pytest.approx(0.1)
+    assert largest_difference(ours, theirs, ("b",)) == (pytest.approx(0.01), "b")
+
+
+def test_largest_difference_needs_the_figures():
+    from cusplib.sizing.decks import largest_difference
+    with pytest.raises(SizingError, match="no figure c"):
+        largest_difference({"a": 1.0}, {"a": 1.0, "c": 2.0}, ("a", "c"))
+    with pytest.raises(SizingError, match="share no name"):
+        largest_difference({"a": 1.0}, {"b": 1.0})
+    assert largest_difference({"a": 0.0, "b": 1e-3}, {"a": 0.0, "b": 0.0}) == (math.inf, "b")

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import SizingError
 from . import netlist as study_netlist
 from .corners import LIMITS, ROOT, load_corners, pick
-from .decks import deck_text, figures, read_deck
+from .decks import deck_text, figures, largest_difference, read_deck
 from .space import SPACE, Span, Whole, apply, point_of
 from .study import RUNS
 from .worker import SPICEINIT, Candidate, Job, Pool
@@ -117,12 +117,9 @@ def main(argv=None):
             if outcome.error or status:
                 errors.append(f"{corner.name} {index} {key}: harness {outcome.error or 'ok'}, process exit {status}")
                 continue
-            for name in ROWS.get(key.split()[0], ()):
-                value = outcome.figures.get(name)
-                if name in found and value:
-                    difference = abs(found[name] - value) / abs(value)
-                    if difference > worst[0]:
-                        worst = (difference, f"{name} at {corner.name}, candidate {index}")
+            difference, name = largest_difference(outcome.figures, found, ROWS[key.split()[0]])
+            if difference > worst[0]:
+                worst = (difference, f"{name} at {corner.name}, candidate {index}")
     runs_done = len(corners) * len(points) * len(runs)
     print(f"harness: {harness_wall:.1f} s wall ({started:.1f} s to start the workers), {harness_cpu:.1f} CPU s")
     print(f"one process per run: {process_wall:.1f} s wall, {process_cpu:.1f} CPU s, {runs_done} runs")

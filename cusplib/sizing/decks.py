@@ -81,3 +81,23 @@ def figures(output):
         if math.isfinite(value):
             found[match.group(1)] = value
     return found
+
+
+def largest_difference(ours, theirs, names=None):
+    """The largest relative difference between two sets of figures over the names that both give (or the names
+    asked for), and its name; the first name wins a tie."""
+    common = [name for name in (names or ours) if name in ours and name in theirs]
+    if names is not None and len(common) != len(names):
+        missing = [name for name in names if name not in common]
+        raise SizingError(f"no figure {', '.join(missing)} on both sides")
+    if not common:
+        raise SizingError("the two sets of figures share no name")
+    largest, where = -1.0, ""
+    for name in common:
+        if theirs[name] == 0:
+            difference = 0.0 if ours[name] == 0 else math.inf
+        else:
+            difference = abs(ours[name] - theirs[name]) / abs(theirs[name])
+        if difference > largest:
+            largest, where = difference, name
+    return largest, where

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from cusplib.sizing import netlist as study_netlist
 from cusplib.sizing.corners import LIMITS, ROOT, load_corners, pick
-from cusplib.sizing.decks import figures
+from cusplib.sizing.decks import figures, largest_difference
 from cusplib.sizing.worker import Candidate, Job, Pool, Run
 from cusplib.supervisor.netlist import load_sizes, supervisor_netlist
 
@@ -59,12 +59,8 @@ def main():
                     print(f"| {form} | {run.bench} | {corner} | error: {outcome.error or 'no signoff figures'} | | |")
                     status = 1
                     continue
-                common = sorted(set(outcome.figures) & set(theirs))
-                largest, where = 0.0, ""
-                for name in common:
-                    difference = abs(outcome.figures[name] - theirs[name]) / max(abs(theirs[name]), 1e-30)
-                    if difference >= largest:
-                        largest, where = difference, name
+                common = [name for name in outcome.figures if name in theirs]
+                largest, where = largest_difference(outcome.figures, theirs)
                 worst[form] = max(worst[form], largest)
                 print(f"| {form} | {run.bench} | {corner} | {len(common)} | {largest:.1e} | {where} |")
     print()
