@@ -481,4 +481,4 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - 15
      - 1360
 
-The total is about 2301 CPU seconds at tt 27 C, 15 % more than on the 1:8 reference (1980 s), since only the reference changed and it now holds 25 PNPs and 32 gates in its load. The sign-off run on ab21efe took 50.1 CPU minutes, because the other corners are slower, so at 15 % more the supervisor's sign-off takes about 29 minutes on two cores. The sign-off run on ede7452 spent 11.6 minutes of wall time on its spec check with five cores, while a study ran on three more. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept).
+The total is about 2301 CPU seconds at tt 27 C, 15 % more than on the 1:8 reference (1980 s), since only the reference changed and it now holds 25 PNPs and 32 gates in its load. The sign-off run on ab21efe took 50.1 CPU minutes, because the other corners are slower, so at 15 % more the supervisor's sign-off takes about 29 minutes on two cores. The sign-off run on ede7452 spent 11.6 minutes of wall time on its spec check with five cores, while a study ran on three more. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept). At the sizing study's sizes, ``.ci/run`` on a fresh clone of 2110eb8 took 1768 s on two cores, with the three-trial smoke study of the sizing harness in it.
