@@ -399,3 +399,28 @@ def test_largest_difference_needs_the_figures():
     with pytest.raises(SizingError, match="share no name"):
         largest_difference({"a": 1.0}, {"b": 1.0})
     assert largest_difference({"a": 0.0, "b": 1e-3}, {"a": 0.0, "b": 0.0}) == (math.inf, "b")
+
+
+def test_report_of_a_small_study(sizes, tmp_path):
+    import argparse
+    from cusplib.sizing.report import write_report
+    optuna = require("optuna", "the test")
+    study_ = study.open_study(f"sqlite:///{tmp_path / 'study.db'}", study.SEED, 0)
+    start = point_of(sizes)
+    rows = [(start, "infeasible", (3.6, 27783.0)), (dict(start, bias_output=2), "feasible", (4.0, 27791.0)),
+            (dict(start, bias_core=11, bias_output=2), "feasible", (3.4, 24741.0))]
+    for point, verdict, values in rows:
+        trial = study_.ask()
+        for name, value in point.items():
+            trial.suggest_categorical(name, [value])
+        trial.set_user_attr("verdict", verdict)
+        trial.set_user_attr("reasons", [] if verdict == "feasible" else ["hold_pull 0.3506 at fs_m40"])
+        trial.set_user_attr("judged", {"iq": ["ss_125", values[0], values[0] - 7.5]})
+        study_.tell(trial, list(values))
+    study_.set_user_attr("chosen", 2)
+    study_.set_user_attr("samples", {"2": {"fall_mv": 16.7, "rise_mv": 17.4, "errors": []}})
+    write_report(study_, sizes, argparse.Namespace(report=str(tmp_path), samples=40))
+    text = (tmp_path / "results.rst").read_text()
+    assert (tmp_path / "pareto.png").stat().st_size > 0
+    assert "2 of 3 trials were feasible" in text and "Trial 2, the lowest-current feasible trial" in text
+    assert "hold_pull 0.3506 at fs_m40" in text and "- at most 7.5" in text
