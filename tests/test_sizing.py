@@ -224,6 +224,16 @@ def test_unknown_corner_and_kit_fail():
         load_corners(CASES / "none.toml")
 
 
+def test_garbled_corners_fail(tmp_path):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('kit = "sky130"\n[[corner]\nname = ')
+    with pytest.raises(SizingError, match="not TOML"):
+        load_corners(garbled)
+    garbled.write_text('kit = "sky130"\n[[corner]]\nname = "tt_27"\nprocess = "tt"\n')
+    with pytest.raises(SizingError, match="lacks"):
+        load_corners(garbled)
+
+
 def test_header_names_the_corner_files():
     text = header(Corner("ss_low", "ss", 125.0, 3.3, "low", "low"), seed=7, mismatch=True)
     assert "parameters_fet_ss.spice" in text and "parameters_res_low.spice" in text and "parameters_cap_low.spice" in text

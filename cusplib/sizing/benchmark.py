@@ -43,7 +43,7 @@ def candidates(base, count, seed):
 
 
 def one_process(corner, run, cells, folder):
-    """A whole deck with its control lines in a fresh ngspice: figures, wall and CPU seconds."""
+    """A whole deck with its control lines in a fresh ngspice: its figures, exit status and wall seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "cells.spice").write_text(cells)

@@ -9,7 +9,6 @@ from .space import LIMITS, RATIOS, SIZES, SPACE, apply, point_of
 from .study import BEST, SAMPLE_SIGMA_MV, describe
 
 
-
 def _replace(section, key, value, inline=None):
     """section text with key (or the field of key's inline table) set to value; exactly one match is required."""
     if inline is None:
