@@ -434,3 +434,31 @@ def test_report_of_a_small_study(sizes, tmp_path):
     assert (tmp_path / "pareto.png").stat().st_size > 0
     assert "2 of 3 trials were feasible" in text and "Trial 2, the lowest-current feasible trial" in text
     assert "hold_pull 0.3506 at fs_m40" in text and "- at most 7.5" in text
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_choice_takes_the_lowest_current_within_the_sample_sigma(sizes, tmp_path, order):
+    import argparse
+    from cusplib.sizing.report import choose
+    study_ = study.open_study(f"sqlite:///{tmp_path / 'study.db'}", study.SEED, 0)
+    start = point_of(sizes)
+    rows = [(dict(start, bias_core=12), (3.2, 24000.0)), (dict(start, bias_core=11), (3.4, 24500.0)),
+            (dict(start, bias_core=10), (3.5, 23000.0))]
+    optuna = require("optuna", "the test")
+    choices = {name: optuna.distributions.CategoricalDistribution(sorted({point[name] for point, _ in rows}, key=str))
+               for name in start}
+    for index in order:
+        point, values = rows[index]
+        study_.add_trial(optuna.trial.create_trial(params=point, distributions=choices, values=list(values),
+                                                   user_attrs={"verdict": "feasible"}))
+
+    class Samples:
+        samples = 40
+
+        def sample_trips(self, sized):
+            core = sized["reference"]["bias"]["core"]
+            return {12: (22.0, 23.0, []), 11: (16.7, 17.4, []), 10: (15.0, 15.5, [])}[core]
+
+    chosen = choose(study_, Samples(), sizes, argparse.Namespace(write=False, sizes=None, report=str(tmp_path), samples=40))
+    assert chosen.params["bias_core"] == 11
+    assert set(study_.user_attrs["samples"]) == {str(trial.number) for trial in study_.trials}
