@@ -1,11 +1,16 @@
 step: VDDA up to {vdd} and released, then down to 2.4 V in 1 us with rst_n loaded by 1 pF; assertion delay
 
-vsupply vdda 0 pwl(0 0 20u {vdd} 400u {vdd} 401u 2.4 600u 2.4)
+* From the edge on, the corners of vgrid, a source that drives nothing else, cap the time step at {grid}; halving
+* grid moves delay_us by less than 0.02 us at sf -40 C. A 1 us step read the delay in jumps of about 0.8 us.
+.param grid = 50n
+vsupply vdda 0 pwl(0 0 20u {vdd} 400u {vdd} 401u 2.4 430u 2.4)
+vgrid grid 0 pulse(0 1 400u {grid} {grid} {grid} {4 * grid})
+rgrid grid 0 1meg
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 1p
 
 .control
-tran 0.1u 600u 0 1u
+tran 0.1u 430u 0 1u
 * released: rst_n above half of VDDA
 let half = v(rst_n) - 0.5 * v(vdda)
 meas tran t_v05 when v(vdda)=0.5 rise=1

@@ -317,6 +317,36 @@ def test_good_and_done_default_low(supervisor):
         assert sorted(drivers) == sorted(f"x{'ngood' if output == 'good' else 'ndone'}{end}" for end in ("p2", "n1", "n2"))
 
 
+def test_release_latches_and_empties_the_delay(supervisor):
+    # design review row 31: once released, done_n is held low and dly is held empty
+    parts = instances(supervisor)
+    assert parts["xdlatch"][1:4] == ["done_n", "relx", "VSS"] and netlist.NFET in parts["xdlatch"]
+    assert parts["xdempty"][1:4] == ["dly", "relx", "VSS"] and netlist.NFET in parts["xdempty"]
+    assert parts["xirelxn"][1:3] == ["relx", "hold"]
+
+
+@pytest.mark.parametrize("form, name, ports", [("loop", "cusp_supervisor_loop", ["amp", "ampx"]),
+                                               ("comparator", "cusp_supervisor_cmp", ["cin", "vref", "bad"]),
+                                               ("offset", "cusp_supervisor_vos", ["nb", "nbx"])])
+def test_study_forms_of_the_block(sizes, supervisor, form, name, ports):
+    text = supervisor_netlist(sizes, form)
+    found = subcircuits(text)
+    assert found[name][0] == ["VDDA", "VSS", "rst_n"] + ports
+    plain = {fields[0]: fields for fields in subcircuits(supervisor)["cusp_supervisor"][1]}
+    changed = {fields[0]: fields for fields in found[name][1]}
+    assert set(plain) == set(changed)
+    differ = sorted(key for key in plain if plain[key] != changed[key])
+    if form == "loop":
+        assert differ == ["xref"] and changed["xref"][-3:] == ["amp", "ampx", "cusp_reference_loop"]
+        assert "cusp_reference_loop" in found
+    elif form == "offset":
+        assert differ == ["xref"] and changed["xref"][-3:] == ["nb", "nbx", "cusp_reference_vos"]
+    else:
+        assert differ == ["xcpair"] and changed["xcpair"][3] == "cin" and plain["xcpair"][3] == "sel"
+    with pytest.raises(SizesError, match="no form"):
+        supervisor_netlist(sizes, "nokit")
+
+
 def test_power_up_coupling(supervisor):
     parts = instances(supervisor)
     assert parts["xchold"][1:3] == ["hold", "VDDA"] and parts["xcpbo"][1:3] == ["pbo", "VDDA"]

@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -32,6 +33,37 @@ def test_study_form_is_the_signed_off_circuit(sizes):
     for name, form in study_netlist.TOPS.items():
         plain = writer.reference_netlist(sizes, **form)
         assert study_netlist.devices(text, name) == study_netlist.devices(plain, name)
+
+
+def test_study_form_forms_of_the_block_are_the_circuit(sizes):
+    text = study_netlist.study_netlist(sizes)
+    for form, (name, *_) in writer.FORMS.items():
+        assert study_netlist.devices(text, name) == study_netlist.devices(writer.supervisor_netlist(sizes, form), name)
+
+
+def _nets(block):
+    nets = set()
+    for line in block.splitlines()[1:-1]:
+        words = line.split()
+        if words and words[0].startswith("x"):
+            nets |= set([word for word in words[1:] if "=" not in word][:-1])
+    return nets
+
+
+def test_wiring_allowance_on_every_net_once(sizes):
+    text = study_netlist.study_netlist(sizes)
+    assert re.search(r"^\.param wire_c=2e-14$", text, flags=re.M)
+    block = study_netlist._block(text, "cusp_supervisor").group(0)
+    reference = study_netlist._block(text, "cusp_reference").group(0)
+    wired = {line.split()[1]: line.split()[2:] for line in (block + reference).splitlines() if line.startswith("cwire_")}
+    ports = set(reference.splitlines()[0].split()[2:])
+    expected = (_nets(block) | (_nets(reference) - ports)) - {"VDDA", "VSS", "vdda", "vss"}
+    assert set(wired) == expected and len(expected) > 60
+    assert all(value == ["VSS", "{wire_c}"] or value == ["vss", "{wire_c}"] for value in wired.values())
+    assert "vref" in wired and "amp" in wired and "rst_n" in wired and "sky130_fd_pr__nfet_g5v0d10v5" not in wired
+    # the reference's ports take their capacitor in the block, once
+    assert not any(line.startswith("cwire_vref ") for line in reference.splitlines())
+    assert study_netlist.study_netlist(sizes, wire_f=5e-15).count(".param wire_c=5e-15") == 1
 
 
 def test_study_form_moves_with_its_parameters(sizes):
@@ -192,11 +224,13 @@ def test_left_out_limits_stop_a_full_run():
 
 def test_predicted_sigma(sizes):
     assert study.scale(sizes) == pytest.approx(109 / 50)
-    vrefs = [1.24 - 0.0066, 1.24 + 0.0066]
-    sigma = study.predicted_sigma(vrefs, sizes)
-    assert sigma == pytest.approx(math.hypot(109 / 50 * 6.6 * math.sqrt(2), study.OTHER_MV), rel=1e-6)
+    decisions = [1.24 - 0.0066, 1.24 + 0.0066]
+    sigma = study.predicted_sigma(decisions, sizes)
+    assert sigma == pytest.approx(math.hypot(109 / 50 * 6.6 * math.sqrt(2), study.REST_MV), rel=1e-6)
     with pytest.raises(SizingError):
         study.predicted_sigma([1.24], sizes)
+    with pytest.raises(SizingError, match="not calibrated"):
+        study.predicted_sigma(decisions, sizes, rest_mv=None)
 
 
 def test_area_counts_cells_and_loose_devices(sizes):

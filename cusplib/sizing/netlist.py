@@ -6,7 +6,7 @@ import re
 from collections import Counter
 
 from . import SizingError
-from .space import SIZES
+from .space import SIZES, WIRE_F
 from ..supervisor import netlist as writer
 
 KIT = "sky130_fd_pr__"
@@ -28,8 +28,9 @@ def values(sizes):
     return found
 
 
-def plain_netlist(sizes):
-    """Every cell a study deck may instantiate, as the signed-off writer prints them."""
+def plain_netlist(sizes, wire_f=None):
+    """Every cell a study deck may instantiate, as the signed-off writer prints them; with wire_f, the wiring
+    allowance of wire_f farad on every net outside the primitive cells."""
     reference = writer.reference_cells(sizes)
     own = writer.supervisor_cells(sizes)
     cells = list(reference.values()) + list(own.values())
@@ -37,7 +38,41 @@ def plain_netlist(sizes):
     text = "".join(bodies[name] + "\n" for name in dict.fromkeys(cell.name for cell in cells))
     for name, form in TOPS.items():
         text += writer.reference_subckt(sizes, reference, name, **form) + "\n"
-    return text + writer.supervisor_subckt(sizes, own)
+    text += "\n".join(writer.supervisor_subckt(sizes, own, form) for form in writer.FORMS)
+    return text if wire_f is None else with_allowance(text, wire_f)
+
+
+def with_allowance(text, wire_f):
+    """Every top form of the netlist with its wiring allowance, and the .param line that sets it."""
+    for name in TOPS:
+        text = _allowance(text, name, own_ports=False)
+    for form in writer.FORMS.values():
+        text = _allowance(text, form[0], own_ports=True)
+    return f".param wire_c={wire_f:g}\n" + text
+
+
+SUPPLIES = {"vdda", "vss"}
+
+
+def _allowance(text, name, own_ports):
+    """A subcircuit with a capacitor of wire_c to ground on each of its nets but the supplies; with own_ports False
+    its ports are left to the block that instantiates it."""
+    match = _block(text, name)
+    lines = match.group(0).splitlines()
+    ports = lines[0].split()[2:]
+    ground = next((port for port in ports if port.lower() == "vss"), None)
+    if ground is None:
+        raise SizingError(f"{name} has no vss port")
+    nets = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            nets += [word for word in words[1:] if "=" not in word][:-1]
+    skip = SUPPLIES | ({port.lower() for port in ports} if not own_ports else set())
+    nets = [net for net in dict.fromkeys(nets) if net.lower() not in skip]
+    wires = [f"cwire_{net} {net} {ground} {{wire_c}}" for net in nets]
+    body = "\n".join(lines[:-1] + wires + lines[-1:]) + "\n"
+    return text[:match.start()] + body + text[match.end():]
 
 
 def _block(text, name):
@@ -59,8 +94,9 @@ def _sized(text, name, width, length, new_name, params):
     return re.sub(rf"\b{re.escape(name)}\b", new_name, text)
 
 
-def study_netlist(sizes):
-    """The study's form of every cell, with a .param line holding the point that it equals."""
+def study_netlist(sizes, wire_f=WIRE_F):
+    """The study's form of every cell, with a .param line holding the point that it equals, and the wiring allowance
+    of wire_f farad on every net outside the primitive cells."""
     point = values(sizes)
     cells = writer.reference_cells(sizes)
     names = {role: cells[role].name for role in ("pair", "load", "lockout_load", "compensation")}
@@ -107,7 +143,8 @@ def study_netlist(sizes):
     if len(used) == 2:
         text = text.replace(_block(text, names["compensation"]).group(0), "")
     parameters = " ".join(f"{name}={value:g}" for name, value in point.items())
-    return f"* study form of cusp_supervisor, written by cusplib.sizing.netlist\n.param {parameters}\n\n" + text
+    return (f"* study form of cusp_supervisor, written by cusplib.sizing.netlist\n.param {parameters}\n"
+            + with_allowance(text, wire_f))
 
 
 def _evaluate(token, params, where):
@@ -129,7 +166,8 @@ def _evaluate(token, params, where):
 
 
 def devices(text, top, params=None):
-    """The kit devices under top, flattened: (model, nets, w, l) with their multiplicity."""
+    """The kit devices under top, flattened: (model, nets, w, l) with their multiplicity. Capacitor elements (the
+    wiring allowance) are left out."""
     params = dict(params or {})
     subckts, current = {}, None
     for number, line in enumerate(text.splitlines(), 1):
@@ -145,7 +183,8 @@ def devices(text, top, params=None):
             current = subckts[words[1]] = {"ports": words[2:], "lines": []}
         elif head == ".ends":
             current = None
-        elif current is not None:
+        elif current is not None and not head.startswith("c"):
+            # the wiring allowance's capacitors are not kit devices
             current["lines"].append((number, words))
     if top not in subckts:
         raise SizingError(f"no subcircuit {top}")

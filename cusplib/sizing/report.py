@@ -5,8 +5,7 @@ import tomllib
 from pathlib import Path
 
 from . import SizingError, require
-from .space import LIMITS, RATIOS, SIZES, SPACE, apply, point_of
-from .study import BEST, SAMPLE_SIGMA_MV, describe
+from .space import BEST, LIMITS, RATIOS, SAMPLE_SIGMA_MV, SIZES, SPACE, apply, describe, point_of
 
 
 def _replace(section, key, value, inline=None):

@@ -139,17 +139,28 @@ class Limit:
 
 RAMPS = ("10u", "100u", "1m", "10m")
 
+# Wiring allowance of the study's form: a capacitor to ground on every net of the block and the reference outside
+# the primitive cells, about 200 um of minimum-width m1 or m2 (design review row 29)
+WIRE_F = 20e-15
+
+# The choice: the lowest-current feasible trials are run on the mismatch samples, BEST at most, and the first whose
+# trip sigmas stay within SAMPLE_SIGMA_MV is taken. 21 mV is the row's 25 mV over the 1.18 by which a sample sigma
+# of 40 can read high.
+BEST = 3
+SAMPLE_SIGMA_MV = 21.0
+
 LIMITS = (
     Limit("iq", "supply.iq_ua", high=8.0, margin=0.5, scale=1.0, unit="uA"),
     Limit("phase_margin", "loop.phase_margin_deg", low=60.0, scale=10.0, unit="deg", source="loop"),
     Limit("pair_headroom", "loop.pair_vsd_v", low=0.15, scale=0.1, corners=("fs_125",), unit="V", source="loop"),
     Limit("lockout_over_regulation", "lockout.margin_low_mv", low=20.0, scale=50.0, unit="mV", source="lockout"),
     Limit("lockout_under_2v5", "lockout.margin_high_mv", low=50.0, scale=50.0, unit="mV", source="lockout"),
-    Limit("hold_pull", "pulls.hold_pull_ratio", high=0.25, scale=0.1, corners=("fs_m40",), source="defaults"),
-    Limit("trip_sigma", "vref.trip_sigma_mv", high=17.0, scale=2.0, corners=("tt_27",), unit="mV", source="mismatch"),
+    Limit("hold_pull", "pulls.hold_pull_ratio", high=0.25, scale=0.1, source="defaults"),
+    Limit("trip_sigma", "offsets.trip_sigma_mv", high=17.0, scale=2.0, corners=("tt_27",), unit="mV", source="mismatch"),
     Limit("trip_fall", "trip.vfall_v", low=2.60, high=2.80, margin=0.02, scale=0.05, stage="second", unit="V"),
     Limit("hysteresis", "trip.hyst_mv", low=50.0, high=150.0, margin=10.0, scale=20.0, stage="second", unit="mV"),
-    Limit("assert_delay", "step.delay_us", high=10.0, margin=2.0, scale=2.0, stage="second", unit="us"),
+    # a third of the row's 10 us kept for what the wiring allowance misses (design review row 29)
+    Limit("assert_delay", "step.delay_us", high=10.0, margin=10.0 / 3, scale=2.0, stage="second", unit="us"),
     *(Limit(f"ramp_low_{ramp}", f"ramp_{ramp}.peak_below_rise_v", high=0.3, margin=0.1, scale=0.1, stage="third",
             unit="V") for ramp in RAMPS),
     *(Limit(f"ramp_release_{ramp}", f"ramp_{ramp}.release_margin_mv", low=0.0, margin=5.0, scale=20.0,
@@ -168,3 +179,9 @@ def worst(limit, values):
         if best is None or amount > best[2]:
             best = (corner, value, amount)
     return best
+
+
+def describe(point):
+    return (f"{point['ratio']} s{point['load_series']} tap {point['lockout_tap']} pair {point['pair_w']:g}/{point['pair_l']:g} "
+            f"load {point['load_w']:g}/{point['load_l']:g} comp {point['comp_count']} bias {point['bias_core']}"
+            f"/{point['bias_comparator']}/{point['bias_delay']}/{point['bias_output']}")

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import SizingError, require
 from . import netlist as study_netlist
 from .corners import LIMITS as LIMITS_FILE, ROOT, load_corners, pick
-from .space import LIMITS, RAMPS, SPACE, STAGES, Choice, Span, Whole, apply, point_of, worst
+from .space import BEST, LIMITS, RAMPS, SPACE, STAGES, WIRE_F, Choice, Span, Whole, apply, describe, point_of, worst
 from .worker import Candidate, Job, Pool, Run
 from ..cell import LayoutError
 from ..supervisor import netlist as writer
@@ -25,27 +25,22 @@ TRIALS = 48
 STORAGE = ROOT / "build" / "sizing" / "study.db"
 SAMPLES = 40
 SAMPLE_WORKERS = 8
-BEST = 3
-
-# Trip sigma from the reference's Vref samples. The terms that the study doesn't move (comparator, divider and the
-# rest) come from the removal split of the 1:24 netlist on seeds 1 to 40 (studies/mismatch_split, ede7452): the
-# falling trip read 14.85 mV and Vref of the reference alone 6.60 mV, at a divider scale of 2.18.
-SPLIT_TRIP_MV = 14.85
-SPLIT_VREF_MV = 6.60
-SPLIT_SCALE = 2.18
-OTHER_MV = math.sqrt(SPLIT_TRIP_MV ** 2 - (SPLIT_SCALE * SPLIT_VREF_MV) ** 2)
-SAMPLE_SIGMA_MV = 21.0
+# Trip sigma from the decisions of the comparator in the block on the mismatch samples (studies/sizing/offsets.sp):
+# the tap voltage at which the comparator decides is Vref plus its offset, and the falling trip is that times the
+# divider's scale. The divider and the parts that the decision leaves out (the tap switches, the release path) give
+# REST_MV, calibrated against the trip bench on the same 40 seeds at the sizes of a6f8547 with the done latch: the
+# decisions read 16.54 mV at VDDA and the falling trip 16.73 mV (studies/sizing/README.rst).
+REST_MV = 2.50
 
 BENCHES = ROOT / "benches"
 DECKS = ROOT / "studies" / "sizing"
 RUNS = {
-    "first": [Run("supply", str(BENCHES / "supply.sp")), Run("loop", str(ROOT / "studies" / "reference" / "loop.sp")),
+    "first": [Run("supply", str(BENCHES / "supply.sp")), Run("loop", str(ROOT / "studies" / "reference" / "loop_block.sp")),
               Run("lockout", str(DECKS / "lockout.sp"))],
     "second": [Run("trip", str(BENCHES / "trip.sp")), Run("step", str(BENCHES / "step.sp"))],
     "third": [Run(f"ramp_{ramp}", str(BENCHES / "ramp.sp"), (("ramp", ramp),)) for ramp in RAMPS],
 }
-PULLS = "fs_m40"
-VREF = Run("vref", str(DECKS / "vref.sp"))
+OFFSETS = Run("offsets", str(DECKS / "offsets.sp"))
 TRIP = Run("trip", str(BENCHES / "trip.sp"))
 
 
@@ -56,10 +51,13 @@ def scale(sizes):
     return (lower + divider["hysteresis_stripes"] + divider["upper_stripes"]) / (lower + divider["hysteresis_stripes"])
 
 
-def predicted_sigma(vref_values, sizes):
-    if len(vref_values) < 2:
-        raise SizingError("the trip sigma needs two Vref samples or more")
-    return math.sqrt((scale(sizes) * 1000 * statistics.stdev(vref_values)) ** 2 + OTHER_MV ** 2)
+def predicted_sigma(decisions, sizes, rest_mv=REST_MV):
+    """The falling trip's sigma in mV from the comparator's decision voltages (V) on the samples."""
+    if len(decisions) < 2:
+        raise SizingError("the trip sigma needs two samples or more")
+    if rest_mv is None:
+        raise SizingError("the trip sigma's rest term is not calibrated")
+    return math.sqrt((scale(sizes) * 1000 * statistics.stdev(decisions)) ** 2 + rest_mv ** 2)
 
 
 def area(sizes):
@@ -170,39 +168,42 @@ class Evaluator:
         values = []
         for outcomes in results.values():
             for key, outcome in outcomes[0].items():
-                if outcome.error or "vref_v" not in outcome.figures:
-                    verdict.errors.append(f"vref {key}: {outcome.error or 'no vref_v'}")
+                if outcome.error or "decision_v" not in outcome.figures:
+                    verdict.errors.append(f"offsets {key}: {outcome.error or 'no decision_v'}")
                 else:
-                    values.append(outcome.figures["vref_v"])
+                    values.append(outcome.figures["decision_v"])
         if len(values) == self.samples:
             verdict.sigma = predicted_sigma(values, sizes)
-            verdict.figures.setdefault("tt_27", {})["vref.trip_sigma_mv"] = verdict.sigma
+            verdict.figures.setdefault("tt_27", {})["offsets.trip_sigma_mv"] = verdict.sigma
 
     def evaluate(self, point, base):
         verdict = Verdict(point)
         verdict.limits = self.limits
         try:
             sizes = apply(base, point)
-            cells = study_netlist.study_netlist(sizes)
+            # Each candidate is loaded as the signed-off circuit with the wiring allowance. The study's form with the
+            # counts as m on kit devices reached another operating point at some points (trials 13, 21 and 43 of the
+            # study of a6f8547, and the loop inside the block at fs -40 C), and a load costs 0.3 s more than a reset.
+            cells = study_netlist.plain_netlist(sizes, wire_f=WIRE_F)
             plain = study_netlist.plain_netlist(sizes)
             verdict.area = area(sizes)
         except (SizingError, SizesError, LayoutError) as error:
             verdict.errors.append(f"sizes: {error}")
             return verdict
-        structure = hashlib.sha1(cells.split("\n", 2)[2].encode()).hexdigest()[:12]
-        candidate = Candidate(structure, cells, study_netlist.values(sizes))
+        structure = hashlib.sha1(cells.encode()).hexdigest()[:12]
+        candidate = Candidate(structure, cells, {})
         for stage in STAGES:
             verdict.stage = stage
             jobs = {}
             for name in self.names:
                 runs = list(RUNS[stage])
-                if stage == "first" and name == PULLS:
+                if stage == "first":
                     sink = sizes["output"]["release_sink"]
                     runs.append(Run("pulls", str(DECKS / "pulls.sp"), (("sink", str(sink)),)))
                 jobs[name] = Job(runs, [candidate])
             samples = None
             if stage == "first" and self.sample_pool:
-                samples = self._sample_jobs(VREF, plain)
+                samples = self._sample_jobs(OFFSETS, plain)
                 self.sample_pool.send(samples, kind="samples")
             self.pool.send(jobs)
             self._record(verdict, self.pool.receive(jobs), 0)
@@ -294,12 +295,6 @@ def violations(verdict, limits):
     else:
         found.append(0.0)
     return found
-
-
-def describe(point):
-    return (f"{point['ratio']} s{point['load_series']} tap {point['lockout_tap']} pair {point['pair_w']:g}/{point['pair_l']:g} "
-            f"load {point['load_w']:g}/{point['load_l']:g} comp {point['comp_count']} bias {point['bias_core']}"
-            f"/{point['bias_comparator']}/{point['bias_delay']}/{point['bias_output']}")
 
 
 def optimize(study, objective, trials):
