@@ -496,3 +496,12 @@ def test_choice_takes_the_lowest_current_within_the_sample_sigma(sizes, tmp_path
     chosen = choose(study_, Samples(), sizes, argparse.Namespace(write=False, sizes=None, report=str(tmp_path), samples=40))
     assert chosen.params["bias_core"] == 11
     assert set(study_.user_attrs["samples"]) == {str(trial.number) for trial in study_.trials}
+
+
+def test_report_does_not_import_the_study():
+    import subprocess
+    import sys
+    code = "import sys, cusplib.sizing.report; print('cusplib.sizing.study' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"

@@ -181,17 +181,14 @@ class Evaluator:
         verdict.limits = self.limits
         try:
             sizes = apply(base, point)
-            # Each candidate is loaded as the signed-off circuit with the wiring allowance. The study's form with the
-            # counts as m on kit devices reached another operating point at some points (trials 13, 21 and 43 of the
-            # study of a6f8547, and the loop inside the block at fs -40 C), and a load costs 0.3 s more than a reset.
-            cells = study_netlist.plain_netlist(sizes, wire_f=WIRE_F)
+            cells = study_netlist.study_netlist(sizes, wire_f=WIRE_F)
             plain = study_netlist.plain_netlist(sizes)
             verdict.area = area(sizes)
         except (SizingError, SizesError, LayoutError) as error:
             verdict.errors.append(f"sizes: {error}")
             return verdict
-        structure = hashlib.sha1(cells.encode()).hexdigest()[:12]
-        candidate = Candidate(structure, cells, {})
+        structure = hashlib.sha1(cells.split("\n", 3)[3].encode()).hexdigest()[:12]
+        candidate = Candidate(structure, cells, study_netlist.values(sizes))
         for stage in STAGES:
             verdict.stage = stage
             jobs = {}

@@ -282,10 +282,10 @@ def supervisor_subckt(sizes, cells, form=None):
     lines += _inverter("iclr", "clrb", "clr", logic_p, logic_n)
     lines.append(_mos("xdnset", "done_n", "clrb", "VDDA", "VDDA", PFET, *logic_p))
     lines += _nor("ndone", "done", "done_n", "clr", logic_p, logic_n)
-    # Once released (relx high), done_n is held low, so that done latches and only clr ends it, and dly is held empty,
-    # so that every assertion starts the delay from zero (design review row 31).
-    lines.append(_mos("xdlatch", "done_n", "relx", "VSS", "VSS", NFET, *logic_n))
-    lines.append(_mos("xdempty", "dly", "relx", "VSS", "VSS", NFET, *_size(sizes, delay + "clear")))
+    # Once done is high it holds done_n low, so that only clr ends it, and it holds dly empty, so that every assertion
+    # starts the delay from zero (design review row 31).
+    lines.append(_mos("xdlatch", "done_n", "done", "VSS", "VSS", NFET, *logic_n))
+    lines.append(_mos("xdempty", "dly", "done", "VSS", "VSS", NFET, *_size(sizes, delay + "clear")))
 
     # Output stage. The stack holds hold at VDDA with no bias at all, and a PMOS switch for each release condition
     # adds to it. The release path pulls hold down only through good, done, supply_ok and a mirror of ib_out.
