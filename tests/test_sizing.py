@@ -409,10 +409,9 @@ def test_samples_leave_no_circuit_behind(sizes, tmp_path):
     assert "setcirc" in error and "study" not in listing
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: at some points the study form's operating point is another "
-                   "solution than the plain netlist's (trial 13 of the study at ss_m40: the lockout deck's regulation "
-                   "measure fails on the study form and reads 406 mV of margin on the plain netlist)")
 def test_study_form_finds_the_plain_operating_point(sizes, tmp_path):
+    # trial 13 of the first study: with the compensation as one kit device with m, the lockout deck's measure failed
+    # on the study form at ss_m40 and read 406 mV of margin on the plain netlist
     point = {"ratio": "1:24", "load_series": 2, "lockout_tap": 34, "pair_w": 15.5, "pair_l": 8.0, "load_w": 1.45,
              "load_l": 17.0, "comp_count": 6, "bias_core": 6, "bias_comparator": 2, "bias_delay": 2, "bias_output": 1}
     moved = apply(sizes, point)

@@ -25,8 +25,8 @@ ROWS = {"trip": ("vfall_v", "vrise_v", "hyst_mv"), "supply": ("iq_ua",), "step":
 
 
 def candidates(base, count, seed):
-    """Points that keep the start's PNP ratio, series count and lockout tap and draw every other size, so that one
-    load of each deck serves them all in the harness."""
+    """Points that keep the start's PNP ratio, series count, lockout tap and compensation count and draw every other
+    size, so that one load of each deck serves them all in the harness."""
     start = point_of(base)
     generator = random.Random(seed)
     points = []
@@ -36,7 +36,7 @@ def candidates(base, count, seed):
             if isinstance(dimension, Span):
                 steps = round((dimension.high - dimension.low) / dimension.step)
                 point[dimension.name] = round(dimension.low + dimension.step * generator.randint(0, steps), 6)
-            elif isinstance(dimension, Whole):
+            elif isinstance(dimension, Whole) and dimension.name != "comp_count":
                 point[dimension.name] = generator.randint(dimension.low, dimension.high)
         points.append(point)
     return points

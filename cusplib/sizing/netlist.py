@@ -11,7 +11,7 @@ from ..supervisor import netlist as writer
 
 KIT = "sky130_fd_pr__"
 
-PARAMETERS = {name: SIZES[name] for name in ("pair_w", "pair_l", "load_w", "load_l", "comp_count", "bias_core",
+PARAMETERS = {name: SIZES[name] for name in ("pair_w", "pair_l", "load_w", "load_l", "bias_core",
                                              "bias_comparator", "bias_delay", "bias_output")}
 BIAS = ("core", "comparator", "delay", "output")
 TOPS = {"cusp_reference": {}, "cusp_reference_vos": {"offset": True}, "cusp_reference_loop": {"loop": True}}
@@ -99,7 +99,7 @@ def study_netlist(sizes, wire_f=WIRE_F):
     of wire_f farad on every net outside the primitive cells."""
     point = values(sizes)
     cells = writer.reference_cells(sizes)
-    names = {role: cells[role].name for role in ("pair", "load", "lockout_load", "compensation")}
+    names = {role: cells[role].name for role in ("pair", "load", "lockout_load")}
     if names["load"] == names["lockout_load"]:
         raise SizingError("the load and the lockout's mirror are one cell, so the load can't move on its own")
     text = plain_netlist(sizes)
@@ -115,20 +115,8 @@ def study_netlist(sizes, wire_f=WIRE_F):
     if not found:
         raise SizingError("the lockout has no copy of the pair")
 
-    # compensation: its kit devices, repeated by m
-    block = _block(text, names["compensation"]).group(0)
-    fingers = re.findall(r"^xc\d+ (\S+) g (\S+) (\S+) (\S+ .*)$", block, flags=re.M)
-    if not fingers or len(set(fingers)) != 1:
-        raise SizingError(f"{names['compensation']}: its fingers are not alike")
-    drain, source, body, device = fingers[0]
-    text, found = re.subn(rf"^xcomp1 amp vss {re.escape(names['compensation'])}\n", "", text, flags=re.M)
-    if found != len(TOPS):
-        raise SizingError("a reference has no compensation")
-    text = re.sub(rf"^xcomp\d+ amp vss {re.escape(names['compensation'])}\n", "", text, flags=re.M)
-    kit_device = f"xcomp vss amp vss vss {device} m={{{len(fingers)}*comp_count}}"
-    if (drain, source, body) != ("vss", "vss", "vss"):
-        raise SizingError(f"{names['compensation']}: expected its drain, source and body on vss")
-    text = re.sub(r"^(xmn .*)$", lambda line: kit_device + "\n" + line.group(1), text, flags=re.M)
+    # The compensation keeps its cell instances, so its count changes the structure. As one kit device with m, it
+    # made the whole block's operating point fail at sf 27 C where the written-out fingers solved at once.
 
     # bias branches: one device each, repeated by m
     for branch in BIAS:
@@ -139,9 +127,6 @@ def study_netlist(sizes, wire_f=WIRE_F):
         text = re.sub(rf"^xmp{branch}1 .*$", first + f" m={{bias_{branch}}}", text, flags=re.M)
         text = re.sub(rf"^xmp{branch}\d+ .*\n", "", text, flags=re.M)
 
-    used = re.findall(rf"\b{re.escape(names['compensation'])}\b", text)
-    if len(used) == 2:
-        text = text.replace(_block(text, names["compensation"]).group(0), "")
     parameters = " ".join(f"{name}={value:g}" for name, value in point.items())
     return (f"* study form of cusp_supervisor, written by cusplib.sizing.netlist\n.param {parameters}\n"
             + with_allowance(text, wire_f))

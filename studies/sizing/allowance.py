@@ -4,7 +4,6 @@ the 15 corners, and the allowance at which each reaches its limit (10 us, 55 deg
 Run from the project's root: .venv/bin/python studies/sizing/allowance.py [farads ...]
 """
 
-import hashlib
 import math
 import sys
 
@@ -59,10 +58,11 @@ def main(argv):
     sizes = load_sizes()
     corners = list(load_corners(LIMITS).values())
     delays, margins = [], []
+    # one load per corner and deck; the allowance moves by alterparam
+    cells = study_netlist.study_netlist(sizes)
     with Pool(corners, ROOT / "build" / "sizing" / "allowance") as pool:
         for allowance in allowances:
-            cells = study_netlist.plain_netlist(sizes, wire_f=allowance)
-            candidate = Candidate(hashlib.sha1(cells.encode()).hexdigest()[:12], cells, {})
+            candidate = Candidate("allowance", cells, dict(study_netlist.values(sizes), wire_c=allowance))
             jobs = {corner.name: Job([LOOP] + ([STEP] if corner.name == "sf_m40" else []), [candidate]) for corner in corners}
             results = pool.run(jobs)
             errors = [f"{corner} {key}: {outcome.error}" for corner, outcomes in results.items()
