@@ -6,6 +6,8 @@ cload rst_n 0 20f
 vos nbx nb pwl(0 0 100u 0 100.01u 1m)
 
 .control
+* operating point from 2 ms of transient from an instant power-up, as in loop_block.sp
+optran 0 0 0 1u 2m 0
 tran 0.02u 400u
 meas tran vref_start find v(xdut.vref) at=99u
 meas tran vref_end find v(xdut.vref) at=399u

@@ -9,6 +9,8 @@ cload rst_n 0 20f
 bloop cin 0 v = v(vref) + 0.01 * (v(bad) - 0.5 * v(vdda))
 
 .control
+* operating point from 2 ms of transient from an instant power-up, as in loop_block.sp
+optran 0 0 0 1u 2m 0
 op
 let vref_v = v(vref)
 let decision_v = v(cin)
