@@ -317,11 +317,12 @@ def test_good_and_done_default_low(supervisor):
         assert sorted(drivers) == sorted(f"x{'ngood' if output == 'good' else 'ndone'}{end}" for end in ("p2", "n1", "n2"))
 
 
-def test_done_latches_and_empties_the_delay(supervisor):
-    # design review row 31: once done is high, done_n is held low and dly is held empty
+def test_done_latches_and_the_release_empties_the_delay(supervisor):
+    # design review row 31: once done is high, done_n is held low, and once released, dly is held empty
     parts = instances(supervisor)
     assert parts["xdlatch"][1:4] == ["done_n", "done", "VSS"] and netlist.NFET in parts["xdlatch"]
-    assert parts["xdempty"][1:4] == ["dly", "done", "VSS"] and netlist.NFET in parts["xdempty"]
+    assert parts["xdempty"][1:4] == ["dly", "relx", "VSS"] and netlist.NFET in parts["xdempty"]
+    assert parts["xirelxn"][1:3] == ["relx", "hold"]
 
 
 @pytest.mark.parametrize("form, name, ports", [("loop", "cusp_supervisor_loop", ["amp", "ampx"]),

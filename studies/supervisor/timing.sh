@@ -7,13 +7,13 @@ out=build/studies/supervisor/timing
 core=${CORE:-0}
 mkdir -p "$out"
 
-runs=("trip" "supply" "step" "ramp 10u" "ramp 100u" "ramp 1m" "ramp 10m" "hold")
+runs=("trip" "supply" "step" "ramp 10u" "ramp 100u" "ramp 1m" "ramp 10m" "hold" "dip 20f" "dip 1p")
 {
   echo "bench seconds"
   for run in "${runs[@]}"; do
     set -- $run
     at=()
-    [ $# -gt 1 ] && at=(--at "ramp=$2")
+    [ $# -gt 1 ] && at=(--at "$([ "$1" = dip ] && echo cload || echo ramp)=$2")
     start=$(date +%s.%N)
     taskset -c "$core" signoff sim signoff/supervisor.toml "$1" --schematic --corner tt_27 --samples 0 "${at[@]}" \
       --out "$out/${1}${2:-}" > "$out/${1}${2:-}.txt"
