@@ -296,3 +296,120 @@ The supervisor departs from the plan in four places: the release delay is cleare
      - ``studies/supervisor``, cycle deck with a stretch row at 0.3 V: 0.236 V at sf -40 C before the fix, at most 0.021 V at the 15 corners after it.
 
 The reviewer checked and found sound: the trips at the 15 corners against the divider ratios, the supply current and the step delay at the 15 corners, the 10 ms ramp at the 15 corners, fast brown-outs from 3.3 V to 1.0 to 2.5 V with 1 to 100 us falls at five corners (rst_n low from 10 us after the edge), power-up to held levels of 2.0 to 2.7 V (10 and 100 us ramps at seven corners) and 1.55 to 1.85 V (1 ms ramps at 125 C) with no release, short deep dips with 1 to 100 us returns with no early release, and the measurement windows and pass conditions of the five benches. The hold and ramp decks were not run at every corner in the review.
+
+Fifth review: margins for layout
+--------------------------------
+
+A reading of the sized schematic (85c78f3) against the layout to come found that its sizes sat on the study's own limits in ways that the schematic benches under-read, and that wiring would cross. Its runs were short probes outside the repository and were not kept. Each case below is made again by a run or a test in the repository, named in the last column. The rows are 25 to 31 of Design review of the cusplib plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 28 30
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - 25
+     - The step bench's largest step is 1 us, so the assertion delay moved in jumps of about 0.8 us: 7.87, 7.85, 8.65 and 8.67 us at sf -40 C for 0, 5, 10 and 20 fF on every net, where a 20 ns step read 7.78 to 8.77 us smoothly.
+     - B
+     - A pulse source that drives only a resistor puts a breakpoint every 50 ns from the edge on, which caps the step there.
+     - ROW25
+   * - 26
+     - The reference's loop was measured alone, with ideal bias loads and no comparator gate on vref: 60.54 degrees at ff -40 C, against 57.07 inside the block. The study's 60-degree limit was met on the wrong circuit.
+     - A
+     - ``studies/reference/loop_block.sp`` breaks the loop at the second stage's gate inside cusp_supervisor, at the 15 corners, and the study uses it.
+     - ROW26
+   * - 27
+     - hold_pull was judged at fs -40 C only. The chosen point drew 0.2619 of the release sink at ff -40 C, against the quarter of row 20.
+     - B
+     - The pulls deck runs at every corner.
+     - ROW27
+   * - 28
+     - The predicted trip sigma held the comparator's term at 3.68 mV while the study moved the comparator's bias. At the chosen point the term read 5.42 mV, and the prediction 15.88 against 16.72 mV on the trip bench.
+     - B
+     - The comparator's decision (Vref plus its offset, inside the block) is read on the 40 seeds for every candidate, with 2.50 mV for the divider and the rest in quadrature.
+     - ROW28
+   * - 29
+     - With 20 fF on every net the assertion delay at sf -40 C read 8.77 us, and the loop inside the block was under 60 degrees with no wiring at all.
+     - A
+     - The study's netlists carry 20 fF to VSS on each of the 70 nets outside the primitive cells, every limit holds with it, and the assertion delay is held to 6.67 us. The signed-off netlist has no such capacitor.
+     - ROW29
+   * - 30
+     - The trip bench's 20 mV/ms triangle added about 5 mV of hysteresis through the comparator's lag (118.4 mV benched at tt 27 C, 113.2 mV at 2 mV/ms, 112.4 mV by hand), and ``doc/supervisor.rst`` gave a static offset as the reason, which moves both trips the same way.
+     - C
+     - The trip bench finds the trips on the fast triangle and measures them again on 24 mV sweeps at 2 mV/ms around each, in a second run on the same sample. The reason is corrected.
+     - ROW30
+   * - 31
+     - At fs -40 C a 5 us dip from 3.3 to 2.55 V pulled rst_n low for about 3 us (20 fF) or 11.6 us (1 pF). done fell on the supply edge, because dly followed VDDA down to where the detector no longer read it, while good, supply_ok and clr stayed put, so the delay never restarted.
+     - A
+     - done latches through an NMOS on itself until clr ends it, and dly is held empty while released. The dip bench and the project's row reset_pulse: dips to 2.55 and 2.4 V of 2, 5, 10 and 20 us at the 15 corners with both loads, and rst_n, once asserted, low for at least 20 us.
+     - ROW31
+   * - X1
+     - ``cusplib/sizing/study.py`` imported ``choose`` from ``report.py``, which imported ``BEST``, ``SAMPLE_SIGMA_MV`` and ``describe`` from ``study.py``.
+     - C
+     - The three live in ``space.py``.
+     - ``test_report_does_not_import_the_study``
+
+Reading of the repair
+---------------------
+
+The repaired plan (the changes above, and the harness, bench and latch forms that came with them) was given with the statement of work to a reader who had no part in it, as the rules ask of a change to the architecture. The reader worked from the plan alone, with two short ngspice decks of their own, and did not see the netlists or benches. Each finding is answered below by a run or a test in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 4 28 30
+
+   * - #
+     - Finding
+     - Sev.
+     - Answer
+     - Test or run that covers it
+   * - R1
+     - In a small deck of the reader's, ``alterparam`` and ``reset`` drew new mismatch values, so the trip bench's second run could be another sample, and a sample's trip could fall outside its slow sweep.
+     - A
+     - A run keeps its sample across ``alterparam`` and ``reset``, in signoff's runs and in the harness alike (both set the seed with ``.option seed`` in the deck's header). The second run's trips follow the first run's by the comparator's lag in every sample.
+     - RR1
+   * - R2
+     - With the latch driven from relx, a short fall of good could lift hold past the pull-down's threshold without flipping relx, and rst_n would rise again with no delay.
+     - A
+     - The latch hangs on done and clr. An NMOS on done holds done_n low, and clr ends it through done's NOR. relx only empties dly once the block is released. A form that emptied dly from done raced the latch and never released at ff 125 C with the wiring allowance, in the study's supply bench.
+     - ``test_done_latches_and_the_release_empties_the_delay``; reset_pulse at every corner and load.
+   * - R3
+     - A release measure after every dip voids the run when a dip asserts nothing.
+     - A
+     - The dip bench measures a release only after a dip that took rst_n to 0.3 V, and requires only the 20 us dip to 2.4 V to assert.
+     - ``benches/dip.sp``; reset_pulse at every corner and load.
+   * - R4
+     - While released, the detector drives done_n against the latch, a current the budget doesn't show.
+     - C
+     - The detector's pull-up is one unit of the output bias, and it drove done_n against the detector's NMOS before the latch as well. The follower is off with dly empty, and ib_delay now flows into the emptying NMOS. iq is judged by the supply bench.
+     - RR4
+   * - R5
+     - A deck that starts from an operating point at {vdd} can land on a dead reference or an unreleased latch and pass wrongly.
+     - A
+     - Every bench starts from VDDA = 0 V. The study decks that start at {vdd} (loop_block, offsets, settle_block) take their operating point from 2 ms of transient from an instant power-up (ngspice's optran), and the loop deck gives no phase margin unless rst_n is released. With Newton's method from zero, the loop deck found a dead reference or the unreleased latch at some points and corners.
+     - RR5
+   * - R6
+     - Loading each candidate breaks requirement 3's one model load per corner.
+     - A
+     - The study keeps its form and moves candidates by ``alterparam`` and ``reset``. Its second operating point came from the compensation written as one kit device with m. The form now keeps the compensation's cell instances, and its count changes the structure.
+     - ``test_study_form_finds_the_plain_operating_point`` (a listed miss until this change), ``test_study_form_is_the_signed_off_circuit``
+   * - R7
+     - The trip bench's fast approach to 12 mV above the first trip can trip the comparator before the slow sweep.
+     - A
+     - The approach runs 0.6 V in 100 us, 150 times slower than the step bench's edge, and then rests 0.6 ms. A trip before 1 ms leaves no falling edge in the measure's window, so the run is void, not misread.
+     - ``benches/trip.sp``; trip rows at every corner and sample.
+   * - R8
+     - Only the falling trip's sigma is predicted, and the rising trip's is 2.27/2.18 of it.
+     - C
+     - The choice runs the trip bench on the 40 seeds for the best trials and holds both sigmas to 21 mV.
+     - RR8
+   * - R9
+     - The CI budget was measured before the second trip run and the dip bench.
+     - B
+     - The benches are timed again and ``.ci/run`` on two cores is in the closing note.
+     - RR9
+
+The reader found sound: clr emptying dly on dips that the comparator sees, the gap between the two slow sweeps, a 50 us release delay moving the rising trip by 0.1 mV at 2 mV/ms, the supply current within 6.3 of 8 uA, and the step grid.

@@ -82,7 +82,7 @@ Release delay
 
 ib_delay (one unit, 60 nA at 27 C and 46 to 77 nA over the corners) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR, and done_n is set high while clr is high, so each run of the delay starts from a high done_n. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.39 V at tt 27 C, 2.05 to 2.58 V over the corners). Capacitor voltages of two gate drops can't be reached while VDDA is low. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench.
 
-Once done is high it turns on two more NMOS. One holds done_n at VSS, so done stays high until clr ends it, and the other holds dly at VSS, so ib_delay flows to VSS while the block is released. Every assertion therefore starts the delay from an empty capacitor, and only good and supply_ok, through clr, can end a release. Without the latch the detector alone could assert the reset. At fs -40 C, with dly charged to VDDA, a dip of VDDA to 2.55 V for 5 us pulled dly down with VDDA to where the follower and the detector's NMOS no longer read done, while the comparator had not tripped yet. rst_n fell for about 3 us (20 fF) and rose again as soon as VDDA came back, because dly was still charged (design review row 31). With the latch the same dip gives no reset at all, and a dip that the comparator sees gives a reset of the whole delay (see `Short dips`_). A first form of the latch was driven from relx, the inverse of hold. A short fall of good could then lift hold far enough to turn the pull-down on without flipping relx, and rst_n would rise again with no delay, so the latch now hangs on done and clr alone (design review, reading of the repair).
+Once done is high, an NMOS on done holds done_n at VSS, so done stays high until clr ends it, and once rst_n is released, an NMOS on relx (the inverse of hold) holds dly at VSS, so ib_delay flows to VSS while the block is released. Every assertion therefore starts the delay from an empty capacitor, and only good and supply_ok, through clr, can end a release. Without the latch the detector alone could assert the reset. At fs -40 C, with dly charged to VDDA, a dip of VDDA to 2.55 V for 5 us pulled dly down with VDDA to where the follower and the detector's NMOS no longer read done, while the comparator had not tripped yet. rst_n fell for about 3 us (20 fF) and rose again as soon as VDDA came back, because dly was still charged (design review row 31). With the latch the same dip gives no reset at all, and a dip that the comparator sees gives a reset of the whole delay (see `Short dips`_). A first form drove the latch from relx. A short fall of good could then lift hold far enough to turn the pull-down on without flipping relx, and rst_n would rise again with no delay, so the latch hangs on done and clr alone (design review, reading of the repair). A second form emptied dly from done. With the study's wiring allowance at ff 125 C, dly then fell before the latch had set, the detector let done_n rise again, and the block never released in the supply bench, so the emptying waits for the release.
 
 DELAY_FIGURES
 

@@ -317,12 +317,14 @@ def test_good_and_done_default_low(supervisor):
         assert sorted(drivers) == sorted(f"x{'ngood' if output == 'good' else 'ndone'}{end}" for end in ("p2", "n1", "n2"))
 
 
-def test_done_latches_and_the_release_empties_the_delay(supervisor):
-    # design review row 31: once done is high, done_n is held low, and once released, dly is held empty
+def test_done_holds_on_the_follower(supervisor):
+    # design review row 31: once done is high, a short NMOS on the follower's output holds done_n low
     parts = instances(supervisor)
-    assert parts["xdlatch"][1:4] == ["done_n", "done", "VSS"] and netlist.NFET in parts["xdlatch"]
-    assert parts["xdempty"][1:4] == ["dly", "relx", "VSS"] and netlist.NFET in parts["xdempty"]
-    assert parts["xirelxn"][1:3] == ["relx", "hold"]
+    assert parts["xdlatch1"][1:4] == ["done_n", "done", "dlk"] and netlist.NFET in parts["xdlatch1"]
+    assert parts["xdlatch2"][1:4] == ["dlk", "dsh", "VSS"] and netlist.NFET in parts["xdlatch2"]
+    assert parts["xdetn"][1:4] == ["done_n", "dsh", "VSS"]
+    assert float(parts["xdlatch2"][-1].split("=")[1]) < float(parts["xdetn"][-1].split("=")[1])
+    assert "xdempty" not in parts
 
 
 @pytest.mark.parametrize("form, name, ports", [("loop", "cusp_supervisor_loop", ["amp", "ampx"]),

@@ -282,11 +282,12 @@ def supervisor_subckt(sizes, cells, form=None):
     lines += _inverter("iclr", "clrb", "clr", logic_p, logic_n)
     lines.append(_mos("xdnset", "done_n", "clrb", "VDDA", "VDDA", PFET, *logic_p))
     lines += _nor("ndone", "done", "done_n", "clr", logic_p, logic_n)
-    # Once done is high it holds done_n low, so that only clr ends it, and once released dly is held empty, so that
-    # every assertion starts the delay from zero (design review row 31). Emptying dly from done itself raced the latch
-    # at ff 125 C, so it waits for relx.
-    lines.append(_mos("xdlatch", "done_n", "done", "VSS", "VSS", NFET, *logic_n))
-    lines.append(_mos("xdempty", "dly", "relx", "VSS", "VSS", NFET, *_size(sizes, delay + "clear")))
+    # Once done is high, a short NMOS on the follower's output holds done_n low beside the detector's long one, so
+    # the detector lets go only well below where it set (design review row 31). Without it, a dip of VDDA to 2.55 V
+    # at fs -40 C pulled dly and the follower down far enough to drop done for a few microseconds while good stayed
+    # high, a reset that skipped the delay. The hold path needs the follower's output up, so it can't set on its own.
+    lines.append(_mos("xdlatch1", "done_n", "done", "dlk", "VSS", NFET, *logic_n))
+    lines.append(_mos("xdlatch2", "dlk", "dsh", "VSS", "VSS", NFET, *logic_n))
 
     # Output stage. The stack holds hold at VDDA with no bias at all, and a PMOS switch for each release condition
     # adds to it. The release path pulls hold down only through good, done, supply_ok and a mirror of ib_out.

@@ -41,9 +41,9 @@ A resistor cell's name carries L only when L is not the default 10 um, and an ar
 
 ## Supervisor
 
-`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp and hold, and keeps the rows themselves open. `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/`, `studies/mismatch_split/` and `studies/crossings/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
+`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp, hold and dip, and keeps the rows themselves open. Two rows are the project's own: brownout_hold (hold bench) and reset_pulse (dip bench). `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/`, `studies/mismatch_split/` and `studies/crossings/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
 
-The sizes come from a study in Python (`cusplib/sizing/`): one ngspice worker per corner, started through InSpice's shared-library interface, runs the benches on candidates that Optuna proposes. `python -m cusplib.sizing.study --write` runs the study of record outside CI and writes the chosen sizes into `design/supervisor_sizes.toml`. `make test` runs a three-trial smoke study at two corners. `studies/sizing/README.rst` describes the harness, the study and its benchmark, and `studies/sizing/results.rst` holds the study's trials.
+The sizes come from a study in Python (`cusplib/sizing/`): one ngspice worker per corner, started through InSpice's shared-library interface, runs the benches on candidates that Optuna proposes, with a wiring allowance of 20 fF on every net outside the primitive cells. `python -m cusplib.sizing.study --write` runs the study of record outside CI and writes the chosen sizes into `design/supervisor_sizes.toml`. `make test` runs a three-trial smoke study at two corners. `studies/sizing/README.rst` describes the harness, the study and its benchmark, and `studies/sizing/results.rst` holds the study's trials.
 
 ## Layout
 
