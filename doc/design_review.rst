@@ -248,10 +248,10 @@ The reference departs from the plan in five places: a current limiter in the amp
      - The 1:24 reference, with the offset gain down to 8.75 and a load of four times the area. The sizing study then sized the load, the pair and the bias with the trip sigma as one of its limits.
      - ``studies/reference``: 19.8 mV over seeds 1 to 40, dVref/dVos = -12.88 V/V, and the split of the sigma by term. The 1:24 reference mended it, and the sizing study holds the trip sigma as a limit. The trip sigma rows pass on the schematic and stay open only for the layout.
    * - R2
-     - After a deep brown-out at -40 C (VDDA from 3.3 to 1.0 V in 1 us), supply_ok stays at VDDA for 10 to 90 us at tt, ss, ff and sf, with Vref at 0.12 to 0.36 V. The capacitor pulls the start node below VSS on the edge, so the clear transistor is off, and with no bias nothing drives okb, which keeps its last value.
-     - B
-     - None yet. The lockout needs a default that does not rest on bias. A weak stack on okb like the start-up's would be as slow at 1.0 V, so the hold bench decides what is enough.
-     - The hold bench at 1.0 V at the -40 C corners. In the first supervisor schematic rst_n stayed at VDDA after that fall (1.00 to 1.04 V at tt, ss, ff and sf -40 C). The brown-out dump of ``doc/supervisor.rst`` mends it, and ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd meets ``brownout_hold/schematic`` at every corner.
+     - With the latch driven from relx, a short fall of good could lift hold past the pull-down's threshold without flipping relx, and rst_n would rise again with no delay.
+     - A
+     - The relx latch is gone, and with it the emptying of dly. Latches on relx or on done made a loop through the release path that could set itself while clr was low: in the study's runs they released at 1.66 V on a 10 ms power-up at ff 27 C and at 1.37 V at ss 125 C. A pulse from hold that cleared dly oscillated with the detector at ff 125 C. done now holds through a short NMOS on the follower's output, which needs dly up. A fall of good clears dly through clr as before.
+     - ``test_done_holds_on_the_follower``; reset_pulse, ramp_low and ramp_release at every corner.
    * - R3
      - A 0.9 V supply edge in 1 us moves Vref by 66 to 80 mV at every corner, against the plan's 10 mV. With a 2.60 V trip, the comparator's overdrive at 2.4 V falls from 95 to 15 mV while it lasts, and on a brown-out to 2.5 V the tap sits 9 to 21 mV above Vref for about 1 us.
      - B
@@ -344,7 +344,7 @@ A reading of the sized schematic (85c78f3) against the layout to come found that
    * - 31
      - At fs -40 C a 5 us dip from 3.3 to 2.55 V pulled rst_n low for about 3 us (20 fF) or 11.6 us (1 pF). done fell on the supply edge, because dly followed VDDA down to where the detector no longer read it, while good, supply_ok and clr stayed put, so the delay never restarted.
      - A
-     - done latches through an NMOS on itself until clr ends it, and dly is held empty while released. The dip bench and the project's row reset_pulse: dips to 2.55 and 2.4 V of 2, 5, 10 and 20 us at the 15 corners with both loads, and rst_n, once asserted, low for at least 20 us.
+     - Once done is high, a short NMOS on the follower's output helps hold done_n low, so the detector has hysteresis and a dip that the comparator doesn't see leaves done high. A dip that it sees clears dly through clr. The dip bench and the project's row reset_pulse: dips to 2.55 and 2.4 V of 2, 5, 10 and 20 us at the 15 corners with both loads, and rst_n, once asserted, low for at least 20 us.
      - ROW31
    * - X1
      - ``cusplib/sizing/study.py`` imported ``choose`` from ``report.py``, which imported ``BEST``, ``SAMPLE_SIGMA_MV`` and ``describe`` from ``study.py``.
@@ -384,7 +384,7 @@ The repaired plan (the changes above, and the harness, bench and latch forms tha
    * - R4
      - While released, the detector drives done_n against the latch, a current the budget doesn't show.
      - C
-     - The detector's pull-up is one unit of the output bias, and it drove done_n against the detector's NMOS before the latch as well. The follower is off with dly empty, and ib_delay now flows into the emptying NMOS. iq is judged by the supply bench.
+     - The detector's pull-up is one unit of the output bias, and it drove done_n against the detector's NMOS before the hold path as well. iq is judged by the supply bench at every corner.
      - RR4
    * - R5
      - A deck that starts from an operating point at {vdd} can land on a dead reference or an unreleased latch and pass wrongly.

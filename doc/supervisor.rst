@@ -82,7 +82,9 @@ Release delay
 
 ib_delay (one unit, 60 nA at 27 C and 46 to 77 nA over the corners) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR, and done_n is set high while clr is high, so each run of the delay starts from a high done_n. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.39 V at tt 27 C, 2.05 to 2.58 V over the corners). Capacitor voltages of two gate drops can't be reached while VDDA is low. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench.
 
-Once done is high, an NMOS on done holds done_n at VSS, so done stays high until clr ends it, and once rst_n is released, an NMOS on relx (the inverse of hold) holds dly at VSS, so ib_delay flows to VSS while the block is released. Every assertion therefore starts the delay from an empty capacitor, and only good and supply_ok, through clr, can end a release. Without the latch the detector alone could assert the reset. At fs -40 C, with dly charged to VDDA, a dip of VDDA to 2.55 V for 5 us pulled dly down with VDDA to where the follower and the detector's NMOS no longer read done, while the comparator had not tripped yet. rst_n fell for about 3 us (20 fF) and rose again as soon as VDDA came back, because dly was still charged (design review row 31). With the latch the same dip gives no reset at all, and a dip that the comparator sees gives a reset of the whole delay (see `Short dips`_). A first form drove the latch from relx. A short fall of good could then lift hold far enough to turn the pull-down on without flipping relx, and rst_n would rise again with no delay, so the latch hangs on done and clr alone (design review, reading of the repair). A second form emptied dly from done. With the study's wiring allowance at ff 125 C, dly then fell before the latch had set, the detector let done_n rise again, and the block never released in the supply bench, so the emptying waits for the release.
+Once done is high, a 0.42/1 NMOS on the follower's output joins the detector's 0.42/20 NMOS in holding done_n low, through a second NMOS on done. The detector therefore lets go well below the level at which it set, so done has hysteresis. Without it the detector alone could assert the reset. At fs -40 C, with dly charged to VDDA, a dip of VDDA to 2.55 V for 5 us pulled dly down with VDDA to where the follower and the detector's NMOS no longer held done, while the comparator had not tripped yet. rst_n fell for about 3 us (20 fF) and rose again as soon as VDDA came back, because dly was still charged (design review row 31). With the hysteresis the same dip gives no reset at all, and a dip that the comparator sees clears dly through clr and gives a reset of the whole delay (see `Short dips`_). The hold path needs the follower's output up, so it can't set done before dly has charged.
+
+Three other forms were tried and dropped. A latch that held done_n low while released (relx, the inverse of hold, high) or while done was high, with dly emptied once released, made a loop through the release path that could set itself while clr was low, without the detector. In the study's runs one form released at VDDA = 1.66 V on a 10 ms power-up at ff 27 C, and another at 1.37 V at ss 125 C. A pulse coupled from hold onto an NMOS that cleared dly made the detector and the release path oscillate at ff 125 C, and the block never released in the dip bench.
 
 DELAY_FIGURES
 
@@ -104,10 +106,17 @@ After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The c
 
 hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V the review saw hold at about 0.3 V, with the pull-down off, while rst_n rested on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C in the cycle deck of ``studies/supervisor``. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners.
 
+Short dips
+----------
+
+A dip of VDDA below the falling trip that is shorter than the assertion delay may or may not assert the reset, depending on how far the comparator gets. What must never happen is a reset shorter than the release delay, which can leave a microcontroller half reset. The dip bench (``benches/dip.sp``) dips VDDA from 3.3 V to 2.55 V and to 2.4 V for 2, 5, 10 and 20 us with 1 us edges, each 200 us after the one before, at the 15 corners with 20 fF and with 1 pF on rst_n. For each dip that takes rst_n to 0.3 V it prints how long rst_n stays low, and the project's own row reset_pulse holds that to at least 20 us. The 20 us dip to 2.4 V must assert, because a step to 2.4 V asserts within 10 us, so its measure voids the run if it doesn't.
+
+DIP_FIGURES
+
 Start-up and low supply
 -----------------------
 
-Below about 1 V the block has no bias. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state, so good and done are low too. supply_ok can still pulse high for 12 to 195 us while the reference starts, and after a rest at 0.8 V at four corners it goes high at 0.82 to 0.96 V (``studies/reference``). done can't rise in either case, because VDDA can't bring dly to its two gate drops, and the delay restarts when supply_ok falls again. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs for about 33 us (tt 27 C) before the release.
+Below about 1 V the block has no bias. hold follows VDDA through its capacitor and the stack, and the pull-up is off, so rst_n stays low. Between about 1 V and the lockout threshold (1.5 to 2.1 V), the reference may be starting or out of regulation, and the comparator may read a low Vref as a good supply. supply_ok is low there in steady state, so good and done are low too. supply_ok can still pulse high for 12 to 195 us while the reference starts, and after a rest at 0.8 V at four corners it goes high at 0.82 to 0.96 V (``studies/reference``). done can't rise in either case, because VDDA can't bring dly to its two gate drops, and the delay restarts when supply_ok falls again. Once VDDA clears the lockout, the delay still restarts until the comparator reports VDDA above the rising trip, and after that it runs its whole length (see `Release delay`_) before the release.
 
 Sizing
 ------
@@ -403,7 +412,7 @@ Both trips lie within 4.2 mV of the hand figure, the comparator's offset at the 
 Benches
 -------
 
-The benches under ``benches/`` feed VDDA from a PWL source and load rst_n with 20 fF, except the step and hold benches, which use 1 pF (the load that is slowest to discharge). Released means rst_n rising through half of VDDA, and low means rst_n at or below 0.3 V. Every bench that needs the block released before its stimulus measures that release, and a missing release voids the run.
+The benches under ``benches/`` feed VDDA from a PWL source and load rst_n with 20 fF, except the step and hold benches, which use 1 pF (the load that is slowest to discharge), and the dip bench, which runs both. Released means rst_n rising through half of VDDA, and low means rst_n at or below 0.3 V. Every bench that needs the block released before its stimulus measures that release, and a missing release voids the run.
 
 .. list-table::
    :header-rows: 1
@@ -413,13 +422,13 @@ The benches under ``benches/`` feed VDDA from a PWL source and load rst_n with 2
      - Stimulus
      - Figures
    * - trip
-     - VDDA up to 3.3 V in 20 us, down to 2.85 V, then 2.85 to 2.55 V and back up to 2.95 V at 20 mV/ms
-     - vfall_v, vrise_v, hyst_mv
+     - VDDA up to 3.3 V in 20 us, down to 2.85 V, then 2.85 to 2.55 V and back up to 2.95 V at 20 mV/ms to find the trips; then, on the same sample after alterparam and reset, down to 12 mV above the first falling trip, 24 mV through it at 2 mV/ms, up at 20 mV/ms to 12 mV below the first rising trip, and 24 mV through it at 2 mV/ms
+     - vfall_v, vrise_v, hyst_mv from the slow sweeps
    * - supply
      - VDDA up to 3.3 V in 20 us, current averaged from 1.5 to 2 ms
      - iq_ua
    * - step
-     - VDDA up to 3.3 V, released, then down to 2.4 V in 1 us at 400 us
+     - VDDA up to 3.3 V, released, then down to 2.4 V in 1 us at 400 us, with the time step capped at 50 ns from the edge on
      - delay_us (edge start to low), delay_half_us (edge start to half of VDDA)
    * - ramp
      - VDDA from 0 to 3.3 V in {ramp}, held 500 us, dipped to 2.55 V, then 2.65 to 2.95 V at 20 mV/ms; then the power-up again at a step of ramp/1000, to 100 us past the later of the ramp's end and the first run's release
@@ -427,6 +436,9 @@ The benches under ``benches/`` feed VDDA from a PWL source and load rst_n with 2
    * - hold
      - for each level (1.0, 1.5, 1.9, 2.2 and 2.5 V), 0 V to the level in 1 ms, held 100 ms, up to 3.3 V in 100 us, and 900 us later down to the level in 1 us, held 100 ms; then a 0.33 V/ms power-up that finds where supply_ok first rises, and five power-ups at 0.33 V/ms that stall 20 and 100 mV above it and at 1.9, 2.0 and 2.1 V, held 100 ms and then up to 3.3 V
      - peak_v over each hold (from 10 us after the edge for the second) and each stall, recover_us, ok_rise_v
+   * - dip
+     - VDDA up to 3.3 V and released, then dips to 2.55 V and to 2.4 V of 2, 5, 10 and 20 us with 1 us edges, 200 us apart, rst_n loaded with 20 fF and with 1 pF
+     - low_us for each dip that takes rst_n low (from low to released), shortest_2v55_us and shortest_2v40_us (0 where none of the four asserts)
 
 The hold bench runs its five levels and five stalls in one deck, with alterparam and reset, so that each corner loads the models once. Its brown-out edge comes at a fixed time, and the release must fall between VDDA's return and that edge or the measure fails. A block that never recovers therefore voids the run instead of passing on a low rst_n (design review row 14).
 
