@@ -248,10 +248,10 @@ The reference departs from the plan in five places: a current limiter in the amp
      - The 1:24 reference, with the offset gain down to 8.75 and a load of four times the area. The sizing study then sized the load, the pair and the bias with the trip sigma as one of its limits.
      - ``studies/reference``: 19.8 mV over seeds 1 to 40, dVref/dVos = -12.88 V/V, and the split of the sigma by term. The 1:24 reference mended it, and the sizing study holds the trip sigma as a limit. The trip sigma rows pass on the schematic and stay open only for the layout.
    * - R2
-     - With the latch driven from relx, a short fall of good could lift hold past the pull-down's threshold without flipping relx, and rst_n would rise again with no delay.
-     - A
-     - The relx latch is gone, and with it the emptying of dly. Latches on relx or on done made a loop through the release path that could set itself while clr was low: in the study's runs they released at 1.66 V on a 10 ms power-up at ff 27 C and at 1.37 V at ss 125 C. A pulse from hold that cleared dly oscillated with the detector at ff 125 C. done now holds through a short NMOS on the follower's output, which needs dly up. A fall of good clears dly through clr as before.
-     - ``test_done_holds_on_the_follower``; reset_pulse, ramp_low and ramp_release at every corner.
+     - After a deep brown-out at -40 C (VDDA from 3.3 to 1.0 V in 1 us), supply_ok stays at VDDA for 10 to 90 us at tt, ss, ff and sf, with Vref at 0.12 to 0.36 V. The capacitor pulls the start node below VSS on the edge, so the clear transistor is off, and with no bias nothing drives okb, which keeps its last value.
+     - B
+     - None yet. The lockout needs a default that does not rest on bias. A weak stack on okb like the start-up's would be as slow at 1.0 V, so the hold bench decides what is enough.
+     - The hold bench at 1.0 V at the -40 C corners. In the first supervisor schematic rst_n stayed at VDDA after that fall (1.00 to 1.04 V at tt, ss, ff and sf -40 C). The brown-out dump of ``doc/supervisor.rst`` mends it, and ``signoff run signoff/supervisor.toml`` on the netlist of 5ec92bd meets ``brownout_hold/schematic`` at every corner.
    * - R3
      - A 0.9 V supply edge in 1 us moves Vref by 66 to 80 mV at every corner, against the plan's 10 mV. With a 2.60 V trip, the comparator's overdrive at 2.4 V falls from 95 to 15 mV while it lasts, and on a brown-out to 2.5 V the tap sits 9 to 21 mV above Vref for about 1 us.
      - B
@@ -315,37 +315,37 @@ A reading of the sized schematic (85c78f3) against the layout to come found that
      - The step bench's largest step is 1 us, so the assertion delay moved in jumps of about 0.8 us: 7.87, 7.85, 8.65 and 8.67 us at sf -40 C for 0, 5, 10 and 20 fF on every net, where a 20 ns step read 7.78 to 8.77 us smoothly.
      - B
      - A pulse source that drives only a resistor puts a breakpoint every 50 ns from the edge on, which caps the step there.
-     - ROW25
+     - ``studies/supervisor/run.sh`` (step_grid) on 8a1a432: 5.1394 us at a 50 ns grid and 5.1399 us at 25 ns, at sf -40 C. On a6f8547, 7.8145, 7.8129 and 7.8113 us at 40, 20 and 10 ns. ``assert_delay/schematic`` is at most 5.14 us (sf -40 C) in the sign-off of 8a1a432.
    * - 26
      - The reference's loop was measured alone, with ideal bias loads and no comparator gate on vref: 60.54 degrees at ff -40 C, against 57.07 inside the block. The study's 60-degree limit was met on the wrong circuit.
      - A
      - ``studies/reference/loop_block.sp`` breaks the loop at the second stage's gate inside cusp_supervisor, at the 15 corners, and the study uses it.
-     - ROW26
+     - The study's phase_margin limit. The reference study's corners run of loop_block (``studies/reference/README.rst``, Loop inside the block).
    * - 27
      - hold_pull was judged at fs -40 C only. The chosen point drew 0.2619 of the release sink at ff -40 C, against the quarter of row 20.
      - B
      - The pulls deck runs at every corner.
-     - ROW27
+     - The study's hold_pull limit at the 15 corners: the first study's point read 0.2623 at ff -40 C in the study of record, and the chosen point 0.190 (ff -40 C).
    * - 28
      - The predicted trip sigma held the comparator's term at 3.68 mV while the study moved the comparator's bias. At the chosen point the term read 5.42 mV, and the prediction 15.88 against 16.72 mV on the trip bench.
      - B
      - The comparator's decision (Vref plus its offset, inside the block) is read on the 40 seeds for every candidate, with 2.50 mV for the divider and the rest in quadrature.
-     - ROW28
+     - The study of record's choice: 16.31 mV predicted against 16.56 mV on the trip bench for trial 20 (1.5 % under), and 1.5 % under for trials 9 and 28 (``studies/sizing/README.rst``).
    * - 29
      - With 20 fF on every net the assertion delay at sf -40 C read 8.77 us, and the loop inside the block was under 60 degrees with no wiring at all.
      - A
      - The study's netlists carry 20 fF to VSS on each of the 70 nets outside the primitive cells, every limit holds with it, and the assertion delay is held to 6.67 us. The signed-off netlist has no such capacitor.
-     - ROW29
+     - The study of record (assertion delay 6.07 us at sf -40 C, phase margin 64.73 degrees at ff 27 C, with the allowance) and ``studies/sizing/allowance.py`` at the chosen point (``studies/sizing/README.rst``, Wiring allowance swept).
    * - 30
      - The trip bench's 20 mV/ms triangle added about 5 mV of hysteresis through the comparator's lag (118.4 mV benched at tt 27 C, 113.2 mV at 2 mV/ms, 112.4 mV by hand), and ``doc/supervisor.rst`` gave a static offset as the reason, which moves both trips the same way.
      - C
      - The trip bench finds the trips on the fast triangle and measures them again on 24 mV sweeps at 2 mV/ms around each, in a second run on the same sample. The reason is corrected.
-     - ROW30
+     - ``studies/supervisor/run.sh`` (trip_rate) on 8a1a432: at 1 against 2 mV/ms each trip moved by 0.1 mV at tt 27 C and sf 125 C. trip_fall and hysteresis at every corner in the sign-off (112.6 to 113.3 mV).
    * - 31
      - At fs -40 C a 5 us dip from 3.3 to 2.55 V pulled rst_n low for about 3 us (20 fF) or 11.6 us (1 pF). done fell on the supply edge, because dly followed VDDA down to where the detector no longer read it, while good, supply_ok and clr stayed put, so the delay never restarted.
      - A
      - Once done is high, a short NMOS on the follower's output helps hold done_n low, so the detector has hysteresis and a dip that the comparator doesn't see leaves done high. A dip that it sees clears dly through clr. The dip bench and the project's row reset_pulse: dips to 2.55 and 2.4 V of 2, 5, 10 and 20 us at the 15 corners with both loads, and rst_n, once asserted, low for at least 20 us.
-     - ROW31
+     - ``reset_pulse/schematic`` in the sign-off of 8a1a432: at least 28.9 us (fs 27 C, 20 fF), 190 assertions over 30 runs. ``test_done_holds_on_the_follower``.
    * - X1
      - ``cusplib/sizing/study.py`` imported ``choose`` from ``report.py``, which imported ``BEST``, ``SAMPLE_SIGMA_MV`` and ``describe`` from ``study.py``.
      - C
@@ -370,12 +370,12 @@ The repaired plan (the changes above, and the harness, bench and latch forms tha
      - In a small deck of the reader's, ``alterparam`` and ``reset`` drew new mismatch values, so the trip bench's second run could be another sample, and a sample's trip could fall outside its slow sweep.
      - A
      - A run keeps its sample across ``alterparam`` and ``reset``, in signoff's runs and in the harness alike (both set the seed with ``.option seed`` in the deck's header). The second run's trips follow the first run's by the comparator's lag in every sample.
-     - RR1
+     - The calibration run on 40 seeds (a22c0d0): in every sample the slow sweep's falling trip lay 1.3 to 1.8 mV above the fast one and the rising trip 2.5 to 4.1 mV below, the comparator's lag, in signoff's runs and in the harness alike (seeds 1 to 3 gave the same trips to the last digit).
    * - R2
      - With the latch driven from relx, a short fall of good could lift hold past the pull-down's threshold without flipping relx, and rst_n would rise again with no delay.
      - A
-     - The latch hangs on done and clr. An NMOS on done holds done_n low, and clr ends it through done's NOR. relx only empties dly once the block is released. A form that emptied dly from done raced the latch and never released at ff 125 C with the wiring allowance, in the study's supply bench.
-     - ``test_done_latches_and_the_release_empties_the_delay``; reset_pulse at every corner and load.
+     - The relx latch is gone, and with it the emptying of dly. Latches on relx or on done made a loop through the release path that could set itself while clr was low: in the study's runs they released at 1.66 V on a 10 ms power-up at ff 27 C and at 1.37 V at ss 125 C. A pulse from hold that cleared dly oscillated with the detector at ff 125 C. done now holds through a short NMOS on the follower's output, which needs dly up, and a fall of good clears dly through clr as before. A fall of good of a few tens of nanoseconds can still clear dly only part way: at fs 27 C a 2 us dip to 2.4 V gave a reset of 28.9 us against a delay of 55.7 us, which the row accepts and ``doc/supervisor.rst`` lists as open.
+     - ``test_done_holds_on_the_follower``; reset_pulse, ramp_low and ramp_release at every corner in the sign-off of 8a1a432.
    * - R3
      - A release measure after every dip voids the run when a dip asserts nothing.
      - A
@@ -385,12 +385,12 @@ The repaired plan (the changes above, and the harness, bench and latch forms tha
      - While released, the detector drives done_n against the latch, a current the budget doesn't show.
      - C
      - The detector's pull-up is one unit of the output bias, and it drove done_n against the detector's NMOS before the hold path as well. iq is judged by the supply bench at every corner.
-     - RR4
+     - ``iq/schematic``: 3.74 uA at ss 125 C in the sign-off of 8a1a432, 3.38 uA for the first study's point, most of the rise from the bias units (12, 2, 1, 3 against 11, 1, 1, 2).
    * - R5
      - A deck that starts from an operating point at {vdd} can land on a dead reference or an unreleased latch and pass wrongly.
      - A
      - Every bench starts from VDDA = 0 V. The study decks that start at {vdd} (loop_block, offsets, settle_block) take their operating point from 2 ms of transient from an instant power-up (ngspice's optran), and the loop deck gives no phase margin unless rst_n is released. With Newton's method from zero, the loop deck found a dead reference or the unreleased latch at some points and corners.
-     - RR5
+     - ``studies/reference/loop_block.sp``, ``studies/sizing/offsets.sp`` and ``settle_block.sp``; every feasible trial of the study of record passed the loop deck released.
    * - R6
      - Loading each candidate breaks requirement 3's one model load per corner.
      - A
@@ -405,11 +405,11 @@ The repaired plan (the changes above, and the harness, bench and latch forms tha
      - Only the falling trip's sigma is predicted, and the rising trip's is 2.27/2.18 of it.
      - C
      - The choice runs the trip bench on the 40 seeds for the best trials and holds both sigmas to 21 mV.
-     - RR8
+     - The choice's samples in the study of record: 16.56 and 17.18 mV for trial 20.
    * - R9
      - The CI budget was measured before the second trip run and the dip bench.
      - B
      - The benches are timed again and ``.ci/run`` on two cores is in the closing note.
-     - RR9
+     - The timing and the ``.ci/run`` wall time on two cores in ``doc/supervisor.rst`` (Run time).
 
 The reader found sound: clr emptying dly on dips that the comparator sees, the gap between the two slow sweeps, a 50 us release delay moving the rising trip by 0.1 mV at 2 mV/ms, the supply current within 6.3 of 8 uA, and the step grid.

@@ -49,18 +49,18 @@ All three resistors are strings of equal 0.35 x 20 um res_high_po segments (R2 8
 Amplifier
 ---------
 
-The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS, 1184 um2 per side in eight 16/9.25 units (``cusp_pmos_pair_w16p00_l9p25_abba_baab``, rows ABBA and BAAB). Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 75 mV.
+The inputs sit at one Vbe (0.45 V at 125 C), so the pair is PMOS, 990 um2 per side in eight 16.5/7.5 units (``cusp_pmos_pair_w16p50_l7p50_abba_baab``, rows ABBA and BAAB). Its well is tied to the tail. With the well on VDDA, the gate-to-well capacitance of the pair coupled a 0.9 V supply step into qa and nb, and Vref fell by 0.3 to 0.5 V during a 1 us edge. With the well on the tail the same step moves Vref by about 75 mV.
 
-The hand-sized 1:24 reference doubled the library's 1000 um2 pair by its length (20/12.5), not its width. Both halve the threshold mismatch's variance, and in weak inversion both keep the pair's gm. A longer pair has about 30 mV more Vsg, which raises the tail and adds to the pair's drain-source voltage, where a wider one has less Vsg and takes it away. At fs 125 C, the corner with the least headroom, the pair's Vsd was 200 mV with the longer pair and 108 mV with the wider one, and the loop gain 40 against 29 dB (loop deck of ``studies/reference`` on trial netlists, ``doc/supervisor.rst``). The sizing study then shrank the pair to 16/9.25 under a limit of 150 mV on that Vsd. It is 218 mV on the output side at fs 125 C, with 40.9 dB of loop gain (``studies/reference``, a6f8547).
+The hand-sized 1:24 reference doubled the library's 1000 um2 pair by its length (20/12.5), not its width. Both halve the threshold mismatch's variance, and in weak inversion both keep the pair's gm. A longer pair has about 30 mV more Vsg, which raises the tail and adds to the pair's drain-source voltage, where a wider one has less Vsg and takes it away. At fs 125 C, the corner with the least headroom, the pair's Vsd was 200 mV with the longer pair and 108 mV with the wider one, and the loop gain 40 against 29 dB (loop deck of ``studies/reference`` on trial netlists, ``doc/supervisor.rst``). The sizing study then shrank the pair to 16.5/7.5 under a limit of 150 mV on that Vsd. It is 206 mV on the output side at fs 125 C, with 40.6 dB of loop gain (``studies/reference``, 8a1a432).
 
-The pair's load is an NMOS mirror of W/L = 0.36 per side, each side eight chains of two 1.4/15.5 gates in series (``cusp_nmos_mirror_w1p40_l15p50_s2_abba_baab``, 347 um2 per side). A low W/L keeps the load's gm low against the pair's, and a large area keeps its threshold mismatch low. The hand-sized reference had 0.5/20 gates (W/L = 0.1 per side, 160 um2), four times the area of the 1:8 design's at the same W/L. The sizing study traded some of the low W/L for more area, with the trip sigma as its limit. A longer single gate is not possible (the kit's models stop at L = 20.2 um). The series chain's upper gate sits above vss with its body on vss, so the diode needs about 9 mV more Vgs than single gates of the same W/L (at 80 nA and tt 27 C, from a short ngspice run of the two cells), which comes off the pair's Vsd.
+The pair's load is an NMOS mirror of W/L = 0.18 per side, each side eight chains of two 0.9/20 gates in series (``cusp_nmos_mirror_w0p90_l20p00_s2_abba_baab``, 288 um2 per side). A low W/L keeps the load's gm low against the pair's, and a large area keeps its threshold mismatch low. The hand-sized reference had 0.5/20 gates (W/L = 0.1 per side, 160 um2), four times the area of the 1:8 design's at the same W/L. The sizing study traded some of the low W/L for more area, with the trip sigma as its limit (the first study took 1.4/15.5 and the study of record 0.9/20). A longer single gate is not possible (the kit's models stop at L = 20.2 um). The series chain's upper gate sits above vss with its body on vss, so the diode needs about 9 mV more Vgs than single gates of the same W/L (at 80 nA and tt 27 C, from a short ngspice run of the two cells), which comes off the pair's Vsd.
 
-The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp near the level of the load's diode, so that the pair's drains see the same voltage and the systematic offset is small. Four NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole, twice the 1:8 design's, because the larger load moves the mirror's pole down. The loop has 40.9 to 45.5 dB of gain and 60.5 to 62.6 degrees of phase margin at 27.5 to 29.9 kHz over the 15 corners, from an ac run with the loop broken at the second stage's gate (``studies/reference``, loop deck, a6f8547). The sizing study held the phase margin to 60 degrees, and the chosen sizes sit on that limit at ff -40 C. The hand-sized reference had 67 to 68 degrees.
+The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of the bias bank (pbias). Its size puts amp near the level of the load's diode, so that the pair's drains see the same voltage and the systematic offset is small. Five NMOS capacitors of 1.47 pF (``cusp_ncap_w20p00_l12p60_x2``) on amp set the dominant pole. The loop matters inside the block, where the comparator's gate hangs on vref and the bias outputs feed the block's mirrors. Broken at the second stage's gate inside cusp_supervisor, it has 40.3 to 45.8 dB of gain and 64.9 to 67.2 degrees of phase margin at 20.2 to 23.2 kHz over the 15 corners, and the reference alone 67.1 to 68.4 degrees (``studies/reference``, loop_block and loop decks, 8a1a432). The sizing study holds the margin in the block to 60 degrees with 20 fF of wiring on every net, and the chosen sizes have 64.7 degrees there. The first study held the reference alone to 60 degrees, and its point had 57.1 degrees in the block.
 
 Bias bank
 ---------
 
-All PMOS units are 2/4 um on pbias: one diode, eleven into vref, two into the tail, one each to ib_comp and ib_delay, and two to ib_out. The core's two legs set the current of the eleven, so a unit carries about 60 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
+All PMOS units are 2/4 um on pbias: one diode, twelve into vref, two into the tail, two to ib_comp, one to ib_delay and three to ib_out. The core's two legs set the current of the twelve, so a unit carries about 56 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
 
 Start-up
 --------
@@ -88,4 +88,4 @@ Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the sizing study (a6f8547), Vref spreads by 8.7 mV over the corners, the lockout sits at least 248 mV above the regulation limit and 362 mV below 2.50 V at every corner, the loop has at least 60.5 degrees of phase margin, and the reference draws 0.90 to 1.30 uA besides its bias outputs. Vref has a mismatch sigma of 7.09 mV over the 40 samples (6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.72 and 17.41 mV (``studies/mismatch_split`` splits it). Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. The supervisor's trip sigma is 16.56 and 17.18 mV. At the first study's sizes (a6f8547) Vref had a mismatch sigma of 7.09 mV over the 40 samples (6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and ``studies/mismatch_split`` splits the trip sigma there. Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

@@ -57,7 +57,7 @@ While the reset holds, the pull-down's gate (hold) is high and turns on the 5 V 
 Comparator
 ----------
 
-The input pair is the library's NMOS pair (``cusp_nmos_pair_w5p00_l5p00_abba_baab``, 200 um2 per side) with sel on one side and vref on the other, into a PMOS mirror (``cusp_pmos_mirror_w2p00_l10p00_ab_ba``). The second stage is eight 2/10 PMOS, twice the mirror's output device, into an NMOS sink, so that its current at balance matches the sink and the systematic offset is small. ib_comp of the reference (one unit, about 60 nA at 27 C) feeds an NMOS diode whose mirrors give the tail and the sink the same current. The second stage's output (bad) is high while sel is below vref. good is the NOR of bad and the inverse of supply_ok (see below).
+The input pair is the library's NMOS pair (``cusp_nmos_pair_w5p00_l5p00_abba_baab``, 200 um2 per side) with sel on one side and vref on the other, into a PMOS mirror (``cusp_pmos_mirror_w2p00_l10p00_ab_ba``). The second stage is eight 2/10 PMOS, twice the mirror's output device, into an NMOS sink, so that its current at balance matches the sink and the systematic offset is small. ib_comp of the reference (two units, about 111 nA at 27 C) feeds an NMOS diode whose mirrors give the tail and the sink the same current. The second stage's output (bad) is high while sel is below vref. good is the NOR of bad and the inverse of supply_ok (see below).
 
 Release
 -------
@@ -86,7 +86,7 @@ Once done is high, a 0.42/1 NMOS on the follower's output joins the detector's 0
 
 Three other forms were tried and dropped. A latch that held done_n low while released (relx, the inverse of hold, high) or while done was high, with dly emptied once released, made a loop through the release path that could set itself while clr was low, without the detector. In the study's runs one form released at VDDA = 1.66 V on a 10 ms power-up at ff 27 C, and another at 1.37 V at ss 125 C. A pulse coupled from hold onto an NMOS that cleared dly made the detector and the release path oscillate at ff 125 C, and the block never released in the dip bench.
 
-DELAY_FIGURES
+From clr falling to done rising the delay is 51.7 us at tt 27 C and 38.5 to 69.7 us over the 15 corners, and measured from supply_ok rising it is 52.1 to 86.4 us, since the comparator settles after supply_ok (delay deck of ``studies/supervisor`` at the 15 corners, on 8a1a432). ib_delay is 42 to 71 nA, and done rises with dly at 2.17 to 2.65 V. The first study's point gave 46.3 us at tt 27 C and 32.6 to 61.9 us, and the hand-sized one 23.4 to 44.6 us. Twelve core units give every unit 11/12 of the first study's current. A first capacitor of 1.47 pF gave 25.3 to 49.7 us with the hand-sized bias and was cut by 10 %.
 
 Assertion bypasses the delay. good, done and supply_ok each drive a PMOS from VDDA to hold besides the release path, so hold rises as soon as any of them falls.
 
@@ -111,7 +111,78 @@ Short dips
 
 A dip of VDDA below the falling trip that is shorter than the assertion delay may or may not assert the reset, depending on how far the comparator gets. What must never happen is a reset shorter than the release delay, which can leave a microcontroller half reset. The dip bench (``benches/dip.sp``) dips VDDA from 3.3 V to 2.55 V and to 2.4 V for 2, 5, 10 and 20 us with 1 us edges, each 200 us after the one before, at the 15 corners with 20 fF and with 1 pF on rst_n. For each dip that takes rst_n to 0.3 V it prints how long rst_n stays low, and the project's own row reset_pulse holds that to at least 20 us. The 20 us dip to 2.4 V must assert, because a step to 2.4 V asserts within 10 us, so its measure voids the run if it doesn't.
 
-DIP_FIGURES
+In the sign-off of 8a1a432 every assertion lasted at least 28.9 us (fs 27 C, 20 fF), against 20 us, and 190 dips asserted over the 30 runs. With two units of ib_comp the comparator is fast enough that a 5 us dip to 2.55 V asserts at every corner, and a 2 us dip to 2.4 V at five corners (tt, ss, ff and fs at 125 C, and fs 27 C). A 2 us dip to 2.55 V asserts at none. ``studies/supervisor/dips.py`` reads the table from the runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Shortest dip to 2.55 V that asserts
+     - Shortest dip to 2.4 V that asserts
+     - Least low time, 20 fF and 1 pF (us)
+   * - tt 27 C
+     - 5 us
+     - 5 us
+     - 54.4, 59.1
+   * - tt -40 C
+     - 5 us
+     - 5 us
+     - 66.6, 72.4
+   * - tt 125 C
+     - 5 us
+     - 2 us
+     - 41.4, 45.2
+   * - ss 27 C
+     - 5 us
+     - 5 us
+     - 55.8, 60.3
+   * - ss -40 C
+     - 5 us
+     - 5 us
+     - 68.8, 73.5
+   * - ss 125 C
+     - 5 us
+     - 2 us
+     - 42.9, 46.5
+   * - ff 27 C
+     - 5 us
+     - 5 us
+     - 53.2, 57.9
+   * - ff -40 C
+     - 5 us
+     - 5 us
+     - 63.9, 71.3
+   * - ff 125 C
+     - 5 us
+     - 2 us
+     - 39.9, 43.8
+   * - sf 27 C
+     - 5 us
+     - 5 us
+     - 50.0, 54.6
+   * - sf -40 C
+     - 5 us
+     - 5 us
+     - 58.3, 66.4
+   * - sf 125 C
+     - 5 us
+     - 5 us
+     - 40.6, 44.3
+   * - fs 27 C
+     - 5 us
+     - 2 us
+     - 28.9, 33.6
+   * - fs -40 C
+     - 5 us
+     - 5 us
+     - 72.2, 78.0
+   * - fs 125 C
+     - 5 us
+     - 2 us
+     - 45.2, 48.8
+
+The shortest reset is not the whole delay. At fs 27 C a 2 us dip to 2.4 V leaves the comparator's output sagging as VDDA returns, clr pulses high for a few tens of nanoseconds, and the clear takes dly only part way down (to about 1.4 V), so rst_n stays low for 28.9 us against the 55.7 us of that corner's delay. The row holds, and the hysteresis on done keeps the reset from being a runt, but a reset that starts from a partly charged capacitor remains possible on a dip that the comparator only just sees. A probe with a 4 um clear transistor emptied dly and still released after 24 us, which was not followed up, so the case is open.
 
 Start-up and low supply
 -----------------------
@@ -121,48 +192,91 @@ Below about 1 V the block has no bias. hold follows VDDA through its capacitor a
 Sizing
 ------
 
-The reference's amplifier, its bias bank and the lockout's tap are sized by the sizing study (``studies/sizing``). Optuna proposed 48 points of a space that holds the PNP ratio, the load's series count, the lockout's tap on R2, the pair's and the load's W and L, the compensation count and the bias units. Each point ran the supply, loop, lockout, trip, step and ramp benches at the 15 corners, and Vref on the 40 mismatch seeds at tt 27 C, in three stages, and a point that missed a stage's limits stopped there. Every row of the specification judged it with a margin, and so did four design constraints: the loop's phase margin, the pair's headroom at fs 125 C, the lockout above the regulation limit, and the hold stack against the release path. 21 points were feasible. The study writes the chosen sizes into ``design/supervisor_sizes.toml`` (``python -m cusplib.sizing.study --write``), and its trials are in ``studies/sizing/results.rst``.
+The reference's amplifier, its bias bank and the lockout's tap are sized by the sizing study (``studies/sizing``). Optuna proposes points of a space that holds the PNP ratio, the load's series count, the lockout's tap on R2, the pair's and the load's W and L, the compensation count and the bias units. Each point runs the supply, loop, lockout, pulls, trip, step and ramp benches at the 15 corners, and the comparator's decision on the 40 mismatch seeds at tt 27 C, in three stages, and a point that misses a stage's limits stops there. Every row of the specification judges it with a margin, and so do four design constraints: the reference loop's phase margin inside the block, the pair's headroom at fs 125 C, the lockout above the regulation limit, and the hold stack against the release path. The study's netlists carry a wiring allowance of 20 fF on every net outside the primitive cells, and the assertion delay is held to 6.67 us with it. The study writes the chosen sizes into ``design/supervisor_sizes.toml`` (``python -m cusplib.sizing.study --write``), and its trials are in ``studies/sizing/results.rst``.
 
-The hand-sized 1:24 reference, the study's first trial, missed one constraint. The hold stack, the one pull that holds a node without bias, draws 188 nA at fs -40 C and 3.3 V, and the release path can sink 537 nA there (eight units of the ib_out mirror at 67 nA). That is 0.351 of it, and row 20 of the Design review of the cusplib plan allows a quarter. With two units of ib_out, as in the chosen point, it falls to 0.24.
+The first study (the middle column) met its limits on the schematic alone. Measured again with the loop broken inside the block and the allowance in the circuit, its point had 57.29 degrees of phase margin at ff -40 C, drew 0.2623 of the release sink into the hold stack at ff -40 C, a corner where it had not been judged, and took 8.77 us to assert at sf -40 C (design review rows 26, 27 and 29). The study of record ran again with those limits, and 19 of its 48 points were feasible.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
-   * - Size
-     - Hand-sized (trial 0)
-     - Chosen (trial 39)
+   * - Size or figure
+     - Hand-sized (first study's trial 0)
+     - First study (trial 39)
+     - Study of record (trial 20)
    * - PNP ratio, load series count
+     - 1:24, 2
      - 1:24, 2
      - 1:24, 2
    * - pair W/L (um), area per side
      - 20/12.5, 2000 um2
      - 16/9.25, 1184 um2
+     - 16.5/7.5, 990 um2
    * - load W/L (um), area per side
      - 0.5/20, 160 um2
      - 1.4/15.5, 347 um2
+     - 0.9/20, 288 um2
    * - compensation capacitors
      - 4
      - 4
+     - 5
    * - bias units into core, ib_comp, ib_delay, ib_out
      - 8, 2, 1, 1
      - 11, 1, 1, 2
+     - 12, 2, 1, 3
    * - lockout tap on R2 (segments above qa)
      - 30
      - 34
-   * - iq at the worst corner (ss 125 C)
+     - 34
+   * - iq at the worst corner (ss 125 C), study
      - 3.603 uA
      - 3.384 uA
+     - 3.735 uA
    * - area of the parts
      - 27783 um2
      - 24741 um2
+     - 25350 um2
 
-The current is saved in the bias bank. Eleven units into the core instead of eight give every unit 8/11 of the current, and the comparator has one unit instead of two. The second unit of ib_out gives part of it back. The area is saved in the pair, which is 41 % smaller, while the load grew to twice its area, at 3.6 times the W/L (1.4/31 for a chain of two gates against 0.5/40). The cost is speed. The assertion delay grew from 4.26 to 7.87 us at sf -40 C, and the release delay grew with the smaller unit. The chosen point meets four of the study's limits with little room: the phase margin (60.5 deg at ff -40 C against 60), the assertion delay (7.87 us against the study's 8 us, which keeps 2 us of margin to the row), the hold stack (0.2425 against 0.25) and the predicted trip sigma (15.9 mV against 17). On the 40 seeds the trip bench reads 16.72 and 17.41 mV, against 14.85 and 15.49 mV for the hand-sized point.
+The margins cost 0.35 uA of supply current at ss 125 C (3.735 against 3.384 uA in the study) and 609 um2 of parts. Twelve core units give every unit a little less current, and the comparator's second unit and ib_out's third take it back and more. The comparator's bias halves its slewing time, so the assertion delay at sf -40 C fell from 7.87 to 5.14 us without the allowance, and is 6.07 us with it. The fifth compensation capacitor and the shorter pair bring the phase margin inside the block to 64.7 degrees with the allowance (65.0 without), and ib_out's third unit widens the release sink, so the hold stack draws 0.190 of it at ff -40 C. The predicted trip sigma is 16.31 mV and the trip bench reads 16.56 and 17.18 mV on the 40 seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design limit (study, with the allowance)
+     - Limit
+     - First study's point
+     - Study of record
+   * - phase margin inside the block, worst corner
+     - at least 60 deg
+     - 57.29 deg (ff -40 C)
+     - 64.73 deg (ff 27 C)
+   * - hold_pull, worst corner
+     - at most 0.25
+     - 0.2623 (ff -40 C)
+     - 0.190 (ff -40 C)
+   * - assertion delay, sf -40 C
+     - at most 6.67 us
+     - 8.77 us (the fifth review's probe, not kept)
+     - 6.07 us
+   * - assertion delay without the allowance (sign-off)
+     - at most 10 us
+     - 7.87 us
+     - 5.14 us
+   * - predicted trip sigma
+     - at most 17 mV
+     - 16.73 mV
+     - 16.31 mV
+   * - trip sigma on the trip bench, falling and rising
+     - at most 21 mV
+     - 16.72, 17.41 mV
+     - 16.56, 17.18 mV
+
 
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml -j 4`` on the netlist of a6f8547 (the sizes of the sizing study) with the benches of 37cee83, which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps). Its spec check took 18.3 minutes of wall time on four cores, while the mismatch split ran on two more. Every ROW/schematic item passed, and the nine rows stay open only because the block has no layout:
+From ``signoff run signoff/supervisor.toml -j 6`` on the netlist of 8a1a432 (the study of record's sizes), which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps, the reset_pulse row at two loads). Its spec check took 633 s of wall time on six cores, while ``.ci/run`` ran on the other two. Every ROW/schematic item passed, and the ten rows stay open only because the block has no layout:
 
 .. list-table::
    :header-rows: 1
@@ -175,34 +289,34 @@ From ``signoff run signoff/supervisor.toml -j 4`` on the netlist of a6f8547 (the
      - Range
    * - trip_fall
      - 2.60 to 2.80 V
-     - 2.6781 V
+     - 2.6870 V
      - sf 125 C
-     - 2.6781 to 2.6971 V
+     - 2.6870 to 2.7044 V
    * - hysteresis
      - 50 to 150 mV
-     - 118.7 mV
-     - ss 27 C
-     - 117.5 to 118.7 mV
+     - 113.3 mV
+     - fs 27 C
+     - 112.6 to 113.3 mV
    * - trip_fall_sigma
      - at most 25 mV
-     - 16.72 mV
+     - 16.56 mV
      - tt 27 C, 40 samples
      -
    * - trip_rise_sigma
      - at most 25 mV
-     - 17.41 mV
+     - 17.18 mV
      - tt 27 C, 40 samples
      -
    * - iq
      - at most 8 uA
-     - 3.38 uA
+     - 3.74 uA
      - ss 125 C
-     - 2.80 to 3.38 uA
+     - 3.01 to 3.74 uA
    * - assert_delay
      - at most 10 us
-     - 7.87 us
+     - 5.14 us
      - sf -40 C
-     - 1.48 to 7.87 us
+     - 3.89 to 5.14 us
    * - ramp_low
      - at most 0.3 V
      - 0.090 V
@@ -210,16 +324,21 @@ From ``signoff run signoff/supervisor.toml -j 4`` on the netlist of a6f8547 (the
      - 0.003 to 0.090 V
    * - ramp_release
      - at least 0 mV
-     - 36.5 mV
-     - ss 125 C, 10 ms
-     - 36.5 to 504.3 mV
+     - 31.1 mV
+     - ff 125 C, 10 ms
+     - 31.1 to 498.2 mV
    * - brownout_hold
      - at most 0.3 V
-     - 0.041 V
+     - 0.034 V
      - tt -40 C
-     - 0.0001 to 0.041 V
+     - 0.0001 to 0.034 V
+   * - reset_pulse
+     - at least 20 us
+     - 28.9 us
+     - fs 27 C, 20 fF
+     - 28.9 to 102.1 us
 
-In the same run the block recovered 107 to 191 us after VDDA left each hold level or stall. The hand-sized 1:24 reference (netlist ede7452, same benches) gave trips of 2.6877 to 2.7079 V, 14.85 and 15.49 mV of trip sigma, 3.60 uA, 4.26 us and 20.6 mV of release margin. The falling trip moved down by about 10 mV with Vref, which the study's sizes lowered by 4 mV at tt 27 C, and the divider kept its stripe counts (6 x 8, 2 and 59), because the falling trip stays within 22 mV of 2.70 V at every corner. The assertion delay grew by 3.6 us at sf -40 C, with the comparator's bias cut to one unit of a smaller unit, and keeps 2.1 us of margin.
+In the same run the block recovered 74 to 175 us after VDDA left each hold level or stall. The first study's point (a6f8547, the benches of 37cee83) gave trips of 2.6781 to 2.6971 V, 117.5 to 118.7 mV of hysteresis, 16.72 and 17.41 mV of trip sigma, 3.38 uA, 7.87 us and 36.5 mV of release margin. The hysteresis is 5 mV smaller because the trip bench now sweeps each trip at 2 mV/ms (see `Cross-checks`_), and the falling trip rose by about 9 mV with Vref, which the new sizes raised by 3.7 mV at tt 27 C. The assertion delay fell from 7.87 to 5.14 us at sf -40 C with two units of ib_comp, and the step bench now reads it at a 50 ns step. The divider kept its stripe counts (6 x 8, 2 and 59).
 
 The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at which supply_ok first rises on the same ramp at that corner, and at 1.9, 2.0 and 2.1 V, for 100 ms each. supply_ok first rose at these levels:
 
@@ -233,34 +352,34 @@ The stalled ramps rise at 0.33 V/ms and stop 20 and 100 mV above the VDDA at whi
      - Highest rst_n in the stalls (mV)
      - Release after the stall (us)
    * - fs -40 C (highest)
-     - 2.091
-     - 2.111, 2.191, 1.9, 2.0, 2.1
+     - 2.095
+     - 2.115, 2.195, 1.9, 2.0, 2.1
      - 2.3
-     - 147 to 161
+     - 143 to 159
    * - ss -40 C
      - 2.032
      - 2.052, 2.132, 1.9, 2.0, 2.1
      - 2.5
-     - 145 to 154
+     - 141 to 151
    * - ff 125 C (lowest, highest peak)
-     - 1.177
-     - 1.197, 1.277, 1.9, 2.0, 2.1
-     - 10.5
-     - 119 to 135
+     - 1.188
+     - 1.208, 1.288, 1.9, 2.0, 2.1
+     - 12.6
+     - 112 to 136
    * - sf 125 C
      - 1.218
      - 1.238, 1.318, 1.9, 2.0, 2.1
-     - 7.0
-     - 117 to 127
+     - 8.1
+     - 109 to 128
 
-Over the 15 corners supply_ok first rose at 1.18 to 2.09 V, and rst_n stayed at or below 10.5 mV in every stall. The hand-sized reference had 1.22 to 2.12 V and 6.4 mV.
+Over the 15 corners supply_ok first rose at 1.19 to 2.09 V, and rst_n stayed at or below 12.6 mV in every stall. The first study's point had 1.18 to 2.09 V and 10.5 mV.
 
-The rising trip sits 117.5 to 118.7 mV above the falling one at every corner, and the release on a 10 ms ramp comes 36.5 mV or more above the rising trip. That is the comparator's settling and the delay, about 100 us in all, times the ramp's 0.33 V/ms.
+The rising trip sits 112.6 to 113.3 mV above the falling one at every corner, and the release on a 10 ms ramp comes 31.1 mV or more above the rising trip. That is the comparator's settling and the delay, about 100 us in all, times the ramp's 0.33 V/ms.
 
 Mismatch
 --------
 
-The trip sigma rows pass at the sizing study's sizes: 16.72 and 17.41 mV over 40 samples at tt 27 C against 25 mV. The hand-sized 1:24 reference read 14.85 and 15.49 mV, and 16.89 and 17.61 mV on a second draw of 40 (seed 777). ``studies/mismatch_split`` splits the sigma on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2), and its own figure is the sigma of its per-sample difference from the baseline. From ``studies/mismatch_split/run.sh`` on the netlist of a6f8547, for the falling and the rising trip, with the own figures of the hand-sized reference (ede7452) beside them:
+The trip sigma rows pass at the study of record's sizes: 16.56 and 17.18 mV over 40 samples at tt 27 C against 25 mV (the sign-off of 8a1a432). The first study's point read 16.72 and 17.41 mV, and the split below was made on it and was not run again. The hand-sized 1:24 reference read 14.85 and 15.49 mV, and 16.89 and 17.61 mV on a second draw of 40 (seed 777). ``studies/mismatch_split`` splits the sigma on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2), and its own figure is the sigma of its per-sample difference from the baseline. From ``studies/mismatch_split/run.sh`` on the netlist of a6f8547, for the falling and the rising trip, with the own figures of the hand-sized reference (ede7452) beside them:
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +498,7 @@ The 1:8 reference (netlist ab21efe, 3 x 3 array, R2/R1 = 87/8, pair 1000 um2, lo
 Cross-checks
 ------------
 
-``studies/supervisor/run.sh`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of a6f8547, against the benches of the sign-off run above. The ramp_cut figures are from a second run of that deck after its rising trip was set to the ramp bench's new one:
+``studies/supervisor/run.sh`` (``signoff sim studies/supervisor/supervisor.toml hand delay ramp_cut --schematic --corner tt_27``) gave these at tt 27 C on the netlist of 8a1a432, against the benches of the sign-off run above. The ramp_cut figures are from a second run of that deck after its rising trip was set to the ramp bench's new one (2.8178 V):
 
 .. list-table::
    :header-rows: 1
@@ -389,25 +508,25 @@ Cross-checks
      - By hand or second measure
      - Bench
    * - falling trip
-     - Vref before the trip (1.23704 V) x 109/50 = 2.6968 V
-     - 2.6949 V (-0.07 %)
+     - Vref before the trip (1.23947 V) x 109/50 = 2.7020 V
+     - 2.7019 V (-0.01 %)
    * - rising trip
-     - 1.23707 V x 109/48 = 2.8092 V
-     - 2.8133 V (+0.15 %)
+     - 1.23949 V x 109/48 = 2.8147 V
+     - 2.8151 V (+0.02 %)
    * - hysteresis
-     - Vref x 109 x (1/48 - 1/50) = 112.4 mV
-     - 118.4 mV
+     - Vref x 109 x (1/48 - 1/50) = 112.6 mV
+     - 113.2 mV
    * - release delay
-     - C dV / I = 1.32 pF x 2.39 V / 59.7 nA = 52.9 us
-     - 46.3 us, from clr falling to done rising
+     - C dV / I = 1.32 pF x 2.42 V / 54.9 nA = 58.2 us
+     - 51.7 us, from clr falling to done rising
    * - assertion delay
-     - rst_n through half of VDDA, 6.36 us after the edge starts
-     - 6.74 us to 0.3 V, later as it must be
+     - rst_n through half of VDDA, 4.29 us after the edge starts
+     - 4.30 us to 0.3 V, later as it must be
    * - ramp figures
-     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0549, 0.0362, 0.0220 and 0.0121 V, and 486.7, 486.7, 260.0 and 36.6 mV
-     - the same within 0.03 mV, at 10 us, 100 us, 1 ms and 10 ms
+     - power-up alone at a step of ramp/1000, stopped 500 us after the ramp: 0.0550, 0.0362, 0.0220 and 0.0121 V, and 482.2, 482.2, 244.9 and 37.3 mV
+     - the same within 0.1 mV, at 10 us, 100 us, 1 ms and 10 ms
 
-Both trips lie within 4.2 mV of the hand figure, the comparator's offset at the tap scale, well inside 1 %. The hysteresis reads 6.0 mV above the hand figure, because the offset enters the two trips with opposite signs. With two units of comparator bias (ab21efe) the trips lay within 2.5 mV and the hysteresis 3.5 mV above. C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 14 % long, as it did on ab21efe. I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8133 V) as a parameter and run the whole 500 us at the fine step, so they also check the bench's shorter second run. With the earlier step of at most 10 us the same deck read 0.0404 V on the 10 us ramp on the netlist of 5ec92bd, 26 % under the 0.0549 V it reads now. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
+Both trips lie within 0.4 mV of the hand figure, and the hysteresis 0.7 mV above it. The trip bench of the first study swept the whole window at 20 mV/ms and read the hysteresis 6 mV above the hand figure (118.4 against 112.4 mV on a6f8547). A static offset of the comparator moves both trips the same way and leaves the hysteresis as it is. The 6 mV came from the comparator lagging the ramp, which lowers the falling trip and raises the rising one by about 3 mV each (design review row 30). The bench now sweeps each trip at 2 mV/ms, and halving that rate moved each trip by 0.1 mV at tt 27 C and at sf 125 C (``studies/supervisor/run.sh``, trip_rate). Halving the step bench's 50 ns grid moved the delay at sf -40 C from 5.1394 to 5.1399 us (step_grid). C is the capacitor's value at 3.3 V scaled from ``doc/mos_capacitor.rst`` (1.47 pF for 504 um2), while its gate capacitance is lower below the NMOS threshold, so C dV / I reads 13 % long (14 % on ab21efe). I comes from a second reference in the same deck with its delay output held at 1.5 V, and dV is dly when done rises. The ramp runs with the triangle cut off take the rising trip of the tt 27 C ramp run (2.8178 V) as a parameter and run the whole 500 us at the fine step, so they also check the bench's shorter second run. With the earlier step of at most 10 us the same deck read 0.0404 V on the 10 us ramp on the netlist of 5ec92bd, 26 % under the 0.0549 V it reads now. Vref is read 200 us before each trip, because the tap switches kick it by up to 6 mV for a few microseconds as they flip.
 
 Benches
 -------
@@ -445,7 +564,7 @@ The hold bench runs its five levels and five stalls in one deck, with alterparam
 Run time
 --------
 
-One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh`` on the netlist of ede7452 (the 1:24 reference) with the benches of 37cee83, and the same on the 1:8 reference (a92338d):
+One run of each bench at tt 27 C on the schematic, one bench after another on one core, by ``studies/supervisor/timing.sh`` on the netlist of 8a1a432, while the reference study ran on five other cores. The figures of ede7452 with the benches of 37cee83 (the trip bench's one triangle, the step bench's 1 us step, no dip bench) are beside them:
 
 .. list-table::
    :header-rows: 1
@@ -453,48 +572,53 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
 
    * - Bench
      - Seconds per run
-     - 1:8 reference
+     - Before (ede7452)
      - Runs in CI
      - CPU seconds in CI
    * - trip
+     - 11.6
      - 5.6
-     - 4.8
      - 15 + 40 samples
-     - 308
+     - 638
    * - supply
+     - 2.8
      - 1.8
-     - 1.6
      - 15
-     - 27
+     - 42
    * - step
-     - 2.0
-     - 1.8
-     - 15
-     - 30
-   * - ramp 10 us
-     - 20.5
-     - 16.6
-     - 15
-     - 308
-   * - ramp 100 us
-     - 6.4
-     - 5.9
-     - 15
-     - 96
-   * - ramp 1 ms
-     - 5.6
-     - 4.3
-     - 15
-     - 84
-   * - ramp 10 ms
-     - 5.9
      - 5.4
+     - 2.0
      - 15
-     - 88
+     - 81
+   * - ramp 10 us
+     - 21.2
+     - 20.5
+     - 15
+     - 318
+   * - ramp 100 us
+     - 6.7
+     - 6.4
+     - 15
+     - 101
+   * - ramp 1 ms
+     - 5.8
+     - 5.6
+     - 15
+     - 87
+   * - ramp 10 ms
+     - 6.9
+     - 5.9
+     - 15
+     - 104
    * - hold (five levels, five stalls)
+     - 90.6
      - 90.7
-     - 79.2
      - 15
-     - 1360
+     - 1359
+   * - dip, 20 fF and 1 pF
+     - 25.1, 24.6
+     -
+     - 30
+     - 746
 
-The total is about 2301 CPU seconds at tt 27 C, 15 % more than on the 1:8 reference (1980 s), since only the reference changed and it now holds 25 PNPs and 32 gates in its load. The sign-off run on ab21efe took 50.1 CPU minutes, because the other corners are slower, so at 15 % more the supervisor's sign-off takes about 29 minutes on two cores. The sign-off run on ede7452 spent 11.6 minutes of wall time on its spec check with five cores, while a study ran on three more. The hold runs are the largest share, and their stalls most of it, since each stall steps at most 10 us over its 100 ms. The ramp bench's second run at ramp/1000 costs 12 s more per run on the 10 us ramp. The benches read released on a vector formed after each transient. A B source on the same difference made the hold deck four times slower at sf 125 C (30 against 7 s for one level, in a probe that was not kept). At the sizing study's sizes, ``.ci/run`` on a fresh clone of 2110eb8 took 1768 s on two cores, with the three-trial smoke study of the sizing harness in it.
+The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. CI_TIME

@@ -449,7 +449,8 @@ def test_report_of_a_small_study(sizes, tmp_path):
     from cusplib.sizing.report import write_report
     optuna = require("optuna", "the test")
     study_ = study.open_study(f"sqlite:///{tmp_path / 'study.db'}", study.SEED, 0)
-    start = point_of(sizes)
+    # one value per parameter over the three trials, which suggest_categorical needs, whatever the sizes file holds
+    start = dict(point_of(sizes), bias_core=11, bias_output=2)
     rows = [(start, "infeasible", (3.6, 27783.0)), (dict(start, bias_output=2), "feasible", (4.0, 27791.0)),
             (dict(start, bias_core=11, bias_output=2), "feasible", (3.4, 24741.0))]
     for point, verdict, values in rows:

@@ -5,6 +5,7 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 out=build/studies/reference
 config=studies/reference/reference.toml
+mkdir -p "$out"
 
 .venv/bin/python -m cusplib.supervisor.netlist build
 signoff sim "$config" reference startup offset lockout regulation loop settle loop_block settle_block --schematic --samples 0 --out "$out/corners" | tee "$out.corners.txt"

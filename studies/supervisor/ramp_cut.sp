@@ -1,7 +1,7 @@
 ramp_cut: the ramp bench's power-up alone at a step of ramp/1000 for 500 us, against a rising trip given as a parameter
 
 .param ramp = 10u
-.param vrise = 2.8133
+.param vrise = 2.8178
 vsupply vdda 0 pwl(0 0 {ramp} {vdd} {ramp + 500u} {vdd})
 xdut vdda 0 rst_n cusp_supervisor
 cload rst_n 0 20f

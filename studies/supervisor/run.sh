@@ -6,6 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 out=build/studies/supervisor
 config=studies/supervisor/supervisor.toml
+mkdir -p "$out"
 
 .venv/bin/python -m cusplib.supervisor.netlist build
 signoff sim "$config" hand delay ramp_cut --schematic --corner tt_27 --samples 0 --out "$out/checks" | tee "$out.checks.txt"
