@@ -88,4 +88,4 @@ Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. The supervisor's trip sigma is 16.56 and 17.18 mV. At the first study's sizes (a6f8547) Vref had a mismatch sigma of 7.09 mV over the 40 samples (6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and ``studies/mismatch_split`` splits the trip sigma there. Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. Vref has a mismatch sigma of 7.32 mV over the 40 samples (7.09 mV at the first study's sizes, 6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.56 and 17.18 mV. ``studies/mismatch_split`` splits the trip sigma at the first study's sizes (a6f8547). Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

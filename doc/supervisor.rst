@@ -80,13 +80,13 @@ This gives no default against a comparator that has bias but reads a low Vref as
 Release delay
 -------------
 
-ib_delay (one unit, 60 nA at 27 C and 46 to 77 nA over the corners) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR, and done_n is set high while clr is high, so each run of the delay starts from a high done_n. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.39 V at tt 27 C, 2.05 to 2.58 V over the corners). Capacitor voltages of two gate drops can't be reached while VDDA is low. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench.
+ib_delay (one unit, 55 nA at 27 C and 42 to 71 nA over the corners) charges a 1.32 pF NMOS capacitor (dly, two 20 x 11.35 um fingers). An NMOS clears it while clr is high, and clr is the NAND of good and supply_ok, so the delay restarts on every brown-out and whenever the lockout drops. done falls with clr at once, through its NOR, and done_n is set high while clr is high, so each run of the delay starts from a high done_n. The detector is a follower on dly, sunk by one unit of the ib_out mirror, into a 0.42/20 NMOS against one unit of the output bias. done therefore needs dly at about two NMOS gate voltages at a set current (2.42 V at tt 27 C, 2.17 to 2.65 V over the corners). Capacitor voltages of two gate drops can't be reached while VDDA is low. The first form read dly with an inverter, whose threshold follows VDDA. At 125 C with VDDA held at 1.0 V, it tripped at dly = 0.4 V while the reference was still starting and the comparator read a low Vref as a good supply, and rst_n rose to 0.44 V in the hold bench.
 
 Once done is high, a 0.42/1 NMOS on the follower's output joins the detector's 0.42/20 NMOS in holding done_n low, through a second NMOS on done. The detector therefore lets go well below the level at which it set, so done has hysteresis. Without it the detector alone could assert the reset. At fs -40 C, with dly charged to VDDA, a dip of VDDA to 2.55 V for 5 us pulled dly down with VDDA to where the follower and the detector's NMOS no longer held done, while the comparator had not tripped yet. rst_n fell for about 3 us (20 fF) and rose again as soon as VDDA came back, because dly was still charged (design review row 31). With the hysteresis the same dip gives no reset at all, and a dip that the comparator sees clears dly through clr and gives a reset of the whole delay (see `Short dips`_). The hold path needs the follower's output up, so it can't set done before dly has charged.
 
 Three other forms were tried and dropped. A latch that held done_n low while released (relx, the inverse of hold, high) or while done was high, with dly emptied once released, made a loop through the release path that could set itself while clr was low, without the detector. In the study's runs one form released at VDDA = 1.66 V on a 10 ms power-up at ff 27 C, and another at 1.37 V at ss 125 C. A pulse coupled from hold onto an NMOS that cleared dly made the detector and the release path oscillate at ff 125 C, and the block never released in the dip bench.
 
-From clr falling to done rising the delay is 51.7 us at tt 27 C and 38.5 to 69.7 us over the 15 corners, and measured from supply_ok rising it is 52.1 to 86.4 us, since the comparator settles after supply_ok (delay deck of ``studies/supervisor`` at the 15 corners, on 8a1a432). ib_delay is 42 to 71 nA, and done rises with dly at 2.17 to 2.65 V. The first study's point gave 46.3 us at tt 27 C and 32.6 to 61.9 us, and the hand-sized one 23.4 to 44.6 us. Twelve core units give every unit 11/12 of the first study's current. A first capacitor of 1.47 pF gave 25.3 to 49.7 us with the hand-sized bias and was cut by 10 %.
+From clr falling to done rising the delay is 51.7 us at tt 27 C and 38.5 to 69.7 us over the 15 corners, and measured from supply_ok rising it is 52.1 to 86.4 us, since the comparator settles after supply_ok (delay deck of ``studies/supervisor`` at the 15 corners, on 8a1a432). The first study's point gave 46.3 us at tt 27 C and 32.6 to 61.9 us, and the hand-sized one 23.4 to 44.6 us. Twelve core units give every unit 11/12 of the first study's current. A first capacitor of 1.47 pF gave 25.3 to 49.7 us with the hand-sized bias and was cut by 10 %.
 
 Assertion bypasses the delay. good, done and supply_ok each drive a PMOS from VDDA to hold besides the release path, so hold rises as soon as any of them falls.
 
@@ -621,4 +621,4 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - 30
      - 746
 
-The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. CI_TIME
+The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. ``.ci/run`` on a fresh clone of 8a1a432, pinned to two cores, took 2107 s (35 minutes) against 1768 s on 2110eb8, with the sign-off runs, the pytest suite and the three-trial smoke study in it. That run failed one test of the sizing report, mended in the next commit, which changes no run time. The extracted netlists will cost more, and the layout issues time them.
