@@ -28,7 +28,7 @@ SAMPLE_WORKERS = 8
 # Trip sigma from the decisions of the comparator in the block on the mismatch samples (studies/sizing/offsets.sp):
 # the tap voltage at which the comparator decides is Vref plus its offset, and the falling trip is that times the
 # divider's scale. The divider and the parts that the decision leaves out (the tap switches, the release path) give
-# REST_MV, calibrated against the trip bench on the same 40 seeds at the sizes of a6f8547 with the done latch: the
+# REST_MV, calibrated against the trip bench on the same 40 seeds at the sizes of a6f8547 (run on a22c0d0): the
 # decisions read 16.54 mV at VDDA and the falling trip 16.73 mV (studies/sizing/README.rst).
 REST_MV = 2.50
 
