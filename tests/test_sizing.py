@@ -66,6 +66,16 @@ def test_wiring_allowance_on_every_net_once(sizes):
     assert study_netlist.study_netlist(sizes, wire_f=5e-15).count(".param wire_c=5e-15") == 1
 
 
+def test_structure_ignores_the_parameters_only(sizes):
+    text = study_netlist.study_netlist(sizes)
+    core = sizes["reference"]["bias"]["core"]
+    moved = text.replace(f"bias_core={core} ", f"bias_core={core + 1} ", 1)
+    assert moved != text and study_netlist.structure(moved) == study_netlist.structure(text)
+    assert study_netlist.structure(study_netlist.study_netlist(sizes, wire_f=5e-15)) == study_netlist.structure(text)
+    other = study_netlist.study_netlist(apply(sizes, dict(point_of(sizes), comp_count=3)))
+    assert study_netlist.structure(other) != study_netlist.structure(text)
+
+
 def test_study_form_moves_with_its_parameters(sizes):
     text = study_netlist.study_netlist(sizes)
     core = sizes["reference"]["bias"]["core"]

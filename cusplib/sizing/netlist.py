@@ -2,6 +2,7 @@
 can change them with alterparam and reset, and every other size is written as in the signed-off netlist."""
 
 import ast
+import hashlib
 import re
 from collections import Counter
 
@@ -28,9 +29,8 @@ def values(sizes):
     return found
 
 
-def plain_netlist(sizes, wire_f=None):
-    """Every cell a study deck may instantiate, as the signed-off writer prints them; with wire_f, the wiring
-    allowance of wire_f farad on every net outside the primitive cells."""
+def plain_netlist(sizes):
+    """Every cell a study deck may instantiate, as the signed-off writer prints them."""
     reference = writer.reference_cells(sizes)
     own = writer.supervisor_cells(sizes)
     cells = list(reference.values()) + list(own.values())
@@ -38,8 +38,14 @@ def plain_netlist(sizes, wire_f=None):
     text = "".join(bodies[name] + "\n" for name in dict.fromkeys(cell.name for cell in cells))
     for name, form in TOPS.items():
         text += writer.reference_subckt(sizes, reference, name, **form) + "\n"
-    text += "\n".join(writer.supervisor_subckt(sizes, own, form) for form in writer.FORMS)
-    return text if wire_f is None else with_allowance(text, wire_f)
+    return text + "\n".join(writer.supervisor_subckt(sizes, own, form) for form in writer.FORMS)
+
+
+def structure(text):
+    """A key of the study form's circuit without its .param lines, so that candidates that differ only in the
+    parameters share one load of each deck."""
+    body = [line for line in text.splitlines() if not line.lower().startswith((".param", "*"))]
+    return hashlib.sha1("\n".join(body).encode()).hexdigest()[:12]
 
 
 def with_allowance(text, wire_f):

@@ -1,7 +1,6 @@
 """The sizing study of cusp_supervisor: python -m cusplib.sizing.study [options]."""
 
 import argparse
-import hashlib
 import math
 import statistics
 import sys
@@ -187,8 +186,7 @@ class Evaluator:
         except (SizingError, SizesError, LayoutError) as error:
             verdict.errors.append(f"sizes: {error}")
             return verdict
-        structure = hashlib.sha1(cells.split("\n", 3)[3].encode()).hexdigest()[:12]
-        candidate = Candidate(structure, cells, study_netlist.values(sizes))
+        candidate = Candidate(study_netlist.structure(cells), cells, study_netlist.values(sizes))
         for stage in STAGES:
             verdict.stage = stage
             jobs = {}
