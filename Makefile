@@ -27,6 +27,7 @@ venv: $(VENV)/installed
 gds: venv
 	$(PY) -m cusplib.build build
 	$(PY) -m cusplib.supervisor.netlist build
+	$(PY) -m cusplib.supervisor.layout build
 
 layout-check: gds
 	$(PY) -m cusplib.check library build

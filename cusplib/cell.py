@@ -38,7 +38,7 @@ class Cell:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         library = gdstk.Library("cusplib", unit=UNIT, precision=PRECISION)
-        library.add(self.gds)
+        library.add(self.gds, *self.gds.dependencies(True))
         library.write_gds(path)
         return path
 

@@ -1,15 +1,16 @@
 """Layout checks of built cells.
 
-python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive (a transistor or PNP array
-                                        also reads GDS/../../spice/CELL.spice)
-python -m cusplib.check library FOLDER  every library cell, from FOLDER/gds/CELL.gds
+python -m cusplib.check KIND GDS CELL   one cell, with the check of its primitive (a transistor array or row, or a PNP
+                                        array, also reads GDS/../../spice/CELL.spice)
+python -m cusplib.check library FOLDER  every library cell and the reference, from FOLDER/gds/CELL.gds
 """
 
 import sys
 from pathlib import Path
 
 from .library import cells
-from .primitives import guard_ring, mos_array, mos_capacitor, pnp, poly_resistor, resistor_string
+from .supervisor import layout
+from .primitives import guard_ring, mos_array, mos_capacitor, mos_row, pnp, poly_resistor, resistor_string
 
 CHECKS = {
     "poly_resistor": poly_resistor.check,
@@ -19,6 +20,7 @@ CHECKS = {
     "mos_array": mos_array.check,
     "pnp": pnp.check,
     "mos_capacitor": mos_capacitor.check,
+    "mos_row": mos_row.check,
 }
 
 
@@ -34,6 +36,8 @@ def report(kind, gds, name, check):
 def main(argv):
     if len(argv) == 2 and argv[0] == "library":
         failed = [cell.name for cell in cells() if report("library", Path(argv[1]) / "gds" / f"{cell.name}.gds", cell.name, cell.check)]
+        if report("block", Path(argv[1]) / "gds" / "cusp_reference.gds", "cusp_reference", layout.check):
+            failed.append("cusp_reference")
         return 1 if failed else 0
     if len(argv) != 3 or argv[0] not in CHECKS:
         print(f"usage: python -m cusplib.check {{{','.join(CHECKS)}}} GDS CELL | library FOLDER", file=sys.stderr)

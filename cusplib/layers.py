@@ -17,6 +17,14 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_PIN = (69, 16)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_PIN = (71, 16)
+MET4_LABEL = (71, 5)
 NPC = (95, 20)
 NSDM = (93, 44)
 RPM = (86, 20)
@@ -26,4 +34,4 @@ HVNTM = (125, 20)
 PNP_MARKER = (82, 44)
 
 # Pin shape and text layer for each routing layer
-PIN_OF = {MET1: (MET1_PIN, MET1_LABEL), MET2: (MET2_PIN, MET2_LABEL)}
+PIN_OF = {MET1: (MET1_PIN, MET1_LABEL), MET2: (MET2_PIN, MET2_LABEL), MET3: (MET3_PIN, MET3_LABEL), MET4: (MET4_PIN, MET4_LABEL)}

@@ -3,6 +3,7 @@
 from .primitives.guard_ring import guard_ring, least_box
 from .primitives.mos_array import mos_array
 from .primitives.mos_capacitor import mos_capacitor
+from .primitives.mos_row import mos_row
 from .primitives.pnp import pnp
 from .primitives.poly_resistor import DEFAULT_LENGTH_UM, poly_resistor
 from .primitives.resistor_string import resistor_string
@@ -39,6 +40,21 @@ SERIES_NMOS_MIRROR = {"device": "nfet", "width_um": 0.5, "length_um": 20.0, "row
 NMOS_CAPACITOR = {"device": "nfet", "area_um2": 504.0, "width_um": 20.0, "length_um": 12.6}
 PMOS_CAPACITOR = {"device": "pfet", "area_um2": 68.05, "width_um": 8.25, "length_um": 8.25}
 
+# The reference's start-up stack and the output stage's hold stack: eleven 0.42 x 20 um PMOS in series from vdd
+# to d on one gate, W/L = 0.42/220
+STACK_NODES = ["vdd"] + [f"n{number}" for number in range(1, 11)] + ["d"]
+PMOS_STACK = {"device": "pfet", "transistors": [(left, "g", right, 0.42, 20.0) for left, right in zip(STACK_NODES, STACK_NODES[1:])]}
+
+# Logic-sized NMOS at the schematic's small sizes: x shared between the first two and used as a gate, a series
+# pair on n1, and sources on vss
+NMOS_LOGIC_ROW = {"device": "nfet", "name": "cusp_nmos_row_logic_n5", "transistors": [
+    ("vss", "a", "x", 0.42, 1.0),
+    ("x", "b", "y", 0.42, 4.0),
+    ("vss", "x", "y", 1.0, 0.5),
+    ("y", "c", "n1", 2.0, 0.5),
+    ("n1", "d", "vss", 2.0, 2.0),
+]}
+
 
 def cells():
     resistors = [poly_resistor(width, DEFAULT_LENGTH_UM) for width in RESISTOR_WIDTHS_UM]
@@ -48,4 +64,5 @@ def cells():
               mos_array(**SERIES_NMOS_MIRROR)]
     rings = [guard_ring("nwell", NWELL_RING_BOX_UM)] + [guard_ring(**ring) for ring in SMALLEST_NWELL_RINGS]
     capacitors = [mos_capacitor(**NMOS_CAPACITOR), mos_capacitor(**PMOS_CAPACITOR)]
-    return resistors + strings + rings + arrays + capacitors + [pnp(), pnp(side=5)]
+    transistor_rows = [mos_row(**PMOS_STACK), mos_row(**NMOS_LOGIC_ROW)]
+    return resistors + strings + rings + arrays + capacitors + [pnp(), pnp(side=5)] + transistor_rows

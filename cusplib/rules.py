@@ -64,6 +64,7 @@ IMPLANT_ENCLOSURE_OF_DIFF = 125  # nsd.5a, psd.5a
 NWELL_ENCLOSURE_OF_MV_TAP = 330  # hvdifftap.19, n-tap under hvi
 HVI_ENCLOSURE = 185  # hvdifftap.22 asks 0.18; Magic grows its own hvi 0.185
 HVNTM_ENCLOSURE_OF_DIFF = 185  # hvntm.3
+MV_DIFF_SPACE = 300  # diff/tap.15a as Magic holds diffusions under hvi; the KLayout deck asks 0.27 (difftap.3)
 
 # via1 and m2
 VIA_SIZE = 150  # via.1a
@@ -78,3 +79,18 @@ PNP_MARKER_ENCLOSURE = 400  # Magic grows its pnp layer by 0.4 um into PNPID whe
 DIFF_TAP_SPACE = 270  # difftap.3
 NWELL_ENCLOSURE_OF_PDIFF = 180  # difftap.8
 VIA_SPACE = 170  # via.2
+
+# via2, m3, via3 and m4, the block's wiring above the cells
+VIA2_SIZE = 200  # via2.1a
+MET2_ENCLOSURE_OF_VIA2 = 40  # via2.4
+MET3_ENCLOSURE_OF_VIA2 = 65  # m3.4, 0.085 on two adjacent sides (via2.5)
+VIA2_ENCLOSURE_ADJACENT = 85  # via2.5
+MET3_WIDTH = 300  # m3.1
+MET3_SPACE = 300  # m3.2
+VIA3_SIZE = 200  # via3.1a
+MET3_ENCLOSURE_OF_VIA3 = 60  # via3.4, 0.09 on two adjacent sides (via3.5)
+VIA3_ENCLOSURE_ADJACENT = 90  # via3.5
+MET4_ENCLOSURE_OF_VIA3 = 65  # m4.3
+MET4_WIDTH = 300  # m4.1
+MET4_SPACE = 300  # m4.2
+WIDE_METAL = 3000  # m3.3cd and m4.5ab ask 0.4 um beside metal wider than this

@@ -57,3 +57,40 @@ def test_garbled_sizes_file_is_refused(tmp_path):
     path.write_text("[reference\nunit = ")
     with pytest.raises(SizesError, match="not TOML"):
         load_sizes(path)
+
+
+@pytest.mark.parametrize("counts", [{"A": 1, "B": 3}, {"A": 3, "B": 1}, {"A": 1, "B": 12, "C": 2, "D": 2, "E": 1, "F": 3, "G": 1}])
+def test_spread_keeps_every_count_and_leaves_no_run_of_the_larger(counts):
+    sequence = circuit.spread(counts)
+    assert {letter: sequence.count(letter) for letter in counts} == counts
+    larger = max(counts, key=counts.get)
+    assert larger * (counts[larger] // (sum(counts.values()) - counts[larger]) + 2) not in sequence
+
+
+@pytest.mark.parametrize("counts", [{"A": 1, "B": 3}, {"A": 1, "B": 12, "C": 2, "D": 2, "E": 1, "F": 3, "G": 1},
+                                    {"A": 1, "B": 12, "C": 2, "D": 2, "E": 1, "F": 2, "G": 1}])
+def test_bank_rows_share_one_centroid(counts):
+    from cusplib.primitives.mos_array import centroids
+    rows = circuit.bank_rows(counts)
+    assert len({len(row) for row in rows}) == 1
+    assert len(set(centroids(rows).values())) == 1
+    assert {letter: "".join(rows).count(letter) for letter in counts} == {letter: 2 * count for letter, count in counts.items()}
+    assert len(rows) == (4 if sum(counts.values()) > 12 and sum(counts.values()) % 2 == 0 else 2)
+
+
+def test_bank_carries_each_branch_in_quarter_fingers():
+    sizes = load_sizes()
+    bank = circuit.bias_bank(sizes)
+    branches = circuit.bank_branches(sizes)
+    for letter, _, units in branches:
+        fingers = re.findall(rf"^x{letter.lower()}\d+ d{letter.lower()} da s vdd \S+ w=0.5 l=4$", bank.spice, re.M)
+        assert len(fingers) == circuit.UNIT_FINGERS * units, letter
+
+
+def test_branch_without_units_leaves_the_bank():
+    sizes = load_sizes()
+    sizes["reference"]["bias"]["delay"] = 0
+    assert "ib_delay" not in [drain for _, drain, _ in circuit.bank_branches(sizes)]
+    sizes["reference"]["bias"]["core"] = 0
+    with pytest.raises(SizesError, match="reference.bias.core"):
+        circuit.bank_branches(sizes)

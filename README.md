@@ -36,6 +36,8 @@ The machine must have `signoff`, the project's sign-off command, with Magic, net
 | cusp_pnp_w3p40_5x5 | pnp | 5 x 5 vertical PNPs with 3.40 x 3.40 emitters, the centre one against the 24 around it, in a p-tap ring | e1 e24 b vss |
 | cusp_ncap_w20p00_l12p60_x2 | mos_capacitor | NMOS capacitor for about 1.5 pF, 2 fingers of 20 x 12.6, in a p-tap ring | g vss |
 | cusp_pcap_w8p25_l8p25_x1 | mos_capacitor | PMOS capacitor for about 200 fF, 1 finger of 8.25 x 8.25, in an n-well ring | g vdd |
+| cusp_pmos_row_w0p42_l20p00_n11_stack | mos_row | PMOS stack, 11 gates of 0.42 x 20 in series from vdd to d on one gate, in an n-well ring | g d vdd |
+| cusp_nmos_row_logic_n5 | mos_row | five NMOS of 0.42 x 1, 0.42 x 4, 1 x 0.5, 2 x 0.5 and 2 x 2, the last two in series, in a p-tap ring | a x b y c d vss |
 
 A resistor cell's name carries L only when L is not the default 10 um, and an array's name carries the number of gates in series (s2) only when it is not 1. In a mirror, da is the diode's drain and every gate. The design of each primitive is in `doc/`.
 
