@@ -1,7 +1,7 @@
 Reference and low-supply lockout
 ================================
 
-``cusp_reference`` is the bandgap of the supervisor. It gives Vref (about 1.24 V), three PTAT bias currents for the comparator, the release delay and the output stage, and ``supply_ok``, which is high only while VDDA leaves the reference's amplifier enough headroom to regulate. The netlist is written by ``cusplib/supervisor/netlist.py`` from the reference part of ``design/supervisor_sizes.toml`` into ``build/spice/cusp_reference.spice``, together with the subcircuits of the primitive cells it uses.
+``cusp_reference`` is the bandgap of the supervisor. It gives Vref (about 1.24 V), three PTAT bias currents for the comparator, the release delay and the output stage, and ``supply_ok``, which is high only while VDDA leaves the reference's amplifier enough headroom to regulate. ``cusplib/supervisor/circuit.py`` turns the reference part of ``design/supervisor_sizes.toml`` into a list of instances, and both views come from that list. ``cusplib/supervisor/netlist.py`` prints it into ``build/spice/cusp_reference.spice``, together with the subcircuits of the primitive cells it uses, and a copy is committed as ``design/cusp_reference.spice``. ``cusplib/supervisor/layout.py`` places and wires the same list (Layout, below).
 
 Figures in this note that name no study come from ngspice runs on the kit's models made while the circuit was designed. Those runs were made outside the repository and were not kept. ``studies/reference`` remakes the figures that matter for the supervisor.
 
@@ -26,13 +26,13 @@ Ports
      - reference voltage, about 1.24 V; high impedance (about 1 MOhm), so it may only drive gates
    * - ib_comp
      - output
-     - PTAT current of one unit (about 60 nA at 27 C) out of a PMOS, for the comparator
+     - PTAT current of two units (about 110 nA at 27 C) out of the bias bank, for the comparator
    * - ib_delay
      - output
-     - one unit, for the release delay
+     - one unit (about 56 nA), for the release delay
    * - ib_out
      - output
-     - two units, for the output stage's pull-up and the release path
+     - three units (about 170 nA), for the output stage's pull-up and the release path
    * - supply_ok
      - output
      - VDDA-level logic, high once VDDA clears the amplifier's headroom by a margin
@@ -60,7 +60,7 @@ The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of th
 Bias bank
 ---------
 
-All PMOS units are 2/4 um on pbias: one diode, twelve into vref, two into the tail, two to ib_comp, one to ib_delay and three to ib_out. The core's two legs set the current of the twelve, so a unit carries about 56 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
+All PMOS units are 2/4 um on pbias: one diode, twelve into vref, two into the tail, two to ib_comp, one to ib_delay, three to ib_out and the lockout's copy of the tail (one). They form one mirror (``xbank``), a mos_array with a letter per branch and its diode on A. Each unit is drawn as four fingers of 0.5/4, two array units of two fingers, because only an even number of array units per branch lets seven branches of 1 to 12 units share one centroid. The rows are a spread sequence of the units split in halves X and Y, placed as X, Y, reversed Y and reversed X, so that the arrangement is symmetric about its centre. The letters are ordered so that vref's bus lies between those of ib_delay and ib_comp, which are diode nodes in the block, and away from pbias. The core's two legs set the current of the twelve, so a unit carries about 56 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
 
 Start-up
 --------
@@ -72,7 +72,7 @@ Low-supply lockout
 
 The lockout is a copy of the amplifier's headroom. One unit of the bias bank feeds two copies of the tail limiter in series (so each carries the tail's voltage drop at half its current), then two fingers of the pair's device with their well on their source, into an NMOS mirror. Its gate is on a tap of R2a, 34 segments above qa, so the copy's gate sits at Vbe + (34/85)(Vref - Vbe), about 232 mV above Vbe at 27 C. The tap scales with R2. The hand-sized reference had 30 segments (205 mV), and the sizing study chose 34. The tap adds a margin that grows with temperature. At 125 C the reference fails first by the headroom of the PMOS units that feed vref (VDDA must exceed Vref by about 0.1 V), not by the amplifier's, and the PTAT tap keeps the lockout above that.
 
-The mirror is the 1:8 design's load, a 1:1 NMOS mirror of single 0.5/20 gates (``cusp_nmos_mirror_w0p50_l20p00_ab_ba``), not a copy of the new series load, whose diode sits about 9 mV higher. The copy's pair devices follow the amplifier's pair (16/9.25). The threshold with the smaller mirror lies well above the regulation limit at every corner (below), so a copy of the series load, with its 347 um2 per side, was not needed.
+The mirror is the 1:8 design's load, a 1:1 NMOS mirror of single 0.5/20 gates (``cusp_nmos_mirror_w0p50_l20p00_a_b_b_a``, in four rows of one unit), not a copy of the series load, whose diode sits about 9 mV higher. The copy's pair devices follow the amplifier's pair (16.5/7.5). The threshold with the smaller mirror lies well above the regulation limit at every corner (below), so a copy of the series load, with its 288 um2 per side, was not needed.
 
 The copy's current is mirrored into okb against half a unit from pbias. While VDDA is high enough, the copy's current wins and okb is low. When VDDA falls, the copy's tail leaves saturation first, its current drops below half a unit, okb goes high and supply_ok goes low. A strong NMOS on st also holds supply_ok low while the start-up is active.
 
@@ -85,7 +85,227 @@ supply_ok is a headroom signal. It says that the supply is high enough for the r
 
 Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 V/ms it first goes high for 12 to 45 us during the start-up at 13 of the 15 corners, and at fs_27 and fs_m40 it rises once and stays high, while Vref is still 0.29 to 0.86 V low. On a slow rise from a rest at 0.8 V at sf_125, it goes high two or three times, first at 0.85 to 0.96 V, while okb is still low and the start node has not yet turned the clear transistor on.
 
+Layout
+------
+
+The layout is drawn by ``cusplib/supervisor/layout.py`` (``python -m cusplib.supervisor.layout build``, part of ``make gds``) from the instance list that the netlist is printed from, so a device or net can't be in one view and missing from the other. Every primitive cell is placed as a subcell. The loose transistors go into four transistor rows (``doc/mos_row.rst``): the start-up stack is the library's ``cusp_pmos_row_w0p42_l20p00_n11_stack``, and the layout checks that the stack in the circuit is that cell before it places it. The tail limiter, the lockout's limiters, its reference and the inverter's PMOS share a row on vdda, the lockout's two pair copies have a row of their own with the well on ls, and the five NMOS (second stage, sense, kick, inverter, clear) share a third.
+
+The cells are placed in five bands from the bottom up, 3 um apart, because n-wells on different nets under hvi need 2 um (nwell.8):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Band
+     - Cells from left to right
+   * - 1
+     - start-up stack
+   * - 2
+     - amplifier load, lockout mirror
+   * - 3
+     - bias bank, input pair, lockout pair copies
+   * - 4
+     - R1, R2b, PNP array, R2a, kick capacitor
+   * - 5
+     - five compensation capacitors, NMOS row, PMOS row
+
+The PNP array sits between the two R2 strings, with R1 beside R2b, and the pair above its load. The load is drawn in four rows (AB, BA, BA, AB) and the lockout's mirror in four rows of one unit (A, B, B, A), both common-centroid, so that no row is longer than the stack (268 um). The sizes file holds these arrangements, and they leave the devices of the netlist as they were.
+
+The cells use m1 and m2 inside, and every array has m2 buses across its whole width, so the block's wiring runs above them. Each pin gets an m3 drop at a free place along it, with a via stack from m1 or m2, up to its net's m4 track. A track lies at the mean height of its net's pins, as close to it as the other tracks allow, and runs from the net's leftmost to its rightmost drop. The drops of pins that are narrower than two drops are placed first, because they have one place each. vdda and vss have 1 um tracks, the other nets 0.4 um. The ports are labelled on their m4 tracks in the top cell. The plan put signals on m1 and m2 with m3 straps for the supplies, which the arrays' m2 buses leave no room for.
+
+Area
+~~~~
+
+The cell is 296.3 x 144.7 um (42882 um2 in lvs). The placed cells add up to 26030 um2, so the floorplan's space and wiring cost 65 % on top of them (``layout.area_table``). The plan's line for the reference was about 15000 um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 10 15 15
+
+   * - Placed cell
+     - Count
+     - um2 each
+     - um2
+   * - cusp_nmos_mirror_w0p90_l20p00_s2_ab_ba_ba_ab (load)
+     - 1
+     - 4685
+     - 4685
+   * - cusp_pmos_pair_w16p50_l7p50_abba_baab (pair)
+     - 1
+     - 3786
+     - 3786
+   * - bias bank (cusp_pmos_mirror_w0p50_l4p00 with four rows of 11)
+     - 1
+     - 3753
+     - 3753
+   * - cusp_ncap_w20p00_l12p60_x2 (compensation)
+     - 5
+     - 656
+     - 3281
+   * - cusp_nmos_mirror_w0p50_l20p00_a_b_b_a (lockout mirror)
+     - 1
+     - 1804
+     - 1804
+   * - cusp_rstring_w0p35_l20p00_n85_t0_34_85 (R2a)
+     - 1
+     - 1707
+     - 1707
+   * - cusp_rstring_w0p35_l20p00_n85_t0_85 (R2b)
+     - 1
+     - 1707
+     - 1707
+   * - cusp_pmos_row_w0p42_l20p00_n11_stack (start-up)
+     - 1
+     - 1408
+     - 1408
+   * - cusp_pnp_w3p40_5x5
+     - 1
+     - 1381
+     - 1381
+   * - cusp_pmos_row_reference_bias
+     - 1
+     - 852
+     - 852
+   * - cusp_pmos_row_reference_lockout
+     - 1
+     - 776
+     - 776
+   * - cusp_nmos_row_reference
+     - 1
+     - 422
+     - 422
+   * - cusp_rstring_w0p35_l20p00_n12_t0_12 (R1)
+     - 1
+     - 328
+     - 328
+   * - cusp_pcap_w8p25_l8p25_x1 (kick)
+     - 1
+     - 141
+     - 141
+
+Sign-off
+~~~~~~~~
+
+``signoff run signoff/cusplib.toml`` judges ``cusp_reference`` against ``build/spice/cusp_reference.spice``. On commit 8d1c4b6 with the letter order of this note, drc found no violation in the KLayout deck or in Magic's rules, and lvs matched 419 devices and the 7 ports, with device sizes (signoff compares them within 1 %). pex gave 3620 fF of wiring and no resistors, because Magic's resistance extraction splits the PNP array (three PNPs where the schematic has two) and the cell is extracted with capacitance only (``parasitics = "c"``). The layout check (``python -m cusplib.check library build``) runs every placed cell's own check on the block's GDS. The fault ``reference_ring_deleted`` removes the tap of R1's ring in the layout code, and that check catches it (``cusp_rstring_w0p35_l20p00_n12_t0_12: no p-tap ring``).
+
+The bench ``benches/reference.sp`` runs on the extracted cell at the configuration's three corners and gives four stretch rows. It reads Vref at VDDA = vdd with the bias outputs into 1 V, then ramps VDDA down to 0.8 V at 0.1 V/ms for the regulation limit (Vref 10 mV from its value at vdd) and the lockout threshold (supply_ok through half of VDDA). The same deck on the schematic (``signoff sim signoff/cusplib.toml reference --schematic``) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - Vref, schematic (V)
+     - Vref, extracted (V)
+     - Regulation, schematic (V)
+     - Regulation, extracted (V)
+     - Lockout, schematic (V)
+     - Lockout, extracted (V)
+   * - tt_27
+     - 1.2396
+     - 1.2396
+     - 1.4723
+     - 1.4880
+     - 1.7530
+     - 1.7422
+   * - ss_125_rhigh
+     - 1.2370
+     - 1.2370
+     - 1.3236
+     - 1.3267
+     - 1.4890
+     - 1.4793
+   * - ff_m40_rlow
+     - 1.2335
+     - 1.2335
+     - 1.6896
+     - 1.7020
+     - 1.9210
+     - 1.9102
+
+Vref agrees to 0.1 mV at every corner, within the 2 mV that the layout was held to. The extracted regulation limit lies 3 to 16 mV higher and the lockout 10 to 11 mV lower, so the lockout's margin above the regulation limit shrinks from 281 to 254 mV at tt_27 and from 165 to 153 mV at ss_125_rhigh. Part of that is the slope: at 0.02 V/ms (``--at rate=0.02``) at tt_27 the regulation limit is 1.424 V on the schematic against 1.434 V extracted, and the lockout 1.755 against 1.751 V.
+
+Loop on the extraction
+~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/reference/extracted.py`` takes the netlist of ``signoff extract signoff/cusplib.toml cusp_reference``, moves the second stage's gate to a new port ampx and names the result ``cusp_reference_loop``, so that ``loop.sp`` runs on it through ``studies/reference/extracted.toml``. At the 15 corners the extracted reference has 54.2 (ff_m40) to 56.2 degrees of phase margin, against 67.1 (ff_m40) to 68.4 degrees on the schematic, and its crossover falls from 21.4 to 23.4 kHz to 19.5 to 21.3 kHz. The margin is under the 60 degrees that the sizing study held the loop to inside the block.
+
+The wiring capacitance of the loop's nets, from the same extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+     - Largest coupling (fF)
+   * - amp (amplifier output and compensation)
+     - 336.5
+     - 165.0
+     - 111.0 to la
+   * - la (load diode)
+     - 521.9
+     - 372.1
+     - 111.0 to amp
+   * - pbias (bank gate)
+     - 330.3
+     - 22.7
+     - 210.0 to vdda
+   * - vref
+     - 150.0
+     - 15.4
+     - 40.7 to ib_delay
+   * - nb
+     - 120.2
+     - 14.7
+     - 45.9 to tail
+   * - qa
+     - 106.8
+     - 9.7
+     - 40.4 to tail
+   * - qb
+     - 40.4
+     - 31.8
+     - 2.9 to vref
+   * - tail
+     - 597.2
+     - 444.6
+     - 45.9 to nb
+
+With every wiring capacitor removed, the extracted netlist gives 67.5 degrees at tt_27, the schematic's 67.6, so the devices and the wiring's topology agree and the loss is the capacitance. Removing one net's capacitors at a time at tt_27 (in the first letter order) gave back 8.2 degrees for pbias, 6.0 for vref, 4.8 for la and 1.2 for amp, and under 0.5 for any other net, the strings' inner nodes included. The nets that matter are inside the arrays. pbias has 88 fingers and 8 dummies of 0.5/4, each with a gate pad beside the source strips on vdda, and la's buses run along four rows of 207 um. The sizing study's 20 fF a net was therefore far too little for these nets. Two bus orders of the bank were tried. With vref's bus moved away from pbias to the bottom of the stack, beside tsrc, the margin at tt_27 rose from 53.1 to 54.4 degrees, and with vref between ib_delay and ib_comp to 55.0 degrees, which is the order kept. The rest waits for the study on the extracted capacitances (step 10 of the plan), which can weigh the bank's finger count, the load's size and the compensation against them. Two more compensation capacitors written into the extracted netlist, in a probe that was not kept, gave 63.0 degrees at ff_m40 with the crossover at 15.7 kHz (``studies/reference/README.rst``).
+
+The la to amp coupling is a hand check of the extraction. Magic's m2 sidewall term is 50 aF/um over a spacing plus 0.3 um, so the adjacent 0.32 um buses of da and db, 0.28 um apart, couple by about 86 aF/um. They run 4 x 205 um in the load and 2 x 79 um in the pair, about 980 um, which gives 84 fF, against the 111 fF that Magic reports with the m1 crossings and the pads.
+
+Simulation time
+~~~~~~~~~~~~~~~
+
+ngspice alone, one thread, on the decks that signoff wrote for each run, with other runs on the machine:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench and corner
+     - Schematic (s)
+     - Extracted (s)
+     - Ratio
+   * - reference, tt_27
+     - 5.6
+     - 10.2
+     - 1.8
+   * - reference, ss_125_rhigh
+     - 6.2
+     - 9.9
+     - 1.6
+   * - reference, ff_m40_rlow
+     - 6.7
+     - 9.0
+     - 1.3
+
+The extracted reference with capacitance only simulates under twice as slowly as its schematic, inside the factor of three that the CI budget allows for.
+
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. Vref has a mismatch sigma of 7.32 mV over the 40 samples (7.09 mV at the first study's sizes, 6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.56 and 17.18 mV. ``studies/mismatch_split`` splits the trip sigma at the first study's sizes (a6f8547). Two points are open. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. Vref has a mismatch sigma of 7.32 mV over the 40 samples (7.09 mV at the first study's sizes, 6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.56 and 17.18 mV. ``studies/mismatch_split`` splits the trip sigma at the first study's sizes (a6f8547). On the extracted layout, Vref is the schematic's to 0.1 mV, but the loop alone has 54.2 to 56.2 degrees of phase margin (Layout, above). Three points are open. The extracted margin is under the study's 60 degrees until the sizes close on the extracted capacitances. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

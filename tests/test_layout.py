@@ -72,7 +72,7 @@ def test_garbled_or_missing_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a gds stream\x00\xff" * 64)
     assert "not a readable GDS" in layout.check(path, "cusp_reference")[0]
-    assert "not a readable GDS" in layout.check(tmp_path / "none.gds", "cusp_reference")[0]
+    assert layout.check(tmp_path / "none.gds", "cusp_reference") == [f"{tmp_path / 'none.gds'}: no such GDS"]
     assert layout.check(reference_gds_missing_cell(tmp_path), "cusp_reference") == [f"{tmp_path / 'other.gds'}: no cell cusp_reference"]
 
 

@@ -8,6 +8,7 @@ import pytest
 from cusplib import layers, library
 from cusplib.cell import LayoutError
 from cusplib.primitives.poly_resistor import check, head_boxes, mcon_array, poly_resistor, slot_columns
+from cusplib.supervisor import layout
 
 GARBAGE = b"not a gds stream\x00\xff\x13" * 64
 
@@ -257,6 +258,9 @@ def test_command_line_library(tmp_path):
     for cell in library.cells():
         cell.write_gds(tmp_path / "gds" / f"{cell.name}.gds")
         cell.write_spice(tmp_path / "spice" / f"{cell.name}.spice")
+    failed = run_check("library", str(tmp_path))
+    assert failed.returncode == 1 and "cusp_reference.gds: no such GDS" in failed.stdout
+    assert layout.main([str(tmp_path)]) == 0
     assert run_check("library", str(tmp_path)).returncode == 0
 
     (tmp_path / "gds" / "cusp_res_hpo_w1p01.gds").unlink()

@@ -165,6 +165,8 @@ KINDS = [(r"cusp_[np]mos_row_", "mos_row"), (r"cusp_[np]mos_(pair|mirror|array)_
 def check(gds_path, name):
     """Every placed primitive passes its own check, read from the block's GDS."""
     from ..check import CHECKS
+    if not Path(gds_path).is_file():
+        return [f"{gds_path}: no such GDS"]
     try:
         built = gdstk.read_gds(gds_path)
     except Exception as error:  # gdstk raises several types on a damaged file

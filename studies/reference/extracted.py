@@ -68,6 +68,11 @@ def capacitances(text):
     return found
 
 
+def largest_coupling(others):
+    """(fF, net) of the largest capacitance to a net other than vss."""
+    return max(((value, other) for other, value in others.items() if other != "vss"), default=(0.0, "none"))
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
@@ -92,7 +97,7 @@ def main(argv):
         if not others:
             print(f"extracted: {source}: no capacitance on {net}", file=sys.stderr)
             return 1
-        coupling = max(((value, other) for other, value in others.items() if other != "vss"), default=(0.0, "none"))
+        coupling = largest_coupling(others)
         print(f"| {net} | {sum(others.values()):.1f} | {others.get('vss', 0.0):.1f} | {coupling[0]:.1f} to {coupling[1]} |")
     return 0
 

@@ -1,0 +1,13 @@
+#!/usr/bin/env bash
+# The reference's loop on its extracted layout and on its schematic at the 15 corners, and the wiring capacitance of the loop's nets.
+# Run from the project's root; the logs and tables go to build/studies/reference.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+out=build/studies/reference
+mkdir -p "$out"
+
+make --no-print-directory gds
+signoff extract signoff/cusplib.toml cusp_reference
+.venv/bin/python studies/reference/extracted.py build/extracted/cusp_reference.spice "$out/extracted" | tee "$out.extracted_caps.md"
+signoff sim studies/reference/extracted.toml loop --schematic --samples 0 --out "$out/extracted_loop" | tee "$out.extracted_loop.txt"
+signoff sim studies/reference/reference.toml loop --schematic --samples 0 --out "$out/schematic_loop" | tee "$out.schematic_loop.txt"

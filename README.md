@@ -43,7 +43,7 @@ A resistor cell's name carries L only when L is not the default 10 um, and an ar
 
 ## Supervisor
 
-`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far. `python -m cusplib.supervisor.netlist build` (part of `make gds`) writes `build/spice/cusp_supervisor.spice` from `design/supervisor_sizes.toml`, with the reference and the subcircuits of the primitive cells it uses. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp, hold and dip, and keeps the rows themselves open. Two rows are the project's own: brownout_hold (hold bench) and reset_pulse (dip bench). `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/`, `studies/mismatch_split/` and `studies/crossings/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
+`cusp_supervisor` (ports VDDA, VSS and rst_n) is written as a schematic so far, around the reference `cusp_reference`, which has a layout. `cusplib/supervisor/circuit.py` turns `design/supervisor_sizes.toml` into a list of instances for each, with their cells or kit devices, sizes and nets. `python -m cusplib.supervisor.netlist build` (part of `make gds`) prints the lists into `build/spice/cusp_reference.spice` and `build/spice/cusp_supervisor.spice`, with the subcircuits of the primitive cells they use. The same two netlists are committed as `design/cusp_reference.spice` and `design/cusp_supervisor.spice` (`python -m cusplib.supervisor.netlist --committed` writes them, and a test holds them to the writer), so the circuit can be read without running Python. `python -m cusplib.supervisor.layout build` (also part of `make gds`) places and wires the reference from the same list into `build/gds/cusp_reference.gds`. `signoff run signoff/cusplib.toml` signs the reference off with drc, lvs, pex and the `reference` bench on its extraction, and `python -m cusplib.check library build` runs the check of every cell placed in it. Until the block has a layout, `signoff run signoff/supervisor.toml` holds the schematic to every row of the specification (the items ROW/schematic) with the benches trip, supply, step, ramp, hold and dip, and keeps the rows themselves open. Two rows are the project's own: brownout_hold (hold bench) and reset_pulse (dip bench). `doc/supervisor.rst` describes the circuit and its results, and `doc/reference.rst` the reference inside it. `studies/reference/`, `studies/supervisor/`, `studies/mismatch_split/` and `studies/crossings/` hold studies run with `signoff sim` outside CI. The tests of their scripts run in `make test`.
 
 The sizes come from a study in Python (`cusplib/sizing/`): one ngspice worker per corner, started through InSpice's shared-library interface, runs the benches on candidates that Optuna proposes, with a wiring allowance of 20 fF on every net outside the primitive cells. `python -m cusplib.sizing.study --write` runs the study of record outside CI and writes the chosen sizes into `design/supervisor_sizes.toml`. `make test` runs a three-trial smoke study at two corners. `studies/sizing/README.rst` describes the harness, the study and its benchmark, and `studies/sizing/results.rst` holds the study's trials.
 
@@ -51,8 +51,8 @@ The sizes come from a study in Python (`cusplib/sizing/`): one ngspice worker pe
 
 | Path | What it holds |
 |---|---|
-| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build, the layout checks, the supervisor's netlist writer and the sizing harness |
-| design/ | the supervisor's sizes, written by the sizing study and read by the netlist writer |
+| cusplib/ | the package: layer map, rules, `Cell`, primitives, the build, the layout checks, the supervisor's circuit description, netlist writer and reference layout, and the sizing harness |
+| design/ | the supervisor's sizes, written by the sizing study and read by the circuit description, and the netlists printed from them |
 | benches/ | ngspice decks that signoff runs on the extracted cells, and on the supervisor's schematic until it has a layout |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest suite; `tests/faults/` holds the planted bugs, `tests/cases/` our own inputs, `tests/fixtures/` files taken from elsewhere |
