@@ -1,3 +1,5 @@
+import dataclasses
+
 import gdstk
 import pytest
 
@@ -32,7 +34,11 @@ def test_every_instance_is_placed_once(built):
     sizes = circuit.load_sizes()
     count = sizes["reference"]["amplifier"]["compensation"]["count"]
     assert names.count("cusp_ncap_w20p00_l12p60_x2") == count
-    assert len(names) == len(layout.BANDS[0]) + sum(len(band) for band in layout.BANDS[1:]) - 1 + count
+    cells = [instance for instance in circuit.reference(sizes).instances if instance.cell]
+    assert len(names) == len(cells) + len(layout.ROWS) + 2  # the rows, the bank and the stack
+    boxes = sorted(tuple(round(value, 3) for point in reference.bounding_box() for value in point) for reference in top.references)
+    assert all(first[2] <= second[0] or first[3] <= second[1] or second[3] <= first[1]
+               for index, first in enumerate(boxes) for second in boxes[index + 1:]), "two placed cells overlap"
 
 
 def test_ports_are_labelled_on_m4(built):
@@ -180,3 +186,39 @@ def test_landing_on_a_pin_without_a_net_is_refused():
     cell = layout.reference_layout(circuit.load_sizes())[1][0][1]
     with pytest.raises(LayoutError, match="has no net"):
         wiring.landings(cell, (0, 0), {}, "xsu1")
+
+
+@pytest.mark.parametrize("counts", [{"a": 1, "b": 3}, {"b": 3, "a": 1}, {"p": 1, "v": 12, "t": 2, "c": 2, "d": 1, "o": 3, "l": 1}])
+def test_spread_keeps_every_count_and_leaves_no_run_of_the_larger(counts):
+    sequence = layout.spread(counts)
+    assert {key: sequence.count(key) for key in counts} == counts
+    larger = max(counts, key=counts.get)
+    run = counts[larger] // (sum(counts.values()) - counts[larger]) + 2
+    assert all(sequence[index:index + run] != [larger] * run for index in range(len(sequence)))
+
+
+def test_bank_pairs_share_their_source_on_vdda():
+    sizes = circuit.load_sizes()
+    instances = {instance.name: instance for instance in circuit.reference(sizes).instances}
+    members = layout._bank_members(layout.BANK[1], instances)
+    bias = sizes["reference"]["bias"]
+    assert len(members) == sum(bias[branch] for branch in ("diode", "core", "tail", "comparator", "delay", "output")) + 1
+    assert [member.startswith("-") for member in members] == [index % 2 == 0 for index in range(len(members))]
+    core = [index for index, member in enumerate(members) if "core" in member]
+    assert max(second - first for first, second in zip(core, core[1:])) <= 2
+
+
+def test_bank_of_two_unit_sizes_is_refused(monkeypatch):
+    sizes = circuit.load_sizes()
+    instances = {instance.name: instance for instance in circuit.reference(sizes).instances}
+    instances["xlt1"] = dataclasses.replace(instances["xlt1"], width=1.0)
+    with pytest.raises(LayoutError, match="differ in size"):
+        layout._bank_members(layout.BANK[1], instances)
+
+
+def test_band_entries_become_columns():
+    names = ["xcomp1", "xcomp2", "xr1", "xq"]
+    assert layout._columns("xcomp*", names) == [["xcomp1"], ["xcomp2"]]
+    assert layout._columns(("xr1", "xq"), names) == [["xr1", "xq"]]
+    with pytest.raises(LayoutError, match="xnone"):
+        layout._columns(("xr1", "xnone"), names)

@@ -63,13 +63,9 @@ def test_sizes_reach_the_netlist(sizes, written):
     assert legs == {"xr1": f"cusp_rstring_w0p35_l20p00_n{r1}_t0_{r1}",
                     "xr2a": f"cusp_rstring_w0p35_l20p00_n{r2}_t0_{tap}_{r2}",
                     "xr2b": f"cusp_rstring_w0p35_l20p00_n{r2}_t0_{r2}"}
-    [bank] = [fields for fields in lines if fields[0] == "xbank"]
-    assert sorted(bank[1:8]) == sorted("pbias vref tsrc ib_comp ib_delay ib_out lsrc".split()) and bank[1] == "pbias"
-    assert bank[8:10] == ["vdda", "vdda"]
-    _, devices = subcircuits(written)[bank[10]]
-    core = [fields for fields in devices if fields[1] == "d" + chr(ord("a") + bank.index("vref") - 1)]
-    assert len(core) == 4 * sizes["reference"]["bias"]["core"]
-    assert {fields[2] for fields in core} == {"da"} and {fields[-2:] == ["w=0.5", "l=4"] for fields in core} == {True}
+    core = [fields for fields in lines if fields[0].startswith("xmpcore")]
+    assert len(core) == sizes["reference"]["bias"]["core"]
+    assert {fields[1] for fields in core} == {"vref"}
 
 
 def test_pair_well_on_its_tail(written):

@@ -8,7 +8,6 @@ from collections import Counter
 
 from . import SizingError
 from .space import SIZES, WIRE_F
-from ..supervisor import circuit
 from ..supervisor import netlist as writer
 
 KIT = "sky130_fd_pr__"
@@ -125,22 +124,14 @@ def study_netlist(sizes, wire_f=WIRE_F):
     # The compensation keeps its cell instances, so its count changes the structure. As one kit device with m, it
     # made the whole block's operating point fail at sf 27 C where the written-out fingers solved at once.
 
-    # The bias bank's mirror becomes one kit device a branch, repeated by m, and its dummies.
-    bank = cells["bank"]
-    drawn = {drain: units for _, drain, units in circuit.bank_branches(sizes)}
+    # bias branches: one device each, repeated by m
     for branch in BIAS:
-        if drawn.get(dict(circuit.BRANCHES)[branch], 0) < 1:
+        lines = re.findall(rf"^xmp{branch}\d+ .*$", text, flags=re.M)
+        if not lines:
             raise SizingError(f"reference.bias.{branch} must be 1 or more for the study")
-    finger = re.search(r"^xdummy1 .* (w=\S+ l=\S+)$", bank.spice, flags=re.M).group(1)
-    lines = []
-    for branch, drain in circuit.BRANCHES:
-        multiple = f"{{{circuit.UNIT_FINGERS}*bias_{branch}}}" if branch in BIAS else f"{circuit.UNIT_FINGERS * drawn[drain]}"
-        lines.append(f"xmp{branch} {drain} pbias vdda vdda {writer.PFET} {finger} m={multiple}")
-    dummies = len(re.findall(r"^xdummy\d+ ", bank.spice, flags=re.M))
-    lines.append(f"xmpdummy vdda vdda vdda vdda {writer.PFET} {finger} m={dummies}")
-    text, found = re.subn(rf"^xbank .* {re.escape(bank.name)}$", "\n".join(lines), text, flags=re.M)
-    if not found:
-        raise SizingError("the reference has no bias bank")
+        first = re.sub(rf"^xmp{branch}\d+ ", f"xmp{branch} ", lines[0])
+        text = re.sub(rf"^xmp{branch}1 .*$", first + f" m={{bias_{branch}}}", text, flags=re.M)
+        text = re.sub(rf"^xmp{branch}\d+ .*\n", "", text, flags=re.M)
 
     parameters = " ".join(f"{name}={value:g}" for name, value in point.items())
     return (f"* study form of cusp_supervisor, written by cusplib.sizing.netlist\n.param {parameters}\n"

@@ -183,57 +183,12 @@ def reference_cells(sizes):
         "lockout_load": _mirror(sizes, "reference.lockout.load"),
         "compensation": mos_capacitor("nfet", um(sizes, compensation + "area"), *size(sizes, compensation[:-1])),
         "kick": mos_capacitor("pfet", um(sizes, kick + "area"), *size(sizes, kick[:-1])),
-        "bank": bias_bank(sizes),
     }
 
 
-# Branches of the bias bank, each a letter of one PMOS mirror with its diode on A
-BRANCHES = (("diode", "pbias"), ("lockout", "lsrc"), ("tail", "tsrc"), ("output", "ib_out"), ("delay", "ib_delay"),
-            ("core", "vref"), ("comparator", "ib_comp"))
-
-# A unit is drawn as two array units of two fingers each, a quarter of its W per finger. Only then does every
-# branch have an even number of array units, which a centroid shared by all seven branches needs.
-UNIT_FINGERS = 4
-
-
-def bank_branches(sizes):
-    """(letter, drain net, units) of every branch with units, in the order of BRANCHES."""
-    found = []
-    for branch, drain in BRANCHES:
-        dotted = "reference.lockout.tail" if branch == "lockout" else f"reference.bias.{branch}"
-        units = count(sizes, dotted, 0 if branch in ("comparator", "delay", "output") else 1)
-        if units:
-            found.append((chr(ord("A") + len(found)), drain, units))
-    return found
-
-
-def spread(counts):
-    """One letter per unit, each letter's units spread evenly along the sequence (largest lag first)."""
-    total = sum(counts.values())
-    placed = dict.fromkeys(counts, 0)
-    sequence = []
-    for position in range(1, total + 1):
-        letter = max(counts, key=lambda letter: (counts[letter] * position / total - placed[letter], counts[letter], -ord(letter)))
-        placed[letter] += 1
-        sequence.append(letter)
-    return "".join(sequence)
-
-
-def bank_rows(counts):
-    """Rows X, Y, reversed Y, reversed X of the spread sequence's two halves, so that the arrangement is
-    symmetric about its centre and every letter shares one centroid; X and reversed X alone when the units are
-    few or odd in number."""
-    sequence = spread(counts)
-    if len(sequence) <= 12 or len(sequence) % 2:
-        return (sequence, sequence[::-1])
-    half = len(sequence) // 2
-    first, second = sequence[:half], sequence[half:]
-    return (first, second, second[::-1], first[::-1])
-
-
-def bias_bank(sizes):
-    width, length = size(sizes, "reference.bias.unit")
-    return mos_array("pfet", width / UNIT_FINGERS, length, bank_rows({letter: units for letter, _, units in bank_branches(sizes)}), diode="A")
+# Branches of the bias bank, each a number of units of the diode's size on pbias
+BRANCHES = (("diode", "pbias"), ("core", "vref"), ("tail", "tsrc"), ("comparator", "ib_comp"), ("delay", "ib_delay"),
+            ("output", "ib_out"))
 
 
 def reference(sizes, name="cusp_reference", offset=False, loop=False, cells=None):
@@ -242,6 +197,7 @@ def reference(sizes, name="cusp_reference", offset=False, loop=False, cells=None
     study deck can break the loop there."""
     cells = cells or reference_cells(sizes)
     bias, startup, lockout = "reference.bias.", "reference.startup.", "reference.lockout."
+    unit = size(sizes, bias + "unit")
     limiter = size(sizes, bias + "tail_limiter")
     ports = REFERENCE_PORTS + (("nb", "nbx") if offset else ()) + (("amp", "ampx") if loop else ())
     build = Builder()
@@ -263,10 +219,10 @@ def reference(sizes, name="cusp_reference", offset=False, loop=False, cells=None
 
     # The tail limiter caps the tail current, so that a large core current can't push the pair into triode and hold
     # the loop in a second, high-current state.
-    # One mirror holds every branch, the lockout's copy of the tail among them, so that the branches match.
     build.heading("bias bank")
-    drains = " ".join(drain for _, drain, _ in bank_branches(sizes))
-    build.cell("xbank", f"{drains} vdda vdda", cells["bank"])
+    for branch, drain in BRANCHES:
+        least = 0 if branch in ("comparator", "delay", "output") else 1
+        build.units(f"xmp{branch}", count(sizes, bias + branch, least), drain, "pbias", "vdda", "vdda", PFET, unit)
     build.mos("xtlim", "tail", "vss", "tsrc", "vdda", PFET, limiter)
 
     build.heading("start-up")
@@ -275,9 +231,10 @@ def reference(sizes, name="cusp_reference", offset=False, loop=False, cells=None
     build.mos("xsense", "st", "vref", "vss", "vss", NFET, size(sizes, startup + "sense"))
     build.mos("xkick", "vdda", "st", "amp", "vss", NFET, size(sizes, startup + "kick"))
 
-    # Lockout: the bank's tail copy, limiter copy in series (one per unit, so each carries the tail's drop), pair copy
+    # Lockout: tail copy, limiter copy in series (one per unit, so each carries the tail's drop), pair copy
     build.heading("lockout")
     tail_units = count(sizes, lockout + "tail")
+    build.units("xlt", tail_units, "lsrc", "pbias", "vdda", "vdda", PFET, unit)
     copies, left = divmod(count(sizes, bias + "tail"), tail_units)
     if copies < 1 or left:
         raise SizesError(f"{lockout}tail = {tail_units} must divide {bias}tail, so that the limiter copies carry the tail's drop")

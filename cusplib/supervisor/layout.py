@@ -15,6 +15,9 @@ from .circuit import SizesError
 GAP = 3000  # between cells; n-wells on different nets under hvi need 2 um (nwell.8)
 POWER_WIDTH = 1000
 
+# The bias bank: every unit of the six branches (xmp...) and the lockout's tail copy (xlt...), in one row
+BANK = ("cusp_pmos_row_reference_bank", ("xmp", "xlt"))
+
 # Loose transistors of the reference in rows: (cell name, device, instances from left to right). An instance
 # written as "-name" is drawn with its drain on the left.
 ROWS = [
@@ -26,14 +29,23 @@ ROWS = [
 # The start-up stack is the library's stack cell, with its pins on these nets
 STACK = ("xsu*", "xsu1", {"vdd": "vdda", "g": "vss", "d": "st"})
 
-# Bands from the bottom up, each a list of instances or rows from left to right
+# Bands from the bottom up, each a list of columns from left to right. A column is one instance or row, or a tuple
+# of them stacked from the bottom up. The rows on pbias sit together, so that its wiring stays short.
 BANDS = [
     ["xsu1"],
     ["xload", "xlsense"],
-    ["xbank", "xpair", "cusp_pmos_row_reference_lockout"],
-    ["xr1", "xr2b", "xq", "xr2a", "xkickcap"],
-    ["xcomp*", "cusp_nmos_row_reference", "cusp_pmos_row_reference_bias"],
+    [("cusp_nmos_row_reference", "cusp_pmos_row_reference_bank", "cusp_pmos_row_reference_bias"), "xpair",
+     "cusp_pmos_row_reference_lockout", "xcomp1", "xcomp2"],
+    ["xr1", "xr2b", "xq", "xr2a", "xkickcap", "xcomp3", "xcomp4", "xcomp5"],
 ]
+
+
+def _columns(entry, names):
+    """A band's entry as columns of names: a tuple is one column stacked from the bottom up, and a name or pattern
+    gives a column for each instance that it matches."""
+    if isinstance(entry, tuple):
+        return [_expand(list(entry), names)]
+    return [[name] for name in _expand([entry], names)]
 
 
 def _expand(patterns, names):
@@ -46,6 +58,36 @@ def _expand(patterns, names):
             raise LayoutError(f"the floorplan names {pattern}, which the circuit does not hold")
         found += [("-" if flipped else "") + name for name in matched]
     return found
+
+
+def spread(counts):
+    """Keys of counts, each repeated by its count and spread evenly along one sequence (the one lagging most first,
+    ties to the larger count and then to the earlier key)."""
+    total = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    order = {key: index for index, key in enumerate(counts)}
+    sequence = []
+    for position in range(1, total + 1):
+        key = max(counts, key=lambda key: (counts[key] * position / total - placed[key], counts[key], -order[key]))
+        placed[key] += 1
+        sequence.append(key)
+    return sequence
+
+
+def _bank_members(prefixes, instances):
+    """The bank's units in spread order, every second one drawn with its drain on the left, so that each pair shares
+    its source strip on vdda."""
+    units = [name for name in instances if re.fullmatch(rf"({'|'.join(prefixes)})[a-z]*\d+", name)]
+    if not units:
+        raise LayoutError(f"the circuit holds no unit of the bank ({', '.join(prefixes)})")
+    by_drain = {}
+    for name in units:
+        by_drain.setdefault(instances[name].nets[0], []).append(name)
+    sizes = {(instances[name].width, instances[name].length, instances[name].nets[1:]) for name in units}
+    if len(sizes) != 1:
+        raise LayoutError(f"the bank's units differ in size, gate or source: {sorted(sizes)}")
+    members = [by_drain[drain].pop(0) for drain in spread({drain: len(names) for drain, names in by_drain.items()})]
+    return [("-" if index % 2 == 0 else "") + name for index, name in enumerate(members)]
 
 
 def _row_cell(name, device, members, instances):
@@ -79,6 +121,10 @@ def reference_layout(sizes):
         members = _expand(patterns, list(instances))
         placed[name] = _row_cell(name, device, members, instances)
         drawn |= {member.lstrip("-") for member in members}
+    name, patterns = BANK
+    members = _bank_members(patterns, instances)
+    placed[name] = _row_cell(name, "pfet", members, instances)
+    drawn |= {member.lstrip("-") for member in members}
     stack, place_as, pins = STACK
     members = _expand([stack], list(instances))
     generic, nets = _row_cell(None, "pfet", members, instances)
@@ -97,7 +143,8 @@ def reference_layout(sizes):
     if missing:
         raise LayoutError(f"the floorplan places no cell for {', '.join(missing)}")
 
-    banded = [name for band in BANDS for name in _expand(band, list(placed))]
+    columns = [[column for entry in band for column in _columns(entry, list(placed))] for band in BANDS]
+    banded = [name for band in columns for column in band for name in column]
     unplaced = [name for name in placed if name not in banded]
     if unplaced or len(banded) != len(set(banded)):
         twice = sorted({name for name in banded if banded.count(name) > 1})
@@ -106,19 +153,23 @@ def reference_layout(sizes):
     cell = gdstk.Cell(top.name)
     landings, y = [], 0
     placements = []
-    for band in BANDS:
-        names = _expand(band, list(placed))
-        height = max(_size(placed[name][0])[1] for name in names)
+    for band in columns:
+        tall = [sum(_size(placed[name][0])[1] for name in column) + GAP * (len(column) - 1) for column in band]
+        height = max(tall)
         x = 0
-        for name in names:
-            sub, nets = placed[name]
-            (left, bottom), _ = sub.gds.bounding_box()
-            width, sub_height = _size(sub)
-            origin = (x - round(left * 1000), y + on_grid((height - sub_height) // 2) - round(bottom * 1000))
-            wiring.place(cell, sub, origin)
-            landings += wiring.landings(sub, origin, nets, name)
-            placements.append((name, sub))
-            x += width + GAP
+        for column, column_height in zip(band, tall):
+            wide = max(_size(placed[name][0])[0] for name in column)
+            bottom_of = y + on_grid((height - column_height) // 2)
+            for name in column:
+                sub, nets = placed[name]
+                (left, bottom), _ = sub.gds.bounding_box()
+                width, sub_height = _size(sub)
+                origin = (x - round(left * 1000), bottom_of - round(bottom * 1000))
+                wiring.place(cell, sub, origin)
+                landings += wiring.landings(sub, origin, nets, name)
+                placements.append((name, sub))
+                bottom_of += sub_height + GAP
+            x += wide + GAP
         y += height + GAP
 
     # Each net's track lies at the mean height of its pins, and the supplies are wider.

@@ -1,7 +1,9 @@
-"""The extracted reference in the loop study's form, and the wiring capacitance of its nets.
+"""The extracted reference in the loop study's form and inside the block's schematic, and the wiring capacitance of
+its nets.
 
-python studies/reference/extracted.py EXTRACTED OUT   writes OUT/cusp_reference_loop.spice from the netlist that
-                                                      signoff extract wrote, and prints each net's capacitance
+python studies/reference/extracted.py EXTRACTED OUT [SPICE]   writes OUT/cusp_reference_loop.spice from the netlist
+    that signoff extract wrote and prints each net's capacitance; with the folder of the block's netlists, also
+    OUT/cusp_supervisor.spice and OUT/cusp_supervisor_loop.spice, the block's schematic around the extracted reference
 """
 
 import re
@@ -53,6 +55,20 @@ def loop_form(text):
     return "\n".join(lines) + "\n"
 
 
+def in_block(block, name, reference):
+    """The block's netlist with its subcircuit name replaced by the one in reference."""
+    pattern = re.compile(rf"^\.subckt {re.escape(name)} .*?^\.ends {re.escape(name)}\n", re.M | re.S)
+    found = pattern.findall(block)
+    if len(found) != 1:
+        raise ExtractedError(f"the block's netlist holds {len(found)} subcircuits {name}, where it should hold one")
+    new = pattern.findall(reference.replace(".ends\n", f".ends {name}\n"))
+    if len(new) != 1:
+        raise ExtractedError(f"the extracted netlist holds no complete subcircuit {name}")
+    if new[0].splitlines()[0].split() != found[0].splitlines()[0].split():
+        raise ExtractedError(f"the extracted {name} has other ports than the block's")
+    return block.replace(found[0], new[0])
+
+
 def capacitances(text):
     """Each net's capacitance in fF: to vss and to every other net."""
     found = defaultdict(lambda: defaultdict(float))
@@ -74,14 +90,19 @@ def largest_coupling(others):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     source, out = Path(argv[0]), Path(argv[1])
+    blocks = {}
     try:
         text = source.read_text()
         form = loop_form(text)
         caps = capacitances(text)
+        if len(argv) == 3:
+            folder = Path(argv[2])
+            blocks["cusp_supervisor"] = in_block((folder / "cusp_supervisor.spice").read_text(), "cusp_reference", text)
+            blocks["cusp_supervisor_loop"] = in_block((folder / "cusp_supervisor_loop.spice").read_text(), "cusp_reference_loop", form)
     except OSError as error:
         print(f"extracted: {source}: {error.strerror}", file=sys.stderr)
         return 1
@@ -90,6 +111,8 @@ def main(argv):
         return 1
     out.mkdir(parents=True, exist_ok=True)
     (out / "cusp_reference_loop.spice").write_text(form)
+    for name, block in blocks.items():
+        (out / f"{name}.spice").write_text(block)
     print("| net | total (fF) | to vss (fF) | largest coupling (fF) |")
     print("|---|---|---|---|")
     for net in SENSITIVE:

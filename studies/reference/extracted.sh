@@ -8,6 +8,6 @@ mkdir -p "$out"
 
 make --no-print-directory gds
 signoff extract signoff/cusplib.toml cusp_reference
-.venv/bin/python studies/reference/extracted.py build/extracted/cusp_reference.spice "$out/extracted" | tee "$out.extracted_caps.md"
-signoff sim studies/reference/extracted.toml loop --schematic --samples 0 --out "$out/extracted_loop" | tee "$out.extracted_loop.txt"
-signoff sim studies/reference/reference.toml loop --schematic --samples 0 --out "$out/schematic_loop" | tee "$out.schematic_loop.txt"
+.venv/bin/python studies/reference/extracted.py build/extracted/cusp_reference.spice "$out/extracted" build/spice | tee "$out.extracted_caps.md"
+signoff sim studies/reference/extracted.toml loop loop_block step --schematic --samples 0 --out "$out/extracted_loop" | tee "$out.extracted_loop.txt"
+signoff sim studies/reference/reference.toml loop loop_block --schematic --samples 0 --out "$out/schematic_loop" | tee "$out.schematic_loop.txt"
