@@ -413,3 +413,55 @@ The repaired plan (the changes above, and the harness, bench and latch forms tha
      - The timing and the ``.ci/run`` wall time on two cores in ``doc/supervisor.rst`` (Run time).
 
 The reader found sound: clr emptying dly on dips that the comparator sees, the gap between the two slow sweeps, a 50 us release delay moving the rising trip by 0.1 mV at 2 mV/ms, the supply current within 6.3 of 8 uA, and the step grid.
+
+Review of the reference's layout
+--------------------------------
+
+The reference's layout departs from the plan in three places: the block's wiring runs on m3 drops and m4 tracks above the cells instead of m1 and m2 with m3 supply straps, the bias bank was first a seven-letter common-centroid array of quarter-width fingers, and the reference is extracted with capacitance only (``doc/reference.rst``). A reviewer who had no part in the layout was given the statement of work, the layout's work item, the plan, the reference's note and the transistor-row note at 3eb7056, read no code, netlist or report, and made three short ngspice probes on the kit's models, which were not kept. The findings and what was done about each are below. Where a row rests on a run, the run now in the repository is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 32 30
+
+   * - #
+     - Finding
+     - Sev.
+     - Answer
+     - Run or test
+   * - RL1
+     - The 60-degree loop limit does not close on the layout. The extracted reference alone had 54.2 to 56.2 degrees, and inside the block with the top cell's wiring about 49 to 52 degrees was estimated.
+     - B
+     - The block's schematic was run around the extracted reference: 56.1 to 58.8 degrees inside the block after the bank and floorplan changes of RL5, against 64.9 to 67.2 on the schematic. The sizes close on the extracted capacitances in the study of step 10. The margin is not a gating row, because no deck of the configurations can break the loop of an extracted netlist, and the pending list is locked.
+     - ``studies/reference/extracted.sh`` (loop and loop_block at the 15 corners)
+   * - RL2
+     - The plan's 10 mV budget for Vref on a 0.9 V fall in 1 us is already missed (82 mV on the schematic), and the extracted reference was never run on that edge.
+     - B
+     - The step bench was run on the block's schematic around the extracted reference: 6.20 to 7.73 us (sf_m40), against 3.89 to 5.14 us on the schematic. Inside the row's 10 us, over the study's 6.67 us. Removing pbias's wiring capacitance alone brings 8.24 us back to 5.36 us at sf_m40, because pbias must follow VDDA down the edge. Stacking the rows on pbias took 13 fF off it.
+     - ``studies/reference/extracted.sh`` (step at the 15 corners)
+   * - RL3
+     - The reference alone is larger than the block's stretch area (42882 um2 against 30000 um2, and a plan line of 15000 um2).
+     - B
+     - The bank as a row and the compensation in the existing bands took the cell to 36170 um2. The stack stays the library cell it was signed off as, which sets the width. The block's area row is a stretch row and stays unmet for the supervisor's layout issue to weigh.
+     - ``cusp_reference.area_um2`` in ``signoff run signoff/cusplib.toml``
+   * - RL4
+     - The reference's ports lie on m4 tracks inside the cell, and its m3 and m4 cover the whole cell, so the top cell can't run straps across it or reach its ports from the edge.
+     - C
+     - Taken to the supervisor's layout issue: ports brought to the cell's edge facing their users, supply rails at the edge, and a keep-out over the reference.
+     - none yet
+   * - RL5
+     - The bank's quarter-width fingers double its pads and buses, and the core's twelve units need no matching to the other branches.
+     - C
+     - Moving the core's units out as whole 2/4 devices was tried: their threshold differed from the diode's quarter fingers, the other branches' currents rose and the loop's crossover went from 22.8 to 53.7 kHz on the schematic, so it was reverted. The quarter fingers had also lowered the lockout threshold by 80 to 126 mV against the whole 2/8 reference. The bank is now one row of whole units for every branch (pbias from 330 to 118 fF of wiring, 54.2 to 58.2 degrees alone at ff_m40).
+     - ``doc/reference.rst`` (Bias bank, Layout); ``test_bank_pairs_share_their_source_on_vdda``
+   * - RL6
+     - Nothing keeps full-swing nets off quiet ones, and no bench would see a second assertion after a release.
+     - C
+     - Taken to the supervisor's layout issue, where the switching nets are first wired. The reference holds no full-swing net but supply_ok and its inverter.
+     - none yet
+   * - RL7
+     - Sign-off as described passes a swap of two branches of equal count in an array, the bench at three corners leaves out the lockout's worst corners, and the split of the PNP array under resistance extraction is unexplained.
+     - C
+     - The reference bench now also runs at the 15 corners outside CI: the lockout's least margin is 191.5 mV extracted against 199.9 on the schematic, both at fs_125. A swap of equal branches stays unseen by lvs and the checks. The PNP split was not explained, and the note says so.
+     - ``studies/reference/extracted.sh`` (reference at the 15 corners)
+
+The reviewer found sound: capacitance-only extraction for this cell's DC and loop figures (currents of 50 nA to 0.3 uA at nodes near 1 MOhm, and the strings' body capacitance in the kit's res_high_po model in both views), the cross-check that the extraction with its wiring removed gives the schematic's margin, the la to amp hand check, the need for an even number of array units a branch in a shared centroid, the area sum and the lvs count, the extracted run times, and mos_row's dummies, series nodes and refusals. Two figures of the reference's note were stale (the lockout copy's 16/9.25 and the series load's 347 um2) and are mended.

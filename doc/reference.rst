@@ -60,7 +60,9 @@ The output (amp) drives a second stage, an NMOS of 1/10 um, into the diode of th
 Bias bank
 ---------
 
-All PMOS units are 2/4 um on pbias: one diode, twelve into vref, two into the tail, two to ib_comp, one to ib_delay, three to ib_out and the lockout's copy of the tail (one). They form one mirror (``xbank``), a mos_array with a letter per branch and its diode on A. Each unit is drawn as four fingers of 0.5/4, two array units of two fingers, because only an even number of array units per branch lets seven branches of 1 to 12 units share one centroid. The rows are a spread sequence of the units split in halves X and Y, placed as X, Y, reversed Y and reversed X, so that the arrangement is symmetric about its centre. The letters are ordered so that vref's bus lies between those of ib_delay and ib_comp, which are diode nodes in the block, and away from pbias. The core's two legs set the current of the twelve, so a unit carries about 56 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
+All PMOS units are 2/4 um on pbias: one diode, twelve into vref, two into the tail, two to ib_comp, one to ib_delay and three to ib_out, and the lockout's copy of the tail is one more. The core's two legs set the current of the twelve, so a unit carries about 56 nA at 27 C. The tail passes through a 0.42/10 PMOS with its gate on vss. Without it the loop has a second stable state: once the core current is high, the tail pushes the load's diode voltage up until the pair's input device leaves saturation, the amplifier's output goes high and holds the current there, with Vref at VDDA. The limiter caps the tail current at a few uA, where the pair stays saturated. A transient from that state (Vref = 3.2 V, pbias = 0.3 V) returns to the working point at every corner.
+
+The layout draws all 22 units as one transistor row (``cusp_pmos_row_reference_bank``), in an order that spreads every branch evenly along it, with each pair of neighbours sharing its source strip on vdda. A common-centroid mos_array with a letter per branch was drawn first. With these unit counts only quarter-width fingers (four of 0.5/4 a unit) give every branch the even number of array units that a shared centroid needs, and they cost three ways. Their threshold is lower than that of a whole 2/4 unit (Vsg 0.958 against 1.025 V at 56 nA and tt 27 C, in a probe of the layout review that was not kept), so the lockout's 2/8 reference carried less than half a unit and the lockout threshold fell by 80 to 126 mV over tt 27 C, fs 125 C, sf -40 C and ff -40 C, to 74 mV above the regulation limit at fs 125 C. The 88 fingers put 330 fF of wiring on pbias, and one run of the block's step deck at tt 27 C took 12.1 s against 9.1 s with whole units, under the same load. Taking only the core's twelve units out of the array as whole devices, as the layout review suggested, made their threshold differ from the diode's quarter fingers, which raised the other branches' currents and moved the loop's crossover from 22.8 to 53.7 kHz on the schematic. Whole units in one row keep every device as the sizing study sized it.
 
 Start-up
 --------
@@ -88,9 +90,9 @@ Nor is supply_ok low at every supply below the threshold. On a power-up at 0.33 
 Layout
 ------
 
-The layout is drawn by ``cusplib/supervisor/layout.py`` (``python -m cusplib.supervisor.layout build``, part of ``make gds``) from the instance list that the netlist is printed from, so a device or net can't be in one view and missing from the other. Every primitive cell is placed as a subcell. The loose transistors go into four transistor rows (``doc/mos_row.rst``): the start-up stack is the library's ``cusp_pmos_row_w0p42_l20p00_n11_stack``, and the layout checks that the stack in the circuit is that cell before it places it. The tail limiter, the lockout's limiters, its reference and the inverter's PMOS share a row on vdda, the lockout's two pair copies have a row of their own with the well on ls, and the five NMOS (second stage, sense, kick, inverter, clear) share a third.
+The layout is drawn by ``cusplib/supervisor/layout.py`` (``python -m cusplib.supervisor.layout build``, part of ``make gds``) from the instance list that the netlist is printed from, so a device or net can't be in one view and missing from the other. Every primitive cell is placed as a subcell, and the loose transistors go into transistor rows (``doc/mos_row.rst``). The start-up stack is the library's ``cusp_pmos_row_w0p42_l20p00_n11_stack``, and the layout checks that the stack in the circuit is that cell before it places it. The bias bank is a row of its own (Bias bank, above). The tail limiter, the lockout's limiters, its reference and the inverter's PMOS share a row on vdda, the lockout's two pair copies have a row with its well on ls, and the five NMOS (second stage, sense, kick, inverter, clear) share a third.
 
-The cells are placed in five bands from the bottom up, 3 um apart, because n-wells on different nets under hvi need 2 um (nwell.8):
+The cells are placed in four bands from the bottom up, 3 um apart, because n-wells on different nets under hvi need 2 um (nwell.8). A band is a list of columns, and a column can hold cells stacked on each other.
 
 .. list-table::
    :header-rows: 1
@@ -103,20 +105,18 @@ The cells are placed in five bands from the bottom up, 3 um apart, because n-wel
    * - 2
      - amplifier load, lockout mirror
    * - 3
-     - bias bank, input pair, lockout pair copies
+     - NMOS row, bias bank and the PMOS row on vdda stacked in one column, input pair, lockout pair copies, two compensation capacitors
    * - 4
-     - R1, R2b, PNP array, R2a, kick capacitor
-   * - 5
-     - five compensation capacitors, NMOS row, PMOS row
+     - R1, R2b, PNP array, R2a, kick capacitor, three compensation capacitors
 
-The PNP array sits between the two R2 strings, with R1 beside R2b, and the pair above its load. The load is drawn in four rows (AB, BA, BA, AB) and the lockout's mirror in four rows of one unit (A, B, B, A), both common-centroid, so that no row is longer than the stack (268 um). The sizes file holds these arrangements, and they leave the devices of the netlist as they were.
+The PNP array sits between the two R2 strings, with R1 beside R2b, and the pair above its load. The three rows on pbias are stacked together, so that its wiring stays short. The load is drawn in four rows (AB, BA, BA, AB) and the lockout's mirror in four rows of one unit (A, B, B, A), both common-centroid, so that no row is longer than the stack (268 um). The sizes file holds these arrangements. They leave the devices of the netlist as they were, and add two dummies a row.
 
-The cells use m1 and m2 inside, and every array has m2 buses across its whole width, so the block's wiring runs above them. Each pin gets an m3 drop at a free place along it, with a via stack from m1 or m2, up to its net's m4 track. A track lies at the mean height of its net's pins, as close to it as the other tracks allow, and runs from the net's leftmost to its rightmost drop. The drops of pins that are narrower than two drops are placed first, because they have one place each. vdda and vss have 1 um tracks, the other nets 0.4 um. The ports are labelled on their m4 tracks in the top cell. The plan put signals on m1 and m2 with m3 straps for the supplies, which the arrays' m2 buses leave no room for.
+The cells use m1 and m2 inside, and every array has m2 buses across its whole width, so the block's wiring runs above them. Each pin gets an m3 drop at a free place along it, with a via stack from m1 or m2, up to its net's m4 track. A track lies at the mean height of its net's pins, as close to it as the other tracks allow, and runs from the net's leftmost to its rightmost drop. The drops of pins narrower than two drops are placed first, because they have one place each. vdda and vss have 1 um tracks, the other nets 0.4 um. The ports are labelled on their m4 tracks in the top cell. The plan put signals on m1 and m2 with m3 straps for the supplies, which the arrays' m2 buses leave no room for. The ports therefore lie inside the cell, and the block's top cell will need them brought to its edge (design review, Review of the reference's layout).
 
 Area
 ~~~~
 
-The cell is 296.3 x 144.7 um (42882 um2 in lvs). The placed cells add up to 26030 um2, so the floorplan's space and wiring cost 65 % on top of them (``layout.area_table``). The plan's line for the reference was about 15000 um2.
+The cell is 304.5 x 118.8 um (36170 um2 in lvs). The placed cells add up to 23470 um2, so the floorplan's space and wiring add 54 % (``layout.area_table``). The plan's line for the reference was about 15000 um2, and the block's stretch row is 30000 um2. The first floorplan, with the bank as an array and the compensation in a fifth band, was 296.3 x 144.7 um (42882 um2).
 
 .. list-table::
    :header-rows: 1
@@ -134,10 +134,6 @@ The cell is 296.3 x 144.7 um (42882 um2 in lvs). The placed cells add up to 2603
      - 1
      - 3786
      - 3786
-   * - bias bank (cusp_pmos_mirror_w0p50_l4p00 with four rows of 11)
-     - 1
-     - 3753
-     - 3753
    * - cusp_ncap_w20p00_l12p60_x2 (compensation)
      - 5
      - 656
@@ -146,11 +142,11 @@ The cell is 296.3 x 144.7 um (42882 um2 in lvs). The placed cells add up to 2603
      - 1
      - 1804
      - 1804
-   * - cusp_rstring_w0p35_l20p00_n85_t0_34_85 (R2a)
+   * - cusp_rstring_w0p35_l20p00_n85_t0_85 (R2b)
      - 1
      - 1707
      - 1707
-   * - cusp_rstring_w0p35_l20p00_n85_t0_85 (R2b)
+   * - cusp_rstring_w0p35_l20p00_n85_t0_34_85 (R2a)
      - 1
      - 1707
      - 1707
@@ -162,6 +158,10 @@ The cell is 296.3 x 144.7 um (42882 um2 in lvs). The placed cells add up to 2603
      - 1
      - 1381
      - 1381
+   * - cusp_pmos_row_reference_bank (bias bank)
+     - 1
+     - 1193
+     - 1193
    * - cusp_pmos_row_reference_bias
      - 1
      - 852
@@ -186,13 +186,13 @@ The cell is 296.3 x 144.7 um (42882 um2 in lvs). The placed cells add up to 2603
 Sign-off
 ~~~~~~~~
 
-``signoff run signoff/cusplib.toml`` judges ``cusp_reference`` against ``build/spice/cusp_reference.spice``. On commit 8d1c4b6 with the letter order of this note, drc found no violation in the KLayout deck or in Magic's rules, and lvs matched 419 devices and the 7 ports, with device sizes (signoff compares them within 1 %). pex gave 3620 fF of wiring and no resistors, because Magic's resistance extraction splits the PNP array (three PNPs where the schematic has two) and the cell is extracted with capacitance only (``parasitics = "c"``). The layout check (``python -m cusplib.check library build``) runs every placed cell's own check on the block's GDS. The fault ``reference_ring_deleted`` removes the tap of R1's ring in the layout code, and that check catches it (``cusp_rstring_w0p35_l20p00_n12_t0_12: no p-tap ring``).
+``signoff run signoff/cusplib.toml`` judges ``cusp_reference`` against ``build/spice/cusp_reference.spice``. On the layout of 6ebd9b5, drc found no violation in the KLayout deck or in Magic's rules, and lvs matched 345 devices and the 7 ports, with device sizes (signoff compares them within 1 %). pex gave 2855 fF of wiring and no resistors, because Magic's resistance extraction splits the PNP array (three PNPs where the schematic has two) and the cell is extracted with capacitance only (``parasitics = "c"``). The cause of that split was not found. Wire resistance matters little here, since the nets carry 50 nA to 0.3 uA and sit near 1 MOhm. The layout check (``python -m cusplib.check library build``) runs every placed cell's own check on the block's GDS. The fault ``reference_ring_deleted`` removes the tap of R1's ring in the layout code, and that check catches it (``cusp_rstring_w0p35_l20p00_n12_t0_12: no p-tap ring``).
 
-The bench ``benches/reference.sp`` runs on the extracted cell at the configuration's three corners and gives four stretch rows. It reads Vref at VDDA = vdd with the bias outputs into 1 V, then ramps VDDA down to 0.8 V at 0.1 V/ms for the regulation limit (Vref 10 mV from its value at vdd) and the lockout threshold (supply_ok through half of VDDA). The same deck on the schematic (``signoff sim signoff/cusplib.toml reference --schematic``) gives:
+The bench ``benches/reference.sp`` runs on the extracted cell at the configuration's three corners and gives four stretch rows. It reads Vref at VDDA = vdd with the bias outputs into 1 V, then ramps VDDA down to 0.8 V at 0.1 V/ms for the regulation limit (Vref 10 mV from its value at vdd) and the lockout threshold (supply_ok through half of VDDA). ``studies/reference/extracted.sh`` runs the same deck at the 15 corners on the extraction and on the schematic. Six of them:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - Vref, schematic (V)
@@ -202,110 +202,163 @@ The bench ``benches/reference.sp`` runs on the extracted cell at the configurati
      - Lockout, schematic (V)
      - Lockout, extracted (V)
    * - tt_27
-     - 1.2396
-     - 1.2396
-     - 1.4723
-     - 1.4880
-     - 1.7530
-     - 1.7422
-   * - ss_125_rhigh
-     - 1.2370
-     - 1.2370
-     - 1.3236
-     - 1.3267
-     - 1.4890
-     - 1.4793
-   * - ff_m40_rlow
-     - 1.2335
-     - 1.2335
-     - 1.6896
-     - 1.7020
-     - 1.9210
-     - 1.9102
+     - 1.2395
+     - 1.2395
+     - 1.4724
+     - 1.4882
+     - 1.8580
+     - 1.8515
+   * - tt_m40
+     - 1.2356
+     - 1.2356
+     - 1.7300
+     - 1.7428
+     - 2.0400
+     - 2.0329
+   * - tt_125
+     - 1.2346
+     - 1.2345
+     - 1.3143
+     - 1.3169
+     - 1.5940
+     - 1.5881
+   * - ff_125
+     - 1.2330
+     - 1.2330
+     - 1.3016
+     - 1.3037
+     - 1.5390
+     - 1.5327
+   * - fs_125
+     - 1.2345
+     - 1.2345
+     - 1.3091
+     - 1.3107
+     - 1.5090
+     - 1.5022
+   * - sf_m40
+     - 1.2328
+     - 1.2328
+     - 1.8081
+     - 1.8209
+     - 2.1220
+     - 2.1151
 
-Vref agrees to 0.1 mV at every corner, within the 2 mV that the layout was held to. The extracted regulation limit lies 3 to 16 mV higher and the lockout 10 to 11 mV lower, so the lockout's margin above the regulation limit shrinks from 281 to 254 mV at tt_27 and from 165 to 153 mV at ss_125_rhigh. Part of that is the slope: at 0.02 V/ms (``--at rate=0.02``) at tt_27 the regulation limit is 1.424 V on the schematic against 1.434 V extracted, and the lockout 1.755 against 1.751 V.
+Vref agrees within 0.1 mV at every one of the 15 corners, inside the 2 mV that the layout was held to. The extracted regulation limit lies 1.6 to 16.2 mV higher and the lockout 5.9 to 7.2 mV lower. Part of that is the slope: at 0.02 V/ms at tt_27, on the first floorplan, the regulation limit was 1.424 V on the schematic against 1.434 V extracted.
 
-Loop on the extraction
-~~~~~~~~~~~~~~~~~~~~~~
+Extraction against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``studies/reference/extracted.py`` takes the netlist of ``signoff extract signoff/cusplib.toml cusp_reference``, moves the second stage's gate to a new port ampx and names the result ``cusp_reference_loop``, so that ``loop.sp`` runs on it through ``studies/reference/extracted.toml``. At the 15 corners the extracted reference has 54.2 (ff_m40) to 56.2 degrees of phase margin, against 67.1 (ff_m40) to 68.4 degrees on the schematic, and its crossover falls from 21.4 to 23.4 kHz to 19.5 to 21.3 kHz. The margin is under the 60 degrees that the sizing study held the loop to inside the block.
+``studies/reference/extracted.py`` takes the netlist of ``signoff extract signoff/cusplib.toml cusp_reference``, moves the second stage's gate to a new port ampx for the loop study, and puts the extracted reference into the block's schematic netlists (``cusp_supervisor`` and ``cusp_supervisor_loop``), so that ``loop.sp``, ``loop_block.sp`` and the step bench run on it through ``studies/reference/extracted.toml``. From ``extracted.sh`` on the layout of 6ebd9b5, at the 15 corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Figure
+     - Schematic
+     - Extracted reference
+   * - Reference alone, phase margin (deg)
+     - 67.13 (ff_m40) to 68.40
+     - 58.16 (ff_m40) to 59.64
+   * - Inside the block, phase margin (deg)
+     - 64.90 (ff_m40) to 67.24
+     - 56.10 (ff_27) to 58.77
+   * - Block's assertion delay, step bench (us)
+     - 3.89 to 5.14 (sf_m40)
+     - 6.20 to 7.73 (sf_m40)
+   * - Lockout above the regulation limit (mV)
+     - 199.9 (fs_125) to 394.1
+     - 191.5 (fs_125) to 370.8
+
+The loop loses about 9 degrees on the extraction, alone and inside the block, and falls under the 60 degrees that the sizing study held it to inside the block. The assertion delay grows by about 2.5 us at every corner, to 7.73 us at sf_m40 against the row's 10 us and the study's 6.67 us. Both come from the arrays' own wiring, which the study's 20 fF a net on the nets outside the cells did not cover.
 
 The wiring capacitance of the loop's nets, from the same extraction:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 36 16 16 32
 
    * - Net
      - Total (fF)
      - To vss (fF)
      - Largest coupling (fF)
    * - amp (amplifier output and compensation)
-     - 336.5
-     - 165.0
-     - 111.0 to la
+     - 342.5
+     - 170.0
+     - 111.4 to la
    * - la (load diode)
-     - 521.9
-     - 372.1
-     - 111.0 to amp
+     - 522.9
+     - 372.3
+     - 111.4 to amp
    * - pbias (bank gate)
-     - 330.3
-     - 22.7
-     - 210.0 to vdda
+     - 117.7
+     - 18.6
+     - 43.9 to vdda
    * - vref
-     - 150.0
-     - 15.4
-     - 40.7 to ib_delay
+     - 67.0
+     - 20.4
+     - 16.9 to pbias
    * - nb
-     - 120.2
-     - 14.7
-     - 45.9 to tail
+     - 119.5
+     - 13.6
+     - 43.3 to tail
    * - qa
-     - 106.8
-     - 9.7
-     - 40.4 to tail
+     - 107.2
+     - 12.0
+     - 37.2 to tail
    * - qb
-     - 40.4
-     - 31.8
-     - 2.9 to vref
-   * - tail
-     - 597.2
-     - 444.6
-     - 45.9 to nb
+     - 34.5
+     - 33.3
+     - 0.5 to qa
+   * - tail (the pair's well)
+     - 598.2
+     - 442.4
+     - 43.3 to nb
 
-With every wiring capacitor removed, the extracted netlist gives 67.5 degrees at tt_27, the schematic's 67.6, so the devices and the wiring's topology agree and the loss is the capacitance. Removing one net's capacitors at a time at tt_27 (in the first letter order) gave back 8.2 degrees for pbias, 6.0 for vref, 4.8 for la and 1.2 for amp, and under 0.5 for any other net, the strings' inner nodes included. The nets that matter are inside the arrays. pbias has 88 fingers and 8 dummies of 0.5/4, each with a gate pad beside the source strips on vdda, and la's buses run along four rows of 207 um. The sizing study's 20 fF a net was therefore far too little for these nets. Two bus orders of the bank were tried. With vref's bus moved away from pbias to the bottom of the stack, beside tsrc, the margin at tt_27 rose from 53.1 to 54.4 degrees, and with vref between ib_delay and ib_comp to 55.0 degrees, which is the order kept. The rest waits for the study on the extracted capacitances (step 10 of the plan), which can weigh the bank's finger count, the load's size and the compensation against them. Two more compensation capacitors written into the extracted netlist, in a probe that was not kept, gave 63.0 degrees at ff_m40 with the crossover at 15.7 kHz (``studies/reference/README.rst``).
+The next runs were made on the floorplan before the rows on pbias were stacked together (58.3 degrees alone at tt_27, 8.24 us at sf_m40). With every wiring capacitor removed, the extracted netlist gives 67.5 degrees at tt_27, the schematic's 67.7, so the devices and the wiring's topology agree and the loss is the capacitance. Removing one net's capacitors at a time at tt_27 gave back 5.0 degrees for la, 3.4 for pbias, 2.6 for vref and 1.4 for amp, and under 0.5 for any other net. In the step bench at sf_m40, removing pbias's capacitors took the delay from 8.24 to 5.36 us, and removing every capacitor to 5.16 us (the schematic's 5.14). pbias must follow VDDA down a 1 us edge, or the bank's units turn off and the comparator loses its bias. Its capacitance to vdda helps it follow, and that to vss, vref and the other nets holds it back.
 
-The la to amp coupling is a hand check of the extraction. Magic's m2 sidewall term is 50 aF/um over a spacing plus 0.3 um, so the adjacent 0.32 um buses of da and db, 0.28 um apart, couple by about 86 aF/um. They run 4 x 205 um in the load and 2 x 79 um in the pair, about 980 um, which gives 84 fF, against the 111 fF that Magic reports with the m1 crossings and the pads.
+These numbers moved the layout three times. The bank as a seven-letter array of quarter fingers gave 53.1 degrees alone at tt_27 (54.2 at ff_m40), with 330 fF on pbias. Moving vref's bus away from pbias in the array gave 54.4, and between the buses of ib_delay and ib_comp 55.0. The bank as a row of whole units gave 58.3, with 131 fF on pbias, and stacking the rows on pbias together 58.8, with 118 fF. A column of m1 in place of the gate-wide m1 from each gate pad to its bus in mos_array took 17 fF off la and 0.2 degrees onto the margin, and was not kept. The rest waits for the study on the extracted capacitances (step 10 of the plan), which can weigh the load's size, the compensation and the bank's bias against them. Two more compensation capacitors written into the extracted netlist of the first floorplan, in a probe that was not kept, gave 63.0 degrees alone at ff_m40 with the crossover at 15.7 kHz, but a slower loop lengthens the assertion delay, so the two limits pull against each other.
+
+The la to amp coupling is a hand check of the extraction. Magic's m2 sidewall term is 50 aF/um over the spacing plus 0.3 um, so the adjacent 0.32 um buses of da and db, 0.28 um apart, couple by about 86 aF/um. They run 4 x 205 um in the load and 2 x 79 um in the pair, about 980 um, which gives 84 fF, against the 111 fF that Magic reports with the strips' m1 and the pads. The sum of every capacitor in the extracted netlist is 2855 fF, signoff's wiring figure.
 
 Simulation time
 ~~~~~~~~~~~~~~~
 
-ngspice alone, one thread, on the decks that signoff wrote for each run, with other runs on the machine:
+ngspice alone, on one core, on the decks that signoff wrote, with other runs on the machine:
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Bench and corner
+   * - Deck and corner
      - Schematic (s)
      - Extracted (s)
      - Ratio
    * - reference, tt_27
-     - 5.6
-     - 10.2
-     - 1.8
+     - 4.7
+     - 6.5
+     - 1.4
    * - reference, ss_125_rhigh
-     - 6.2
-     - 9.9
-     - 1.6
+     - 4.6
+     - 5.5
+     - 1.2
    * - reference, ff_m40_rlow
-     - 6.7
-     - 9.0
+     - 5.8
+     - 7.3
      - 1.3
+   * - step in the block, sf_m40
+     - 11.3
+     - 18.0
+     - 1.6
+   * - loop_block, ff_m40
+     - 11.4
+     - 11.4
+     - 1.0
 
-The extracted reference with capacitance only simulates under twice as slowly as its schematic, inside the factor of three that the CI budget allows for.
+The extracted reference simulates 1.0 to 1.6 times as long as its schematic, inside the factor of three that the CI budget allows for.
 
 Results and open points
 -----------------------
 
-``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. Vref has a mismatch sigma of 7.32 mV over the 40 samples (7.09 mV at the first study's sizes, 6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.56 and 17.18 mV. ``studies/mismatch_split`` splits the trip sigma at the first study's sizes (a6f8547). On the extracted layout, Vref is the schematic's to 0.1 mV, but the loop alone has 54.2 to 56.2 degrees of phase margin (Layout, above). Three points are open. The extracted margin is under the study's 60 degrees until the sizes close on the extracted capacitances. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.
+``studies/reference/README.rst`` has the figures at the 15 corners and of 40 mismatch samples, with the run that made them and the hand checks. In short, at the sizes of the study of record (8a1a432), Vref spreads by 8.0 mV over the corners, the lockout sits at least 221 mV above the regulation limit and 377 mV below 2.50 V at every corner, the loop has at least 64.9 degrees of phase margin inside the block, and the reference draws 0.89 to 1.27 uA besides its bias outputs. Vref has a mismatch sigma of 7.32 mV over the 40 samples (7.09 mV at the first study's sizes, 6.60 mV for the hand-sized 1:24 reference, 19.8 mV for the 1:8 one), and the supervisor's trip sigma is 16.56 and 17.18 mV. ``studies/mismatch_split`` splits the trip sigma at the first study's sizes (a6f8547). On the extracted layout, Vref is the schematic's to 0.1 mV, but the loop has 56.1 to 58.8 degrees of phase margin inside the block and the block's assertion delay rises to 7.73 us (Layout, above). Three points are open. The extracted margin and delay miss the study's 60 degrees and 6.67 us until the sizes close on the extracted capacitances. A 1 us supply edge moves Vref by up to 82 mV. On a 10 ms power-up, supply_ok rises before Vref has settled, and at 13 corners it first pulses high during the start-up.

@@ -621,4 +621,4 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - 30
      - 746
 
-The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. ``.ci/run`` on a fresh clone of 8a1a432, pinned to two cores, took 2107 s (35 minutes) against 1768 s on 2110eb8, with the sign-off runs, the pytest suite and the three-trial smoke study in it. That run failed one test of the sizing report, mended in the next commit, which changes no run time. The extracted netlists will cost more, and the layout issues time them.
+The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. ``.ci/run`` on a fresh clone of 8a1a432, pinned to two cores, took 2107 s (35 minutes) against 1768 s on 2110eb8, with the sign-off runs, the pytest suite and the three-trial smoke study in it. That run failed one test of the sizing report, mended in the next commit, which changes no run time. The extracted netlists cost more. With the extracted reference in place of its schematic, the step deck at sf -40 C took 18.0 s against 11.3 s, and the reference's own bench 1.2 to 1.4 times its schematic's (``doc/reference.rst``, Simulation time).

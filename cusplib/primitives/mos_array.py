@@ -45,6 +45,7 @@ from .mos_common import (
     cut_column,
     cut_row,
     finger_size,
+    via1,
 )
 
 
@@ -211,7 +212,7 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
             cut_column(cell, layers.MCON, middle, low, high, MCON_SIZE, MCON_SPACE, MET1_ENCLOSURE_OF_MCON_ADJACENT)
             bus = source_bus[net]
             add_box(cell, layers.MET1, (left, bus[0], left + STRIP, high))
-            _via(cell, middle, (bus[0] + bus[1]) // 2)
+            via1(cell, middle, (bus[0] + bus[1]) // 2)
 
         # gates, their pads, and the m1 up to the gate bus or across a dummy
         for strip_left, net, letter in zip(lefts, strips, owners):
@@ -229,7 +230,7 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
                 continue
             bus = gate_bus[gate(letter)]
             add_box(cell, layers.MET1, (left + MET1_PAD_INSET, pad_bottom, right - MET1_PAD_INSET, bus[1]))
-            _via(cell, left + on_grid(length // 2), (bus[0] + bus[1]) // 2)
+            via1(cell, left + on_grid(length // 2), (bus[0] + bus[1]) // 2)
 
         add_box(cell, layers.NPC, (STRIP + PAD_LICON_INSET - NPC_ENCLOSURE_OF_LICON, high + PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON,
                                    row_length - STRIP - PAD_LICON_INSET + NPC_ENCLOSURE_OF_LICON,
@@ -244,7 +245,7 @@ def mos_array(device="nfet", width_um=4.0, length_um=4.0, rows=("ABBA",), finger
         add_box(cell, layers.MET1, (left, min(bottom for bottom, _ in spans), right, max(top for _, top in spans)))
         for bottom, top in spans:
             add_box(cell, layers.MET2, (left, bottom, row_length, top))
-            _via(cell, left + BUS_WIDTH // 2, (bottom + top) // 2)
+            via1(cell, left + BUS_WIDTH // 2, (bottom + top) // 2)
         lowest = min(spans)
         pins.append(add_pin(cell, net, layers.MET2, (left, lowest[0], row_length, lowest[1])))
 
@@ -281,11 +282,6 @@ def _add_tie(cell, kind, cursor, row_length, ties):
         cut_row(cell, layer, LI_ENCLOSURE_OF_LICON, row_length - LI_ENCLOSURE_OF_LICON, middle - size // 2, size, space)
     ties.append(tie)
     return tie[3] + TIE_GAP
-
-
-def _via(cell, x, y):
-    half = VIA_SIZE // 2
-    add_box(cell, layers.VIA, (x - half, y - half, x + half, y + half))
 
 
 # Layout check

@@ -95,3 +95,8 @@ def cut_column(cell, layer, middle, low, high, size, space, margin):
 def cut_row(cell, layer, low, high, bottom, size, space):
     for left in _centred(low, high, size, space):
         add_box(cell, layer, (left, bottom, left + size, bottom + size))
+
+
+def via1(cell, x, y):
+    half = VIA_SIZE // 2
+    add_box(cell, layers.VIA, (x - half, y - half, x + half, y + half))

@@ -26,11 +26,10 @@ from ..rules import (
     NPC_ENCLOSURE_OF_LICON,
     POLY_ENCLOSURE_OF_LICON,
     POLY_PAST_DIFF,
-    VIA_SIZE,
 )
 from . import guard_ring
 from .mos_array import BUS_PITCH, GATE_BUS_GAP, SERIES_STRIP, SOURCE_BUS_GAP, SPINE_GAP
-from .mos_common import BUS_WIDTH, DEVICES, LONGEST, PAD_BOTTOM, PAD_TOP, POLY_TOP, STRIP, cut_column, cut_row
+from .mos_common import BUS_WIDTH, DEVICES, LONGEST, PAD_BOTTOM, PAD_TOP, POLY_TOP, STRIP, cut_column, cut_row, via1
 
 MODELS = {device.model: kind for kind, device in DEVICES.items()}
 
@@ -186,7 +185,7 @@ def mos_row(device, transistors, name=None):
             continue
         bus = side_bus[net]
         add_box(cell, layers.MET1, (left, bus[0], left + STRIP, high))
-        _via(cell, middle, (bus[0] + bus[1]) // 2)
+        via1(cell, middle, (bus[0] + bus[1]) // 2)
 
     # gates with their pads, m1 up to the gate bus
     pad_bottom = high + PAD_BOTTOM - MET1_ENCLOSURE_OF_MCON
@@ -205,7 +204,7 @@ def mos_row(device, transistors, name=None):
             continue
         bus = gate_bus[transistor.gate]
         add_box(cell, layers.MET1, (column[0], pad_bottom, column[1], bus[1]))
-        _via(cell, middle, (bus[0] + bus[1]) // 2)
+        via1(cell, middle, (bus[0] + bus[1]) // 2)
 
     first, last = gates[0][0], gates[-1][0] + gates[-1][1].length
     add_box(cell, layers.NPC, (first + PAD_LICON_INSET - NPC_ENCLOSURE_OF_LICON, high + PAD_BOTTOM - NPC_ENCLOSURE_OF_LICON,
@@ -224,7 +223,7 @@ def mos_row(device, transistors, name=None):
         for bottom, top in spans:
             add_box(cell, layers.MET2, (left, bottom, row_length, top))
             if net in spine_left:
-                _via(cell, left + BUS_WIDTH // 2, (bottom + top) // 2)
+                via1(cell, left + BUS_WIDTH // 2, (bottom + top) // 2)
         lowest = min(spans)
         pins.append(add_pin(cell, net, layers.MET2, (left, lowest[0], row_length, lowest[1])))
 
@@ -256,11 +255,6 @@ def mos_row(device, transistors, name=None):
 def _line(instance, transistor, body, model):
     return (f"{instance} {transistor.right} {transistor.gate} {transistor.left} {body} {model} "
             f"w={transistor.width / 1000:g} l={transistor.length / 1000:g}")
-
-
-def _via(cell, x, y):
-    half = VIA_SIZE // 2
-    add_box(cell, layers.VIA, (x - half, y - half, x + half, y + half))
 
 
 # Layout check
