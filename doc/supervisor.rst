@@ -379,7 +379,7 @@ The rising trip sits 112.6 to 113.3 mV above the falling one at every corner, an
 Mismatch
 --------
 
-The trip sigma rows pass at the study of record's sizes: 16.56 and 17.18 mV over 40 samples at tt 27 C against 25 mV (the sign-off of 8a1a432). The first study's point read 16.72 and 17.41 mV, and the split below was made on it and was not run again. The hand-sized 1:24 reference read 14.85 and 15.49 mV, and 16.89 and 17.61 mV on a second draw of 40 (seed 777). ``studies/mismatch_split`` splits the sigma on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2), and its own figure is the sigma of its per-sample difference from the baseline. From ``studies/mismatch_split/run.sh`` on the netlist of a6f8547, for the falling and the rising trip, with the own figures of the hand-sized reference (ede7452) beside them:
+The trip sigma rows pass at the study of record's sizes: 16.56 and 17.18 mV over 40 samples at tt 27 C against 25 mV (the sign-off of 8a1a432). The layout of the reference redrew its load and lockout mirror in four rows, which orders and adds dummies in their subcircuits but changes no active device. The 40 samples fall differently on the reordered devices, and the sign-off of 6ebd9b5 reads 15.41 and 16.12 mV, with every other row of the schematic as at 8a1a432. The first study's point read 16.72 and 17.41 mV, and the split below was made on it and was not run again. The hand-sized 1:24 reference read 14.85 and 15.49 mV, and 16.89 and 17.61 mV on a second draw of 40 (seed 777). ``studies/mismatch_split`` splits the sigma on the same 40 seeds. A study copy of the netlist carries mult = 1e6 on one group's kit devices, which in the kit's models shrinks only their mismatch, and the trip bench runs again. A group's share is sqrt(s_all^2 - s_without^2), and its own figure is the sigma of its per-sample difference from the baseline. From ``studies/mismatch_split/run.sh`` on the netlist of a6f8547, for the falling and the rising trip, with the own figures of the hand-sized reference (ede7452) beside them:
 
 .. list-table::
    :header-rows: 1
