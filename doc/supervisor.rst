@@ -621,4 +621,4 @@ One run of each bench at tt 27 C on the schematic, one bench after another on on
      - 30
      - 746
 
-The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. ``.ci/run`` on a fresh clone of 8a1a432, pinned to two cores, took 2107 s (35 minutes) against 1768 s on 2110eb8, with the sign-off runs, the pytest suite and the three-trial smoke study in it. That run failed one test of the sizing report, mended in the next commit, which changes no run time. The extracted netlists cost more. With the extracted reference in place of its schematic, the step deck at sf -40 C took 18.0 s against 11.3 s, and the reference's own bench 1.2 to 1.4 times its schematic's (``doc/reference.rst``, Simulation time).
+The total is about 3480 CPU seconds at tt 27 C, against 2301 before. The trip bench's second run doubles its time, the dip bench adds 746 s, and the step bench's 50 ns grid costs 3.4 s a run. ``.ci/run`` on a fresh clone of 8a1a432, pinned to two cores, took 2107 s (35 minutes) against 1768 s on 2110eb8, with the sign-off runs, the pytest suite and the three-trial smoke study in it. That run failed one test of the sizing report, mended in the next commit, which changes no run time. ``.ci/run`` on a fresh clone of 0d9eba0 (the reference's layout), pinned to two cores, took 4457 s (74 minutes), over the 60 minutes that CI must end in, and the supervisor's sign-off took 3813 s of it. Run again side by side on two other pairs of cores of the same machine, fresh clones of 1e46c30 (before the layout) and 0d9eba0 took 4487 s and 4671 s, so the layout adds about 3 minutes and the rest of the overrun is the machine's: the 2107 s above was not reproduced on this day. The table also under-counts the hold bench, which took 230 s alone on one core at tt 125 C against 90.6 s at tt 27 C, in one run each of 1e46c30's and 0d9eba0's deck. The extracted netlists cost more. With the extracted reference in place of its schematic, the step deck at sf -40 C took 18.0 s against 11.3 s, and the reference's own bench 1.2 to 1.4 times its schematic's (``doc/reference.rst``, Simulation time).
