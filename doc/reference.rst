@@ -26,13 +26,13 @@ Ports
      - reference voltage, about 1.24 V; high impedance (about 1 MOhm), so it may only drive gates
    * - ib_comp
      - output
-     - PTAT current of two units (about 110 nA at 27 C) out of the bias bank, for the comparator
+     - PTAT current of two units (about 111 nA at 27 C) out of a PMOS, for the comparator
    * - ib_delay
      - output
      - one unit (about 56 nA), for the release delay
    * - ib_out
      - output
-     - three units (about 170 nA), for the output stage's pull-up and the release path
+     - three units, for the output stage's pull-up and the release path
    * - supply_ok
      - output
      - VDDA-level logic, high once VDDA clears the amplifier's headroom by a margin

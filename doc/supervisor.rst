@@ -95,14 +95,14 @@ The release follows done at once, so the comparator must already report a good s
 Output stage
 ------------
 
-A 2/1 NMOS pulls rst_n down while hold is high. hold is pulled to VDDA in every design by a series stack of eleven 0.42/20 PMOS with their gates on VSS, which needs no bias, and the three PMOS switches above add to it. The pull-up is two 2/4 PMOS units on pbo, a PMOS diode fed from the ib_out mirror, so rst_n can only rise while the reference gives current (about 240 nA at tt 27 C, or 7 us to half of VDDA into 1 pF).
+A 2/1 NMOS pulls rst_n down while hold is high. hold is pulled to VDDA in every design by a series stack of eleven 0.42/20 PMOS with their gates on VSS, which needs no bias, and the three PMOS switches above add to it. The pull-up is two 2/4 PMOS units on pbo, a PMOS diode fed from the ib_out mirror, so rst_n can only rise while the reference gives current.
 
 On a fast power-up the stack is far too slow, and the output PMOS, whose gate would start at VSS, could lift rst_n. A PMOS capacitor from VDDA to hold (50 fF) turns the pull-down on with the ramp, and one from VDDA to pbo (195 fF) keeps the pull-up off until the bias is real (design review row 13).
 
 Brown-out dump
 --------------
 
-After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on at once, and into clr, which clears the delay and so opens the release path. The diode's and the switches' wells sit on res, the highest node after the fall. In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
+After a fast fall of VDDA to 1.0 V at -40 C nothing in the block has bias. The comparator's output, done and supply_ok all keep their last values (design review R2), and the release path keeps hold low. In the first schematic rst_n stayed at VDDA until supply_ok fell 40 to 50 us later. The block therefore keeps a reservoir: a 0.73 pF NMOS capacitor (res) charged from VDDA through a PMOS diode. Two 2/0.5 PMOS with their sources on res and their gates on VDDA conduct once VDDA falls more than about a PMOS threshold below res. They dump the reservoir into hold, which turns the pull-down on, and into clr, which clears the delay and so opens the release path. At sf -40 C a 1 us fall to 1.0 V is the exception. There the dump does not overcome the release path, so rst_n stays high until done falls, and the brownout_hold row fails. The diode's and the switches' wells sit on res, the highest node after the fall. In steady state res sits below VDDA and the switches are off. A step to 2.4 V (the step bench) leaves them nearly off, and the comparator asserts the reset there in any case.
 
 hold can't rise much above VDDA, because the drains of its pull-ups sit in wells on VDDA. After a fall to 0 V the review saw hold at about 0.3 V, with the pull-down off, while rst_n rested on the pull-up's drain diode. A design review case (VDDA from 3.3 V to 0 V in 1 us, 10 us off, then up to 2.75 V in 10 us) lifted rst_n to 0.24 V on the second ramp at sf -40 C in the cycle deck of ``studies/supervisor``. A third switch therefore dumps the reservoir into kill, the gate of a second 2/1 NMOS pull-down on rst_n. kill has no junction to VDDA, and a 0.42/4 NMOS with its gate on VDDA bleeds it to VSS whenever VDDA is up. With it, the same power cycle gives at most 0.021 V at the 15 corners.
 
@@ -276,7 +276,7 @@ The margins cost 0.35 uA of supply current at ss 125 C (3.735 against 3.384 uA i
 Results on the schematic
 ------------------------
 
-From ``signoff run signoff/supervisor.toml -j 6`` on the netlist of 8a1a432 (the study of record's sizes), which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps, the reset_pulse row at two loads). Its spec check took 633 s of wall time on six cores, while ``.ci/run`` ran on the other two. Every ROW/schematic item passed, and the ten rows stay open only because the block has no layout:
+From ``signoff run signoff/supervisor.toml -j 6`` on the netlist of 8a1a432 (the study of record's sizes), which judged each row as ROW/schematic at the 15 corners (the ramp rows at four ramps each, the hold row at five levels with two holds each and five stalled ramps, the reset_pulse row at two loads). Its spec check took 633 s of wall time on six cores, while ``.ci/run`` ran on the other two. Every ROW/schematic item passed, and the ten rows stay open because the block has no layout. brownout_hold nevertheless fails on the schematic at sf -40 C after the 1 us fall to 1.0 V, where rst_n stays high for about 12 us. The hold bench's 50 us time step does not resolve that, so its figure below is too low:
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +329,9 @@ From ``signoff run signoff/supervisor.toml -j 6`` on the netlist of 8a1a432 (the
      - 31.1 to 498.2 mV
    * - brownout_hold
      - at most 0.3 V
-     - 0.034 V
-     - tt -40 C
-     - 0.0001 to 0.034 V
+     - 0.034 V as read; fails at sf -40 C after a 1 us fall to 1.0 V
+     - tt -40 C as read
+     - 0.0001 to 0.034 V as read
    * - reset_pulse
      - at least 20 us
      - 28.9 us
